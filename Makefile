@@ -1,0 +1,45 @@
+# Nakvel -- build and checks.
+#
+#   make            build the logic, run the convert bench at typical, print its codes
+#   make test       everything CI checks: product tests, the logic's tests, and
+#                   `signoff run` on every configuration in signoff/ (SIGNOFF FAIL fails)
+#   make bench B=x  one bench at typical while designing (signoff sim)
+#
+# `signoff` is a tool this project needs; it is not part of the project.
+
+SIGNOFF ?= signoff
+PYTHON  ?= python3
+B       ?= convert
+CORNER  ?= tt
+
+.PHONY: all convert bench test test-py signoff-run
+
+all: convert
+
+include rtl/Makefile.inc
+
+convert: logic
+	$(SIGNOFF) sim signoff/nakvel.toml convert --corner tt | tee build/convert_tt.log
+	@grep -E '^conversion [0-9]+:' build/signoff/nakvel.sim.convert/spec/convert/tt/run.log
+
+bench: logic
+	$(SIGNOFF) sim signoff/nakvel.toml $(B) --corner $(CORNER)
+
+test-py:
+	$(PYTHON) -m pytest -q tests
+
+# every configuration in signoff/, whole; its last line is the verdict
+signoff-run: logic
+	@mkdir -p build
+	@set -e; for cfg in signoff/*.toml; do \
+	  case $$cfg in *.limits.toml) continue;; esac; \
+	  name=$$(basename $$cfg .toml); \
+	  echo "== signoff run $$cfg"; \
+	  $(SIGNOFF) run $$cfg > build/signoff-$$name.log 2>&1 || true; \
+	  cat build/signoff-$$name.log; \
+	  last=$$(tail -n 1 build/signoff-$$name.log); \
+	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
+	    *) echo "signoff run $$cfg ended with: $$last"; exit 1;; esac; \
+	done
+
+test: test-py test-logic signoff-run

@@ -1,0 +1,152 @@
+Nakvel convert bench: whole converter, logic in d_cosim, DC inputs in both ranges
+* What it does (architecture.md sections 3 and 5; design review R1, R3, R4, R6):
+*  - CLK 4 MHz through 100 ohm with 0.5 ns edges; RST_N low for 1.19 us, then
+*    released between a falling and a rising edge; the next rising edge is r(0).
+*  - conversion 0 comes straight out of reset and is judged (R6);
+*  - conversions 1-8: centres of codes 1, 255, 256, 511, 512, 767, 768, 1022 in
+*    the low range (beside every major transition and both ends: R1);
+*  - conversion 9: +0.525 V, 5 % beyond the low range's full scale (top plate
+*    driven below 0 V; expect 1023), then 10, an in-range code that must be
+*    right (R4);
+*  - conversion 11: the RNG pin rises in its track; it must still convert in
+*    the low range registered at its r(0) (R3); 12-19 are then in the full range;
+*  - conversion 20 is cut by RST_N falling mid-conversion; the clock stops while
+*    RST_N is low (the only time it may), restarts 3.1 us later, RST_N is held
+*    for 3 more cycles, and conversion 21 (full range) must be right.
+*  Each input is the centre of its code: VIND = (code - 511.5)*LSB, LSB = 1 V/1024
+*  (low) or 2 V/1024 (full); inputs change 2 us before their conversion's r(0),
+*  while the previous conversion's segments are open.
+* Figures: code_error_lsb = worst |code - ideal| over the 21 judged conversions;
+*  power_uw = power delivered by VDD, VREF and VCM over conversions 1-8 (steady,
+*  low range: both boosters switching).
+.include $ROOT/ip/nakvel.spice
+
+* supplies and references through real source impedances (architecture.md section 5)
+VVDD vdds 0 {vdd}
+RVDD vdds vdd 1
+VVREF vrefs 0 {vref}
+RVREF vrefs vref 100
+VVCM vcms 0 {vdd/2}
+RVCM vcms vcm 100
+
+* clock: 332 cycles, then stopped low (RST_N is low then), restarted at 86 us
+VCK1 ck1 0 PULSE(0 {vdd} 0 0.5n 0.5n 124.5n 250n 332)
+VCK2 cks ck1 PULSE(0 {vdd} 86u 0.5n 0.5n 124.5n 250n)
+RCK cks clk 100
+* reset: released at 1.1875 us; falls at 82.85 us (mid conversion 20); released again at 86.6875 us
+VRST rsts 0 PWL(0 0 1.1875u 0 1.1880u {vdd} 82.85u {vdd} 82.8505u 0 86.6875u 0 86.688u {vdd})
+RRST rsts rst_n 100
+* range pin: low range, rising in the track of conversion 11 (45.75 us)
+VRNG rngs 0 PWL(0 0 45.75u 0 45.7505u {vdd})
+RRNG rngs rng 100
+
+* inputs: VCM +- VIND/2, each through 100 ohm with 1 pF to ground
+.param vi0=0.184082031   $ low 700
+.param vi1=-0.498535156   $ low 1
+.param vi2=-0.250488281   $ low 255
+.param vi3=-0.249511719   $ low 256
+.param vi4=-0.000488281   $ low 511
+.param vi5=0.000488281   $ low 512
+.param vi6=0.249511719   $ low 767
+.param vi7=0.250488281   $ low 768
+.param vi8=0.498535156   $ low 1022
+.param vi9=0.525000000   $ lowover 1023
+.param vi10=-0.206542969   $ low 300
+.param vi11=0.086425781   $ low 600
+.param vi12=-0.997070312   $ full 1
+.param vi13=-0.500976562   $ full 255
+.param vi14=-0.499023438   $ full 256
+.param vi15=-0.000976562   $ full 511
+.param vi16=0.000976562   $ full 512
+.param vi17=0.499023438   $ full 767
+.param vi18=0.500976562   $ full 768
+.param vi19=0.997070312   $ full 1022
+.param vi20=0.100000000   $ low_dummy None
+.param vi21=-0.217773438   $ full 400
+
+VSIP sinp 0 PWL(
++ 0u {vdd/2+vi0/2} 3.25u {vdd/2+vi0/2} 3.26u {vdd/2+vi1/2} 7.25u {vdd/2+vi1/2}
++ 7.26u {vdd/2+vi2/2} 11.25u {vdd/2+vi2/2} 11.26u {vdd/2+vi3/2} 15.25u {vdd/2+vi3/2}
++ 15.26u {vdd/2+vi4/2} 19.25u {vdd/2+vi4/2} 19.26u {vdd/2+vi5/2} 23.25u {vdd/2+vi5/2}
++ 23.26u {vdd/2+vi6/2} 27.25u {vdd/2+vi6/2} 27.26u {vdd/2+vi7/2} 31.25u {vdd/2+vi7/2}
++ 31.26u {vdd/2+vi8/2} 35.25u {vdd/2+vi8/2} 35.26u {vdd/2+vi9/2} 39.25u {vdd/2+vi9/2}
++ 39.26u {vdd/2+vi10/2} 43.25u {vdd/2+vi10/2} 43.26u {vdd/2+vi11/2} 47.25u {vdd/2+vi11/2}
++ 47.26u {vdd/2+vi12/2} 51.25u {vdd/2+vi12/2} 51.26u {vdd/2+vi13/2} 55.25u {vdd/2+vi13/2}
++ 55.26u {vdd/2+vi14/2} 59.25u {vdd/2+vi14/2} 59.26u {vdd/2+vi15/2} 63.25u {vdd/2+vi15/2}
++ 63.26u {vdd/2+vi16/2} 67.25u {vdd/2+vi16/2} 67.26u {vdd/2+vi17/2} 71.25u {vdd/2+vi17/2}
++ 71.26u {vdd/2+vi18/2} 75.25u {vdd/2+vi18/2} 75.26u {vdd/2+vi19/2} 79.25u {vdd/2+vi19/2}
++ 79.26u {vdd/2+vi20/2} 84u {vdd/2+vi20/2} 84.01u {vdd/2+vi21/2})
+VSIN sinn 0 PWL(
++ 0u {vdd/2-vi0/2} 3.25u {vdd/2-vi0/2} 3.26u {vdd/2-vi1/2} 7.25u {vdd/2-vi1/2}
++ 7.26u {vdd/2-vi2/2} 11.25u {vdd/2-vi2/2} 11.26u {vdd/2-vi3/2} 15.25u {vdd/2-vi3/2}
++ 15.26u {vdd/2-vi4/2} 19.25u {vdd/2-vi4/2} 19.26u {vdd/2-vi5/2} 23.25u {vdd/2-vi5/2}
++ 23.26u {vdd/2-vi6/2} 27.25u {vdd/2-vi6/2} 27.26u {vdd/2-vi7/2} 31.25u {vdd/2-vi7/2}
++ 31.26u {vdd/2-vi8/2} 35.25u {vdd/2-vi8/2} 35.26u {vdd/2-vi9/2} 39.25u {vdd/2-vi9/2}
++ 39.26u {vdd/2-vi10/2} 43.25u {vdd/2-vi10/2} 43.26u {vdd/2-vi11/2} 47.25u {vdd/2-vi11/2}
++ 47.26u {vdd/2-vi12/2} 51.25u {vdd/2-vi12/2} 51.26u {vdd/2-vi13/2} 55.25u {vdd/2-vi13/2}
++ 55.26u {vdd/2-vi14/2} 59.25u {vdd/2-vi14/2} 59.26u {vdd/2-vi15/2} 63.25u {vdd/2-vi15/2}
++ 63.26u {vdd/2-vi16/2} 67.25u {vdd/2-vi16/2} 67.26u {vdd/2-vi17/2} 71.25u {vdd/2-vi17/2}
++ 71.26u {vdd/2-vi18/2} 75.25u {vdd/2-vi18/2} 75.26u {vdd/2-vi19/2} 79.25u {vdd/2-vi19/2}
++ 79.26u {vdd/2-vi20/2} 84u {vdd/2-vi20/2} 84.01u {vdd/2-vi21/2})
+RIP sinp vinp 100
+CIP vinp 0 1p
+RIN sinn vinn 100
+CIN vinn 0 1p
+
+XDUT vinp vinn vcm vref 0 vdd 0 clk rst_n rng d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 eoc nakvel
+
+.save v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(eoc) v(vdds) v(vrefs) v(vcms)
+.save i(VVDD) i(VVREF) i(VVCM) v(xdut.topp) v(xdut.topn) v(xdut.vmid) v(clk)
+
+.control
+tran 5n 90.8u
+let tend = time[length(time)-1]
+if tend < 90.79u
+  echo "ERROR: transient stopped at $&tend"
+  quit 1
+end
+* read times: r(0) of the next conversion (d holds from f(15) to the next f(15));
+* ideal 2000 marks conversion 20, cut by reset and not judged (a negative
+* number would merge with the one before it in compose)
+compose tread values 5.25u 9.25u 13.25u 17.25u 21.25u 25.25u 29.25u 33.25u 37.25u 41.25u 45.25u 49.25u 53.25u 57.25u 61.25u 65.25u 69.25u 73.25u 77.25u 81.25u 0 90.75u
+compose cideal values 700 1 255 256 511 512 767 768 1022 1023 300 600 1 255 256 511 512 767 768 1022 2000 400
+let worst = 0
+let k = 0
+while k < 22
+  if cideal[k] lt 1500
+    let t = tread[k]
+    meas tran q9 find v(d9) at=$&t
+    meas tran q8 find v(d8) at=$&t
+    meas tran q7 find v(d7) at=$&t
+    meas tran q6 find v(d6) at=$&t
+    meas tran q5 find v(d5) at=$&t
+    meas tran q4 find v(d4) at=$&t
+    meas tran q3 find v(d3) at=$&t
+    meas tran q2 find v(d2) at=$&t
+    meas tran q1 find v(d1) at=$&t
+    meas tran q0 find v(d0) at=$&t
+    let code = 512*(q9 gt 0.5) + 256*(q8 gt 0.5) + 128*(q7 gt 0.5) + 64*(q6 gt 0.5) + 32*(q5 gt 0.5) + 16*(q4 gt 0.5) + 8*(q3 gt 0.5) + 4*(q2 gt 0.5) + 2*(q1 gt 0.5) + (q0 gt 0.5)
+    let ideal = cideal[k]
+    let e = abs(code - ideal)
+    echo "conversion $&k: code $&code, ideal $&ideal"
+    if e > worst
+      let worst = e
+    end
+  end
+  let k = k + 1
+end
+meas tran ivdd avg i(VVDD) from=5.25u to=37.25u
+meas tran ivref avg i(VVREF) from=5.25u to=37.25u
+meas tran ivcm avg i(VVCM) from=5.25u to=37.25u
+meas tran vsup avg v(vdds) from=5.25u to=37.25u
+meas tran vrsup avg v(vrefs) from=5.25u to=37.25u
+meas tran vcsup avg v(vcms) from=5.25u to=37.25u
+let pvdd = -1e6*vsup*ivdd
+let pvref = -1e6*vrsup*ivref
+let pvcm = -1e6*vcsup*ivcm
+let ptot = pvdd + pvref + pvcm
+echo "power parts (uW): vdd $&pvdd, vref $&pvref, vcm $&pvcm"
+echo "code_error_lsb = $&worst"
+echo "power_uw = $&ptot"
+.endc
+.end

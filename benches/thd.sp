@@ -1,0 +1,189 @@
+Nakvel thd bench: THD of the sampled-and-held signal, both sides' sampling path
+* The sampling path of both sides on transistors: bootswitch (each side),
+* topswitch, cdac_array (each side), ten refdrv a side, refmid, and the
+* preamp's input (its clock held low) as the load on the top plates.
+*
+* Record: 64 coherent held samples, one every 1.5 us (six 250 ns cycles; the
+* shorter period that architecture section 5 allows), 11 input cycles in 64
+* samples: fin = 11/(64*1.5 us) = 114.58 kHz, -1 dBFS (0.4456 V a side in the
+* full range, 0.2228 V in the low range), per side around VCM = vdd/2.
+* One sample, cycles r(n) = t0 + n*250 ns, f(n) = r(n) + 125 ns (section 3):
+*   r(0) C8's driver (and in the low range every driver) off, tps = 1
+*   f(0) trk rises (trklo too in the low range): track 1.0 us (>= 0.75 us)
+*   r(4) tps falls: the sampling instant
+*   f(4) trk (trklo) falls
+*   r(5) mid on for every group; the held value is read at r(6) - 20 ns
+* The held differential v(topp)-v(topn) of each sample is written to
+* thd_full.txt (and thd_low.txt) in the run folder; benches/thd_fft.py reads
+* them and prints thd_full_dbc (and thd_low_dbc): harmonics 2..9 over the
+* fundamental, aliased bins folded.
+* The deck also prints the bootswitch stress over both runs, the largest
+* |Vgs|, |Vgd|, |Vds| over its 46 MOS on both sides (boot_vgs_max_v,
+* boot_vgd_max_v, boot_vds_max_v), and the LSB-half boosted gate's highest
+* level in the full range (boot_lsbgate_full_max_v: must stay at vss).
+* rng = 1: full range (C8 samples, LSB half at VMID); rng = 0: low range.
+
+.param rng=1
+.param per=1.5u t0=0.5u
+.param fin={11/(64*per)}
+.param amp={0.5*pwr(10, -1/20)*(1+rng)/2}
+
+* supplies through their source impedances (architecture section 5)
+VDD vdds 0 {vdd}
+RVDD vdds vdd 1
+VREF vrefs 0 {vref}
+RVREF vrefs vref 100
+VCM vcms 0 {vdd/2}
+RVCM vcms vcm 100
+
+* inputs: each side through 100 ohm with 1 pF to ground
+VIP ips 0 sin({vdd/2} {amp} {fin} 0 0 10)
+RIP ips pvin 100
+CIP pvin 0 1p
+VIN ins 0 sin({vdd/2} {-amp} {fin} 0 0 10)
+RIN ins nvin 100
+CIN nvin 0 1p
+
+* logic-level controls: pulses through 100 ohm, 0.5 ns edges, period per
+* tps: high from r(0) to r(4)
+VTPS tpss 0 pulse(0 {vdd} {t0} 0.5n 0.5n 999.5n {per})
+RTPS tpss tps 100
+* trk: high from f(0) to f(4)
+VTRK trks 0 pulse(0 {vdd} {t0+125n} 0.5n 0.5n 999.5n {per})
+RTRK trks trk 100
+* trklo: as trk in the low range, 0 in the full range
+VTRL trls 0 pulse(0 {vdd*(1-rng)} {t0+125n} 0.5n 0.5n 999.5n {per})
+RTRL trls trklo 100
+* mid of C8's drivers: off from r(0) to r(5)
+VMD8 md8s 0 pulse({vdd} 0 {t0} 0.5n 0.5n 1249.5n {per})
+RMD8 md8s mid8 100
+* mid of the LSB half's drivers: as C8's in the low range, on in the full range
+VMDL mdls 0 pulse({vdd} {vdd*rng} {t0} 0.5n 0.5n 1249.5n {per})
+RMDL mdls midl 100
+* up, dn of every driver and the preamp's clock: held low
+VLO los 0 0
+RLO los lo 100
+
+* the sampling path, side P (vinp -> topp) and side N (vinn -> topn)
+XBP pvin trk trklo pb8 pb7 pb6 pb5 pb4 pb3 pb2 pb1 pb0 pbd vdd 0 bootswitch
+XBN nvin trk trklo nb8 nb7 nb6 nb5 nb4 nb3 nb2 nb1 nb0 nbd vdd 0 bootswitch
+XCP topp pb8 pb7 pb6 pb5 pb4 pb3 pb2 pb1 pb0 pbd cdac_array
+XCN topn nb8 nb7 nb6 nb5 nb4 nb3 nb2 nb1 nb0 nbd cdac_array
+XTS topp topn vcm tps vdd 0 topswitch
+XRM vref 0 vmid vdd 0 refmid
+* bottom-plate drivers, size = the group's units / 256
+XD8P pb8 lo lo mid8 vref vmid 0 vdd 0 refdrv size=1
+XD7P pb7 lo lo midl vref vmid 0 vdd 0 refdrv size=0.5
+XD6P pb6 lo lo midl vref vmid 0 vdd 0 refdrv size=0.25
+XD5P pb5 lo lo midl vref vmid 0 vdd 0 refdrv size=0.125
+XD4P pb4 lo lo midl vref vmid 0 vdd 0 refdrv size=0.0625
+XD3P pb3 lo lo midl vref vmid 0 vdd 0 refdrv size=0.03125
+XD2P pb2 lo lo midl vref vmid 0 vdd 0 refdrv size=0.015625
+XD1P pb1 lo lo midl vref vmid 0 vdd 0 refdrv size=0.0078125
+XD0P pb0 lo lo midl vref vmid 0 vdd 0 refdrv size=0.00390625
+XDDP pbd lo lo midl vref vmid 0 vdd 0 refdrv size=0.00390625
+XD8N nb8 lo lo mid8 vref vmid 0 vdd 0 refdrv size=1
+XD7N nb7 lo lo midl vref vmid 0 vdd 0 refdrv size=0.5
+XD6N nb6 lo lo midl vref vmid 0 vdd 0 refdrv size=0.25
+XD5N nb5 lo lo midl vref vmid 0 vdd 0 refdrv size=0.125
+XD4N nb4 lo lo midl vref vmid 0 vdd 0 refdrv size=0.0625
+XD3N nb3 lo lo midl vref vmid 0 vdd 0 refdrv size=0.03125
+XD2N nb2 lo lo midl vref vmid 0 vdd 0 refdrv size=0.015625
+XD1N nb1 lo lo midl vref vmid 0 vdd 0 refdrv size=0.0078125
+XD0N nb0 lo lo midl vref vmid 0 vdd 0 refdrv size=0.00390625
+XDDN nbd lo lo midl vref vmid 0 vdd 0 refdrv size=0.00390625
+* the preamp's input on the top plates, its clock held low (reset)
+XPA topp topn pao pan lo vdd 0 preamp
+
+* only what the record and the stress need
+.save v(topp) v(topn) v(vdd) v(trk) v(trklo)
++ v(pvin) v(pb8) v(pb7) v(pb6) v(pb5) v(pb4) v(pb3) v(pb2) v(pb1) v(pb0) v(pbd)
++ v(nvin) v(nb8) v(nb7) v(nb6) v(nb5) v(nb4) v(nb3) v(nb2) v(nb1) v(nb0) v(nbd)
++ v(xbp.ckb8) v(xbp.ck8) v(xbp.bp8) v(xbp.bn8) v(xbp.g8) v(xbp.x8) v(xbp.m8) v(xbp.d8) v(xbp.ckd8)
++ v(xbp.ckbl) v(xbp.ckl) v(xbp.bpl) v(xbp.bnl) v(xbp.glo) v(xbp.xl) v(xbp.ml) v(xbp.dl) v(xbp.ckdl)
++ v(xbn.ckb8) v(xbn.ck8) v(xbn.bp8) v(xbn.bn8) v(xbn.g8) v(xbn.x8) v(xbn.m8) v(xbn.d8) v(xbn.ckd8)
++ v(xbn.ckbl) v(xbn.ckl) v(xbn.bpl) v(xbn.bnl) v(xbn.glo) v(xbn.xl) v(xbn.ml) v(xbn.dl) v(xbn.ckdl)
+
+.control
+* stress maxima are kept in variables, which outlive each run's plot
+let tstop = 0.5u + 64*1.5u
+set vgsmax = 0
+set vgdmax = 0
+set vdsmax = 0
+foreach r 1 0
+  if $r = 1
+    set range = full
+  else
+    set range = low
+  end
+  alterparam rng = $r
+  reset
+  tran 20n 96.5u
+  set run = $curplot
+  * the run must have reached its end, or nothing is recorded
+  let tend = time[length(time)-1]
+  if tend < tstop - 1n
+    echo "thd: the $range range transient stopped at $&tend s"
+    quit 1
+  end
+
+  * bootswitch stress: every MOS of both sides, (drain gate source) as in
+  * ip/bootswitch.spice; 0 is vss
+  foreach s p n
+    set dn = ( v(xb{$s}.ckb8) v(xb{$s}.ckb8) v(xb{$s}.ck8) v(xb{$s}.ck8) v(xb{$s}.bn8) v(vdd) v(xb{$s}.bn8) v(xb{$s}.bn8) v(xb{$s}.g8) v(xb{$s}.x8) v(xb{$s}.x8) v(xb{$s}.x8) v(xb{$s}.g8) v(xb{$s}.m8) v(xb{$s}.d8) v(xb{$s}.ckd8) v(xb{$s}.ckd8) v(xb{$s}.m8) v(xb{$s}.ckbl) v(xb{$s}.ckbl) v(xb{$s}.ckl) v(xb{$s}.ckl) v(xb{$s}.bnl) v(vdd) v(xb{$s}.bnl) v(xb{$s}.bnl) v(xb{$s}.glo) v(xb{$s}.xl) v(xb{$s}.xl) v(xb{$s}.xl) v(xb{$s}.glo) v(xb{$s}.ml) v(xb{$s}.dl) v(xb{$s}.ckdl) v(xb{$s}.ckdl) v(xb{$s}.ml) v({$s}b8) v({$s}b7) v({$s}b6) v({$s}b5) v({$s}b4) v({$s}b3) v({$s}b2) v({$s}b1) v({$s}b0) v({$s}bd) )
+    set gn = ( v(trk) v(trk) v(xb{$s}.ckb8) v(xb{$s}.ckb8) v(xb{$s}.ckb8) v(xb{$s}.g8) v(xb{$s}.g8) v(xb{$s}.ck8) v(xb{$s}.x8) v(xb{$s}.g8) v(xb{$s}.ck8) v(xb{$s}.ck8) v(vdd) v(xb{$s}.ckb8) v(xb{$s}.ckd8) v(xb{$s}.ck8) v(xb{$s}.ck8) v(xb{$s}.ckb8) v(trklo) v(trklo) v(xb{$s}.ckbl) v(xb{$s}.ckbl) v(xb{$s}.ckbl) v(xb{$s}.glo) v(xb{$s}.glo) v(xb{$s}.ckl) v(xb{$s}.xl) v(xb{$s}.glo) v(xb{$s}.ckl) v(xb{$s}.ckl) v(vdd) v(xb{$s}.ckbl) v(xb{$s}.ckdl) v(xb{$s}.ckl) v(xb{$s}.ckl) v(xb{$s}.ckbl) v(xb{$s}.g8) v(xb{$s}.glo) v(xb{$s}.glo) v(xb{$s}.glo) v(xb{$s}.glo) v(xb{$s}.glo) v(xb{$s}.glo) v(xb{$s}.glo) v(xb{$s}.glo) v(xb{$s}.glo) )
+    set sn = ( 0 v(vdd) 0 v(vdd) 0 v(xb{$s}.bp8) v({$s}vin) v({$s}vin) v(xb{$s}.bp8) v(xb{$s}.bn8) v(xb{$s}.bn8) v(vdd) v(xb{$s}.m8) v(xb{$s}.d8) 0 0 v(vdd) v(vdd) 0 v(vdd) 0 v(vdd) 0 v(xb{$s}.bpl) v({$s}vin) v({$s}vin) v(xb{$s}.bpl) v(xb{$s}.bnl) v(xb{$s}.bnl) v(vdd) v(xb{$s}.ml) v(xb{$s}.dl) 0 0 v(vdd) v(vdd) v({$s}vin) v({$s}vin) v({$s}vin) v({$s}vin) v({$s}vin) v({$s}vin) v({$s}vin) v({$s}vin) v({$s}vin) v({$s}vin) )
+    let k = 1
+    while k <= 46
+      let x = vecmax(abs($gn[$&k] - $sn[$&k]))
+      if x > $vgsmax
+        set vgsmax = $&x
+      end
+      let x = vecmax(abs($gn[$&k] - $dn[$&k]))
+      if x > $vgdmax
+        set vgdmax = $&x
+      end
+      let x = vecmax(abs($dn[$&k] - $sn[$&k]))
+      if x > $vdsmax
+        set vdsmax = $&x
+      end
+      let k = k + 1
+    end
+  end
+  if $r = 1
+    let x = vecmax(v(xbp.glo))
+    let y = vecmax(v(xbn.glo))
+    if y > x
+      let x = y
+    end
+    set lsbgate = $&x
+  end
+
+  * held samples: r(6) - 20 ns of each sample, on the 20 ns grid
+  linearize v(topp) v(topn)
+  set lin = $curplot
+  setplot new
+  let idx = vector(64)
+  let held = vector(64)
+  setscale idx
+  let k = 0
+  while k < 64
+    let it = floor((0.5u + (k+1)*1.5u - 20n)/20n + 0.5)
+    let held[k] = {$lin}.v(topp)[it] - {$lin}.v(topn)[it]
+    let k = k + 1
+  end
+  echo "* nakvel thd record: figure thd_{$range}_dbc samples 64 cycles 11" > thd_{$range}.txt
+  set appendwrite
+  set wr_singlescale
+  wrdata thd_{$range}.txt held
+  unset appendwrite
+  let swing = vecmax(held) - vecmin(held)
+  echo "thd: $range range, held differential swing $&swing V peak to peak"
+  setplot $run
+end
+echo "boot_vgs_max_v = $vgsmax"
+echo "boot_vgd_max_v = $vgdmax"
+echo "boot_vds_max_v = $vdsmax"
+echo "boot_lsbgate_full_max_v = $lsbgate"
+.endc
+.end

@@ -1,0 +1,32 @@
+* topswitch -- top-plate switches of Nakvel: TOPP->VCM, TOPN->VCM and TOPP<->TOPN.
+*
+* tps = 1 (from the logic) closes them; tps falls at r(4), the sampling instant
+* (bottom-plate sampling: the top plates open first, with an injection that
+* does not depend on the signal and is equal on both sides).
+*
+* PMOS switches with their n-well tied to VCM (their source side), gate at vss
+* when on and at vdd when off. With the well at vdd instead, the body effect
+* at ss_cold (VCM 0.54 V, Vsb 0.54 V) left a 20 um switch at 66 kohm; with the
+* well at VCM a 16 um / 0.2 um switch is 2.4 kohm at ss_cold (Ron*Ctot about
+* 13 ns, budget 20 ns). Off, the gate sits 0.54-0.66 V above the source, so
+* the channel does not leak (R4); what leaks is the drain junction on the top
+* plate, about 0.1 nA at ff_hot with the plate at 0 V (budget 0.2 nA), which is
+* why the plate side is the shared middle diffusion of two fingers. The top
+* plates swing 0.0-0.71 V, so the plate-to-well junction is forward biased by
+* at most 0.05 V (ff_hot) to 0.1 V (ss_cold, 0 C): no conduction to speak of.
+*
+* The block also carries the on-chip VCM decoupling capacitor.
+.subckt topswitch topp topn vcm tps vdd vss
+* tps through the block's own inverter: g = not tps, low = switches on
+XMIN g tps vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ drives ~70 fF of switch gates in about 1 ns
+XMIP g tps vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ 2x the NMOS for equal edges
+* switches: d = plate (middle diffusion of 2 fingers), s = vcm, well = vcm
+XMSP topp g vcm vcm sg13_lv_pmos w=16u l=0.2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u   $ Ron 2.4 kohm at ss_cold; L 0.2 um for a sharper off state
+XMSN topn g vcm vcm sg13_lv_pmos w=16u l=0.2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u   $ same as XMSP: equal injection on both sides
+XMSH topp g topn vcm sg13_lv_pmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ equalises the plates; narrow, small junctions
+* VCM decoupling on chip: 10 pF (2 Ctot) against the kick when the plates reconnect
+XCVCM vcm vss cap_cmim w=81.6u l=81.6u    $ 1.5 fF/um^2 x 6659 um^2 = 10 pF
+* estimated wire loads
+XWG g 0 cparasitic c=20f      $ gate net spanning both plates' switches
+XWV vcm 0 cparasitic c=30f    $ VCM route into the block
+.ends topswitch

@@ -1,0 +1,159 @@
+`timescale 1ns / 1ps
+// sar_logic: conversion sequencer and successive-approximation register of
+// the Nakvel 10-bit SAR ADC.
+//
+// One conversion is 16 cycles of CLK (4 MHz, 250 ns). Cycle n runs from the
+// rising edge r(n) to r(n+1); f(n) is the falling edge in its middle.
+//
+//   r(0)        RNG registered (the only reader of the pin); drivers of the
+//               sampling groups off: C8 always, C7..C0 and CD in the low
+//               range only (full range: they stay at VMID all conversion);
+//               tps = 1 (top plates at VCM).
+//   f(0)        trk rises (trklo too in the low range): track until f(4).
+//   r(4)        tps falls: the sampling instant.
+//   f(4)        trk, trklo fall.
+//   r(5)        mid = 1 for every group: all bottom plates to VMID.
+//   r(6)..r(15) cclk = CLK for the high half of the cycle (cclk = CLK AND an
+//               enable registered on the falling edge, so it cannot glitch).
+//   f(6)..f(15) the decision D = cmp_n is latched (D9 at f(6) .. D0 at f(15));
+//               on the same falling edge the next cap moves: C8 leaves VMID
+//               at f(6) (up[8] = D9, dn[8] = !D9), C7 at f(7) with D8, ...,
+//               C0 at f(14) with D1. CD stays at VMID.
+//   f(15)       D0 latched; d[9:0] and eoc update. eoc is high for one clock
+//               period (until f(0) of the next conversion); d holds until
+//               the next f(15).
+//   r(16)       = r(0) of the next conversion: up = dn = 0, the sampling
+//               groups' mid = 0, the other groups' mid = 1.
+//
+// Index map: up[8]/dn[8]/mid[9] = C8, ..., up[0]/dn[0]/mid[1] = C0,
+// mid[0] = CD (dummy unit). Per group, up/dn/mid are one-hot, or all zero
+// while that group's segment tracks.
+//
+// Reset and clock rule:
+//   - rst_n low asserts asynchronously (no clock needed) and is the hold
+//     state: tps = 1, trk = trklo = 0, every mid = 1, up = dn = 0, cclk = 0,
+//     eoc = 0, d = 0. The segments are open, all bottom plates sit at VMID,
+//     the top plates at VCM, and the boosters precharge.
+//   - CLK may stop only while rst_n is low.
+//   - rst_n is released synchronously to CLK, at least a setup time before
+//     a rising edge (the benches release it at a falling edge). The first
+//     rising edge with rst_n high is r(0) of the first conversion, which is
+//     valid when rst_n was held low for at least 2 clock cycles.
+//   - rst_n also gates the outputs directly, so the hold state holds from
+//     the first instant of reset even before any flop has seen a reset edge.
+//
+// Decision polarity: D = cmp_n = 1 when TOPP < TOPN, i.e. the differential
+// input is above the threshold under test. cmp_p is the complement of cmp_n
+// and is not used by the sequence.
+
+module sar_logic (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       rng,     // 0: low range (+-0.5 V), 1: full range (+-1 V)
+    /* verilator lint_off UNUSEDSIGNAL */
+    input  logic       cmp_p,   // latch outp, complement of cmp_n (not used)
+    /* verilator lint_on UNUSEDSIGNAL */
+    input  logic       cmp_n,   // latch outn: the decision bit D
+    output logic       tps,     // 1: top plates to VCM
+    output logic       trk,     // C8 segment tracks
+    output logic       trklo,   // C7..C0, CD segments track (low range)
+    output logic       cclk,    // comparator clock
+    output logic [8:0] up,      // group to VREF
+    output logic [8:0] dn,      // group to VREFN
+    output logic [9:0] mid,     // group to VMID (mid[0] = CD)
+    output logic [9:0] d,       // conversion result
+    output logic       eoc      // end of conversion
+);
+
+  // ---------------- rising-edge state ----------------
+  logic       active;   // 0 in reset until r(0) of the first conversion
+  logic [3:0] cnt;      // cycle number n within the conversion
+  logic       rng_q;    // range registered at r(0)
+  logic       tps_q;    // 1 in cycles 0..3
+  logic       conv_q;   // 1 in cycles 5..15: every group driven
+
+  logic [3:0] cnt_next;
+  assign cnt_next = active ? cnt + 4'd1 : 4'd0;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      active <= 1'b0;
+      cnt    <= 4'd0;
+      rng_q  <= 1'b0;
+      tps_q  <= 1'b1;
+      conv_q <= 1'b0;
+    end else begin
+      active <= 1'b1;
+      cnt    <= cnt_next;
+      if (cnt_next == 4'd0) rng_q <= rng;
+      tps_q  <= (cnt_next < 4'd4);
+      conv_q <= (cnt_next >= 4'd5);
+    end
+  end
+
+  // ---------------- falling-edge state ----------------
+  logic       trk_q;    // 1 from f(0) to f(4)
+  logic       trklo_q;  // trk_q in the low range
+  logic       cen_q;    // comparator clock enable, 1 from f(5) to f(15)
+  logic [9:1] sar_q;    // decisions D9..D1 (D0 goes straight into d)
+  logic [8:0] dec_q;    // dec_q[g]: cap Cg has left VMID this conversion
+  logic [9:0] d_q;
+  logic       eoc_q;
+
+  logic       decide;   // this falling edge latches a decision
+  assign decide = active && (cnt >= 4'd6);
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      trk_q   <= 1'b0;
+      trklo_q <= 1'b0;
+      cen_q   <= 1'b0;
+      sar_q   <= '0;
+      dec_q   <= '0;
+      d_q     <= '0;
+      eoc_q   <= 1'b0;
+    end else begin
+      trk_q   <= active && (cnt < 4'd4);
+      trklo_q <= active && (cnt < 4'd4) && !rng_q;
+      cen_q   <= active && (cnt >= 4'd5) && (cnt <= 4'd14);
+      if (decide && cnt <= 4'd14) begin
+        // D(15-n) at f(n); cap C(14-n) moves with it (n = 6..14)
+        sar_q[4'd15 - cnt] <= cmp_n;
+        dec_q[4'd14 - cnt] <= 1'b1;
+      end else if (cnt <= 4'd5) begin
+        dec_q <= '0;   // cleared in f(0)..f(5), before conv_q uses it again
+      end
+      if (active && cnt == 4'd15) begin
+        d_q   <= {sar_q, cmp_n};
+        eoc_q <= 1'b1;
+      end else if (cnt == 4'd0) begin
+        eoc_q <= 1'b0;
+      end
+    end
+  end
+
+  // ---------------- outputs ----------------
+  // run = 0 is the hold state. rst_n also gates the outputs directly, so the
+  // hold state holds from the first instant of reset even in a simulator
+  // that starts its flops at 0 and sees no reset edge (Verilator in d_cosim).
+  logic run;
+  assign run = rst_n & active;
+
+  logic       conv;      // every group driven (cycles 5..15)
+  assign conv = run & conv_q;
+
+  logic [8:0] idle_mid;  // mid of C8..C0 in cycles 0..4: off if the group samples
+  assign idle_mid = {1'b0, {8{rng_q}}};
+
+  assign tps      = tps_q | !run;
+  assign trk      = trk_q & rst_n;
+  assign trklo    = trklo_q & rst_n;
+  assign cclk     = clk & cen_q & rst_n;
+  assign up       = {9{conv}} & dec_q & sar_q;
+  assign dn       = {9{conv}} & dec_q & ~sar_q;
+  assign mid[9:1] = {9{!run}} | (conv ? ~dec_q : idle_mid);
+  assign mid[0]   = !run | conv | rng_q;
+  assign d        = d_q & {10{rst_n}};
+  assign eoc      = eoc_q & rst_n;
+
+endmodule

@@ -1,0 +1,40 @@
+"""tools/bench_times.py: known answers and bad input."""
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+TOOL = Path(__file__).resolve().parents[1] / "tools" / "bench_times.py"
+
+
+def run(*args):
+    return subprocess.run([sys.executable, str(TOOL), *args], capture_output=True, text=True)
+
+
+def make_run(folder, start, end):
+    folder.mkdir(parents=True)
+    for name, t in (("run.sp", start), ("run.log", end)):
+        (folder / name).write_text("x")
+        os.utime(folder / name, (t, t))
+
+
+def test_known_times(tmp_path):
+    make_run(tmp_path / "spec" / "convert" / "tt", 1000, 1300)
+    make_run(tmp_path / "spec" / "offset" / "tt_sample_1", 1000, 1060)
+    make_run(tmp_path / "spec" / "offset" / "tt_sample_2", 1030, 1100)
+    out = run(str(tmp_path))
+    assert out.returncode == 0, out.stderr
+    rows = {line.split()[0]: line.split()[1:] for line in out.stdout.splitlines()[1:]}
+    assert rows["convert"] == ["1", "300", "300"]
+    assert rows["offset"] == ["2", "100", "130"]
+
+
+def test_missing_folder_fails(tmp_path):
+    assert run(str(tmp_path / "none")).returncode == 2
+
+
+def test_incomplete_run_fails(tmp_path):
+    (tmp_path / "spec" / "thd" / "tt").mkdir(parents=True)
+    (tmp_path / "spec" / "thd" / "tt" / "run.sp").write_text("x")
+    out = run(str(tmp_path))
+    assert out.returncode == 2 and "lacks" in out.stderr

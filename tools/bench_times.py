@@ -1,0 +1,56 @@
+#!/usr/bin/env python3
+"""Print each bench's wall time from the run folders that `signoff run` leaves.
+
+Usage: bench_times.py build/signoff/NAME [--markdown]
+
+A run folder (spec/BENCH/CORNER or spec/BENCH/CORNER_sample_N) holds run.sp,
+written when the run starts, and run.log, written until it ends. A bench's
+wall time is from its first run's start to its last run's end; its core time
+is the sum over its runs. A missing folder or a run folder without both files
+is an error (exit 2), never a zero.
+"""
+import sys
+from pathlib import Path
+
+
+def times(root):
+    spec = Path(root) / "spec"
+    if not spec.is_dir():
+        raise SystemExit(f"bench_times: no run folders under {spec}")
+    table = []
+    for bench in sorted(p for p in spec.iterdir() if p.is_dir()):
+        runs = sorted(p for p in bench.iterdir() if p.is_dir())
+        if not runs:
+            raise SystemExit(f"bench_times: {bench} has no run folders")
+        spans = []
+        for run in runs:
+            sp, log = run / "run.sp", run / "run.log"
+            if not (sp.is_file() and log.is_file()):
+                raise SystemExit(f"bench_times: {run} lacks run.sp or run.log")
+            spans.append((sp.stat().st_mtime, log.stat().st_mtime))
+        wall = max(e for _, e in spans) - min(s for s, _ in spans)
+        core = sum(e - s for s, e in spans)
+        table.append((bench.name, len(runs), wall, core))
+    return table
+
+
+def main(argv):
+    if len(argv) < 2 or argv[1].startswith("-"):
+        print(__doc__.strip().splitlines()[2], file=sys.stderr)
+        return 2
+    try:
+        table = times(argv[1])
+    except SystemExit as exc:
+        print(exc, file=sys.stderr)
+        return 2
+    md = "--markdown" in argv
+    print("| bench | runs | wall time (s) | core time (s) |" if md else f"{'bench':<12} {'runs':>5} {'wall s':>8} {'core s':>8}")
+    if md:
+        print("|---|---|---|---|")
+    for name, n, wall, core in table:
+        print(f"| {name} | {n} | {wall:.0f} | {core:.0f} |" if md else f"{name:<12} {n:>5} {wall:>8.0f} {core:>8.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
