@@ -23,9 +23,27 @@ Nakvel comparator block bench: preamp + latch on 5 pF top plates
 *   kickback_peak_lsb: largest excursion for any input (+-100 mV included);
 *   kickback_residual_lsb: largest change left at the end of a cycle.
 *  energy_pj: from vdd over the second cycle, +1 mV, CM 0.25 V.
+* Memory test (as in the converter, where D9 decides a large input and D8,
+* one cycle later, a small residue of the opposite sign): the top plates float
+* and the residue changes between decisions by stepping each 5 pF cap's far
+* terminal (as the array's bottom plates move), 35 ns after clk falls. Eight
+* cycles: a large input (+-250 mV), then an opposite residue of 0.5 mV, the
+* large input again, 0.25 mV, again, 0.1 mV, again, 0.03 mV; both signs, both
+* CMs. The steps are calibrated by a first two-cycle run (the 5 pF see the
+* preamp's gate capacitance, so a step couples by ~0.985, and the first
+* decision's kick stays on the plates); each decision is judged against the
+* residue measured on the plates just before its clk rise.
+*  wrong_decisions also counts the large inputs and the 0.5 mV and 0.25 mV
+*   residues of the memory test.
+*  memory_mv: the smallest opposite residue of the ladder decided right (with
+*   every larger one right too), over all four sequences: an upper bound of
+*   the bias a large decision leaves on the next one.
 
 .param vcmi=0.25 vdi=1m
 .param opi={vdi > 0 ? 0 : vdd}
+* far-terminal levels of the topp cap in the memory test's small cycles
+* (the topn cap's far terminal takes the opposite level); 0 elsewhere
+.param u1=0 u2=0 u3=0 u4=0
 
 * supply and clock through their source impedances
 VDD vdds 0 {vdd}
@@ -34,8 +52,15 @@ VCLK clks 0 PULSE(0 {vdd} 20n 0.5n 0.5n 124.5n 250n)
 RCLK clks clk 100
 
 * top plates: 5 pF each (57.7 um square MIM: 1.5 fF/um2 x 3329 um2 + edge)
-XCTP topp 0 cap_cmim w=57.7u l=57.7u
-XCTN topn 0 cap_cmim w=57.7u l=57.7u
+XCTP topp bp cap_cmim w=57.7u l=57.7u
+XCTN topn bn cap_cmim w=57.7u l=57.7u
+* their far terminals (the array's bottom plates): at 0 V, stepped by the
+* memory test 35 ns after clk falls, 1 ns edges, through 1 ohm (a kick's
+* current through a larger resistance would show on the plates as kickback)
+VBP bps 0 PWL(0 0 180n 0 181n {u1} 430n {u1} 431n 0 680n 0 681n {u2} 930n {u2} 931n 0 1180n 0 1181n {u3} 1430n {u3} 1431n 0 1680n 0 1681n {u4})
+RBP bps bp 1
+VBN bns 0 PWL(0 0 180n 0 181n {-u1} 430n {-u1} 431n 0 680n 0 681n {-u2} 930n {-u2} 931n 0 1180n 0 1181n {-u3} 1430n {-u3} 1431n 0 1680n 0 1681n {-u4})
+RBN bns bn 1
 
 * the comparator
 Xpre topp topn pop pon clk vdda 0 preamp
@@ -137,6 +162,98 @@ foreach cm 0.25 0.43
     end
     destroy all
   end
+end
+* memory test
+set memmax = 0
+set membad = 0
+foreach cm 0.25 0.43
+  foreach sg 1 -1
+    alterparam vcmi = $cm
+    let vd1 = 0.25 * $sg
+    alterparam vdi = $&vd1
+    set vd1s = $&vd1
+    * nominal far-terminal level for an opposite residue r: -sg(0.25+r)/(2 x 0.985)
+    let ua = -$sg * (0.25 + 0.5e-3) / 1.97
+    alterparam u1 = $&ua
+    alterparam u2 = 0
+    alterparam u3 = 0
+    alterparam u4 = 0
+    reset
+    tran 0.05n 400n
+    let vdt = v(topp) - v(topn)
+    let ra = -1
+    meas tran ra find vdt at=269n
+    if ra = -1
+      echo measurement failed: memory test calibration, cm=$cm sign=$sg
+      set membad = 1
+    end
+    let cal = (-$sg * 0.5e-3 - ra) / 1.97
+    let uu = -$sg * (0.25 + 0.5e-3) / 1.97 + cal
+    alterparam u1 = $&uu
+    let uu = -$sg * (0.25 + 0.25e-3) / 1.97 + cal
+    alterparam u2 = $&uu
+    let uu = -$sg * (0.25 + 0.1e-3) / 1.97 + cal
+    alterparam u3 = $&uu
+    let uu = -$sg * (0.25 + 0.03e-3) / 1.97 + cal
+    alterparam u4 = $&uu
+    destroy all
+    reset
+    tran 0.05n 1900n
+    let vsup = v(vdda)[0]
+    let vdt = v(topp) - v(topn)
+    * smallest ladder residue decided right with every larger one right
+    set smallok = 1e3
+    set chain = 1
+    foreach j 0 1 2 3 4 5 6 7
+      let tr0 = 19e-9 + 250e-9 * $j
+      let tdc = 144e-9 + 250e-9 * $j
+      let rr = 0
+      let op_at = -1
+      let on_at = -1
+      meas tran rr find vdt at=$&tr0
+      meas tran op_at find v(outp) at=$&tdc
+      meas tran on_at find v(outn) at=$&tdc
+      let okp = (rr gt 0) and (op_at gt 0.9*vsup) and (on_at lt 0.1*vsup)
+      let okn = (rr lt 0) and (on_at gt 0.9*vsup) and (op_at lt 0.1*vsup)
+      let ok = okp or okn
+      let rmv = abs(rr) * 1e3
+      if $j = 0 or $j = 2 or $j = 4 or $j = 6
+        if ok eq 0
+          echo wrong decision, memory test: cm=$cm large=$vd1s cycle=$j residue_mv=$&rmv
+          let nw = $nwrong + 1
+          set nwrong = $&nw
+        end
+      else
+        if (rr * $sg) gt 0
+          echo memory test: residue has the large input's sign, cm=$cm cycle=$j residue_mv=$&rmv
+          set membad = 1
+        end
+        if ($j = 1 or $j = 3) and (ok eq 0)
+          echo wrong decision, memory test: cm=$cm large=$vd1s cycle=$j residue_mv=$&rmv
+          let nw = $nwrong + 1
+          set nwrong = $&nw
+        end
+        if ($chain = 1) and (ok ne 0)
+          set smallok = $&rmv
+        else
+          set chain = 0
+        end
+        echo memory test: cm=$cm large=$vd1s cycle=$j residue_mv=$&rmv right=$&ok
+      end
+    end
+    if $smallok gt 999
+      echo memory test: 0.5 mV opposite residue decided wrong, cm=$cm large=$vd1s
+      set membad = 1
+    else
+      if $smallok gt $memmax
+        set memmax = $smallok
+      end
+    end
+    destroy all
+  end
+end
+if $membad = 0
+  echo memory_mv = $memmax
 end
 if $bad = 0
   echo window_low_ns = $twin_low

@@ -40,7 +40,7 @@ XMI1P8 ckb8 trk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=
 XMI2N8 ck8 ckb8 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMI2P8 ck8 ckb8 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * Cboot: 20 um x 20 um, about 0.60 pF, ~8x the boosted gate node (switch gate ~25 fF,
-* booster devices and wire ~50 fF): gate drive about 0.85*vdd, and the gate's
+* booster devices and wire ~50 fF): gate drive 0.90-0.95*vdd, and the gate's
 * ground-referred part (junctions, wire) leaves Vgs within 10% over the input
 * range (with 16 um x 16 um the LSB-half gate lost 9.7% from vin 0.04 to 1.04 V)
 XCB8 bp8 bn8 cap_cmim w=20u l=20u
@@ -76,12 +76,15 @@ XMX3_8 x8 ck8 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68
 XMCAS8 g8 vdd m8 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMDIS8 m8 ckb8 d8 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMDIT8 d8 ckd8 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* delay inverter from ck8: weak long-channel devices (0.15/2 um PMOS, 0.15/1 um
-* NMOS) make ckd8 rise ~0.4 ns (ff_hot) to ~2 ns (ss_cold) after ck8 falls;
-* bn8 reaches vss in ~0.3 ns. Its fall at track start only ends the (already
-* open, ckb8 low) discharge path.
-XMD1N8 ckd8 ck8 vss vss sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMD1P8 ckd8 ck8 vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* delay inverter from ck8: a narrow 0.15/0.5 um PMOS charging a 24 fF MIM makes
+* ckd8 rise ~0.5 ns (ff_hot) to ~2 ns (ss_cold) after ck8 falls, while bn8
+* reaches vss in ~0.3 ns. The MIM also swamps the input's coupling: with
+* long-channel devices alone on a ~1 fF node, ck8's edges kicked ckd8 0.5 V
+* beyond the rails. Its fall at track start only ends the (already open,
+* ckb8 low) discharge path.
+XMD1N8 ckd8 ck8 vss vss sg13_lv_nmos w=0.15u l=0.25u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMD1P8 ckd8 ck8 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XCD8 ckd8 vss cap_cmim w=4u l=4u
 * lifts m8 to vdd in track so the cascode's Vds stays at g8 - vdd = vin: minimum W
 XMPU8 m8 ckb8 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
@@ -103,14 +106,16 @@ XMX3_L xl ckl vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68
 XMCASL glo vdd ml vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMDISL ml ckbl dl vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMDITL dl ckdl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMD1NL ckdl ckl vss vss sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMD1PL ckdl ckl vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMD1NL ckdl ckl vss vss sg13_lv_nmos w=0.15u l=0.25u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMD1PL ckdl ckl vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XCDL ckdl vss cap_cmim w=4u l=4u
 XMPUL ml ckbl vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * ---------------- segment switches: NMOS vin -> bk, bulk vss ----------------
-* C8, 256 units (2.5 pF): 12.8 um, about 100 ohm at ss_cold -> Ron*C ~ 0.3 ns (budget 1 ns)
+* C8, 256 units (2.5 pF): 12.8 um, 61-96 ohm at ss_cold over vin 0.04-1.04 V
+* -> Ron*C <= 0.27 ns with caps wcs (budget 1 ns, 380 ohm)
 XMSW8 b8 g8 vin vss sg13_lv_nmos w=12.8u l=0.13u ng=1 as=4.352p ad=4.352p ps=26.28u pd=26.28u
-* C7, 128 units: 6.4 um (same Ron*C as C8)
+* C7, 128 units: 6.4 um (same Ron*C as C8: <= 233 ohm at ss_cold, 0.32 ns)
 XMSW7 b7 glo vin vss sg13_lv_nmos w=6.4u l=0.13u ng=1 as=2.176p ad=2.176p ps=13.48u pd=13.48u
 * C6, 64 units: 3.2 um
 XMSW6 b6 glo vin vss sg13_lv_nmos w=3.2u l=0.13u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u

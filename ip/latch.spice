@@ -7,7 +7,7 @@
 * gate on xn/xp loads them by its state: hysteresis).
 .subckt latch inp inn outp outn clk vdd vss
 * clock buffer (cclk from the logic): ck = clk, ckb its inverse
-XMI1 ckb clk vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u     $ drives the second inverter only
+XMI1 ckb clk vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u     $ drives the second inverter and the ten stack-reset gates (~3 fF)
 XMI2 ckb clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u     $ 2x the NMOS
 XMI3 ck ckb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u      $ drives tail and four precharge gates (~10 fF)
 XMI4 ck ckb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u      $ 2x the NMOS
@@ -32,6 +32,21 @@ XM2C s2b inn s2c vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 XM2D s2c inn s2d vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ segment
 XM2E s2d inn s2e vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ segment
 XM2F s2e inn tl vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ segment
+* stack reset: while clk is low the stacks are off (the preamp outputs sit at
+* vss) and their inner nodes would float and keep the last decision (the
+* winner's stack discharged and pulled below vss by its falling gates, the
+* loser's not): a bias toward the last decision at the next one. Each inner
+* node is tied to vss while clk is low, so every decision starts alike.
+XMZ1A s1a ckb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ minimum: clears ~2 fF in < 1 ns, adds ~0.2 fF
+XMZ1B s1b ckb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ minimum: clears ~2 fF in < 1 ns, adds ~0.2 fF
+XMZ1C s1c ckb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ minimum: clears ~2 fF in < 1 ns, adds ~0.2 fF
+XMZ1D s1d ckb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ minimum: clears ~2 fF in < 1 ns, adds ~0.2 fF
+XMZ1E s1e ckb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ minimum: clears ~2 fF in < 1 ns, adds ~0.2 fF
+XMZ2A s2a ckb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ minimum: clears ~2 fF in < 1 ns, adds ~0.2 fF
+XMZ2B s2b ckb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ minimum: clears ~2 fF in < 1 ns, adds ~0.2 fF
+XMZ2C s2c ckb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ minimum: clears ~2 fF in < 1 ns, adds ~0.2 fF
+XMZ2D s2d ckb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ minimum: clears ~2 fF in < 1 ns, adds ~0.2 fF
+XMZ2E s2e ckb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ minimum: clears ~2 fF in < 1 ns, adds ~0.2 fF
 * cross-coupled inverters: xn falls when inp > inn
 XM3 xn xp p1 vss sg13_lv_nmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u               $ regeneration; L=0.2u for matching at small area
 XM4 xp xn p2 vss sg13_lv_nmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u               $ same as XM3

@@ -36,6 +36,79 @@ netlists of ip/ with estimated wire loads; nothing is drawn yet.
   the input up to 1.16 V, which rules out a PMOS with its well at VREF, and a
   PMOS with its well at VDD is nearly off at 0.5 V at ss_cold.
 
+## Sampling switch (ip/bootswitch.spice)
+
+- **Failed:** Cboot's bottom plate dipped to -0.30 V at track start, putting
+  1.5 V on mx2, mx3 and ms1 (tt). **Cause:** the rising gate draws charge
+  through Cboot while the bottom plate floats, before ms1 conducts. **Fix:**
+  an NMOS gated by the (unboosted) clock ties the bottom plate to vin, 0.7 um;
+  at 1 um the top plate overshot instead (1.44 V on mpchg and ms2, ff_hot).
+- **Failed:** the gate-discharge cascode saw 1.67 V at track end (tt).
+  **Cause:** the lower NMOS pulled the middle node down while the gate was
+  still boosted. **Fix:** the lower pair conducts only when ckb and a delayed
+  clock are both high, and the bottom-plate NMOS and the cascode are 2 um, so
+  the boosted level falls with Cboot first.
+- **Failed:** the delay inverter's output was kicked 0.5 V beyond the rails
+  (1.71 V of stress, tt). **Cause:** long-channel devices on a node of about
+  1 fF couple the clock edges through. **Fix:** a 0.15/0.5 um PMOS, a
+  0.15/0.25 um NMOS and a 24 fF MIM on that node.
+- **Failed:** the LSB half's gate drive fell 9.7 % over the input range at
+  ss_cold with a 16 x 16 um Cboot, once the extra junctions were added.
+  **Fix:** 20 x 20 um Cboot (0.6 pF): 6.2 % (budget 10 %).
+- **Failed:** the thd bench's stress maxima were lost between its two runs.
+  **Cause:** vectors die with their plot (as in the offset bench). **Fix:**
+  control variables.
+- Largest stress at ff_hot 1.421 V (limit 1.45), on the discharge pair's upper
+  NMOS: the node between the pair dips about 0.1 V below vss when the delayed
+  clock falls (thd, ff_hot, schematic).
+
+## Comparator (ip/preamp.spice, ip/latch.spice)
+
+- **Failed:** 16 wrong decisions at +-0.25 mV (comparator bench, tt).
+  **Cause:** hysteresis: NAND SR gates sat directly on the latch's internal
+  nodes, and their load depended on the held state. **Fix:** an inverter on
+  each node, then an SR latch of NOR gates.
+- **Failed:** 0.76 pJ a decision. **Cause:** after the decision the preamp
+  outputs ran on to vdd, because the tail node follows them up once the pair
+  cuts off. **Fix:** a detector that opens the tail when either output passes
+  about 0.5 V; a first static version drew about 4 uA of crowbar current and
+  was replaced by a precharged dynamic node.
+- **Failed:** preamp gain only 5.5 at tt. **Cause:** the latch fired at about
+  0.26 V of preamp output, since the kit's long NMOS has a threshold of only
+  about 0.3 V. **Fix:** the latch's inputs are stacks of six short,
+  higher-threshold NMOS, which also average their mismatch (about 6.2 mV
+  sigma, budget 8).
+- **Failed:** ss_cold too slow and ff_hot gain too low at once. **Cause:** the
+  tail current spreads widely over corners; tying the pair's n-well to the
+  tail let the tail's start-up couple into the outputs (ff_hot gain 6.7).
+  **Fix:** well back at vdd, a higher firing level, a 46 fF load and a
+  stronger current limiter: gain >= 9.2 everywhere, ss_cold resolves 0.25 mV
+  in 47.7 ns (comparator bench, three corners, before the memory fix below).
+- **Failed:** the convert bench read the centres of codes 256 and 767 as 255
+  and 768 in both ranges (convert, tt, schematic). **Cause:** a memory in the
+  latch: the inner nodes of its six-transistor input stacks were never reset;
+  after a +-250 mV decision the winning stack's nodes sat 0.13-0.18 V below
+  vss and the other's up to +0.1 V, so the next decision favoured the same
+  side by more than 0.5 mV. **Fix:** minimum NMOS switches tie every inner
+  stack node to vss while clk is low. The comparator bench gained a memory
+  test (a +-250 mV decision, then an opposite residue of 0.5, 0.25, 0.1 and
+  0.03 mV on floating 5 pF plates): 8 wrong decisions before, 0 after, with
+  the bias left below 0.035 mV (comparator, tt).
+- **Failed:** the kT/C check of the noise bench reads 1.39 (limit 0.9-1.1).
+  **Cause:** the kit's sg13_lv_pmos model gives about 1.9 times the thermal
+  noise power of a resistor at Vds = 0 (a lone PMOS switch on 5 pF at 85 C:
+  43.3 uV against 31.4 uV for a resistor and 31.8 uV for an NMOS; also at
+  L = 2 um). **Not fixed:** the PMOS top switch is kept for R4; the bench
+  prints a plain-resistor reference (1.02) to show its integration is right,
+  and noise_low uses the larger simulated value. The row stays in
+  signoff/pending.
+- Bench traps: `<`, `>` and `|` in `.control` are taken as redirections (use
+  lt, gt, or); a `.save` line leaves `.noise` with no data; 1 GH fixture
+  inductors gave "timestep too small" (10 mH now).
+- **Failed:** the memory test's first version read kickback 0.235 LSB. **Cause:**
+  the plates' far terminals were driven through 100 ohm, so the kick current
+  moved them. **Fix:** 1 ohm.
+
 ## Benches
 
 - **Failed:** the offset bench printed no figure. **Cause:** an ngspice
@@ -48,6 +121,10 @@ netlists of ip/ with estimated wire loads; nothing is drawn yet.
   D9 the nine LSB-half groups always move together, so the bench ties their
   bottom plates per side and drives them with one refdrv of the half's total
   size: 1.0 minute a sample (signoff sim offset, tt, no mismatch).
+- **Failed:** the convert bench read every code as empty. **Cause:** `>` inside
+  `let` is an output redirection in ngspice's control language. **Fix:** `gt`;
+  and a negative marker in `compose` merged with the number before it
+  (1022 -1 read 1021): the marker is now 2000.
 - The convert bench's `tran 1n` forced 1 ns steps over 90 us; `tran 5n`
   lets the edges' breakpoints set the fine steps.
 
