@@ -83,59 +83,73 @@ let span = 0
 let lo = 0
 let hi = 0
 let tend = 0
+let dec = 0
 let rsel = 0
 while rsel < 2
   alterparam rngsel = $&rsel
   let span = 32m*(1+rsel)
   let lo = -span
   let hi = span
+* steps 0-8: the binary search; 9 and 10: the sample checked against itself,
+* 4 search steps below and above the threshold found
   let n = 0
-  while n < 9
-    let vt = (lo+hi)/2
+  while n < 11
+    if n lt 9
+      let vt = (lo+hi)/2
+    end
+    if n = 9
+      let offv = (lo+hi)/2
+      if abs(offv) > 0.98*span
+        echo "ERROR: the search ended at its span's edge ($&offv V)"
+        quit 1
+      end
+      let vt = offv - 4*span/256
+    end
+    if n = 10
+      let vt = offv + 4*span/256
+    end
     alterparam vind = $&vt
     reset
     tran 10n 1.12u
     let tend = time[length(time)-1]
-    if tend < 1.119u
-      echo "ERROR: transient stopped at $&tend"
-      quit 1
+    if tend lt 1.119u
+* a numerical stop ("timestep too small"): the same sample once more at a
+* tenfold tighter reltol; a second stop is an error
+      echo "note: transient stopped at $&tend; repeated at reltol 1e-5"
+      reset
+      option reltol=1e-5
+      tran 10n 1.12u
+      let tend = time[length(time)-1]
+      if tend lt 1.119u
+        echo "ERROR: transient stopped at $&tend"
+        quit 1
+      end
     end
     meas tran dd find v(cmpn) at=1.11u
     meas tran de find v(cmpp) at=1.11u
-    if abs(dd - de) < 0.5
+    if abs(dd - de) lt 0.5
       echo "ERROR: the latch's outputs are not complementary at the read time"
       quit 1
     end
-    if dd > de
-      let hi = vt
-    else
-      let lo = vt
+    let dec = dd gt de
+    if n lt 9
+      if dec = 1
+        let hi = vt
+      else
+        let lo = vt
+      end
+    end
+    if n = 9
+      if dec = 1
+        let misses = misses + 1
+      end
+    end
+    if n = 10
+      if dec = 0
+        let misses = misses + 1
+      end
     end
     let n = n + 1
-  end
-  let offv = (lo+hi)/2
-  if abs(offv) > 0.98*span
-    echo "ERROR: the search ended at its span's edge ($&offv V)"
-    quit 1
-  end
-* the sample checked against itself, 4 steps below and above the threshold
-  let vt = offv - 4*span/256
-  alterparam vind = $&vt
-  reset
-  tran 10n 1.12u
-  meas tran dd find v(cmpn) at=1.11u
-  meas tran de find v(cmpp) at=1.11u
-  if dd > de
-    let misses = misses + 1
-  end
-  let vt = offv + 4*span/256
-  alterparam vind = $&vt
-  reset
-  tran 10n 1.12u
-  meas tran dd find v(cmpn) at=1.11u
-  meas tran de find v(cmpp) at=1.11u
-  if dd < de
-    let misses = misses + 1
   end
   let offmv = 1000*offv
   if rsel = 0

@@ -11,9 +11,9 @@ def run(*args):
     return subprocess.run([sys.executable, str(TOOL), *args], capture_output=True, text=True)
 
 
-def make_run(folder, start, end):
+def make_run(folder, start, end, log="run.log"):
     folder.mkdir(parents=True)
-    for name, t in (("run.sp", start), ("run.log", end)):
+    for name, t in ((log + ".cmd", start), (log, end)):
         (folder / name).write_text("x")
         os.utime(folder / name, (t, t))
 
@@ -22,11 +22,13 @@ def test_known_times(tmp_path):
     make_run(tmp_path / "spec" / "convert" / "tt", 1000, 1300)
     make_run(tmp_path / "spec" / "offset" / "tt_sample_1", 1000, 1060)
     make_run(tmp_path / "spec" / "offset" / "tt_sample_2", 1030, 1100)
+    make_run(tmp_path / "spec" / "logic" / "tt", 1200, 1201, log="command.log")
     out = run(str(tmp_path))
     assert out.returncode == 0, out.stderr
     rows = {line.split()[0]: line.split()[1:] for line in out.stdout.splitlines()[1:]}
     assert rows["convert"] == ["1", "300", "300"]
     assert rows["offset"] == ["2", "100", "130"]
+    assert rows["logic"] == ["1", "1", "1"]
 
 
 def test_missing_folder_fails(tmp_path):
@@ -35,6 +37,6 @@ def test_missing_folder_fails(tmp_path):
 
 def test_incomplete_run_fails(tmp_path):
     (tmp_path / "spec" / "thd" / "tt").mkdir(parents=True)
-    (tmp_path / "spec" / "thd" / "tt" / "run.sp").write_text("x")
+    (tmp_path / "spec" / "thd" / "tt" / "run.log.cmd").write_text("x")
     out = run(str(tmp_path))
     assert out.returncode == 2 and "lacks" in out.stderr

@@ -3,11 +3,13 @@
 
 Usage: bench_times.py build/signoff/NAME [--markdown]
 
-A run folder (spec/BENCH/CORNER or spec/BENCH/CORNER_sample_N) holds run.sp,
-written when the run starts, and run.log, written until it ends. A bench's
-wall time is from its first run's start to its last run's end; its core time
-is the sum over its runs. A missing folder or a run folder without both files
-is an error (exit 2), never a zero.
+A run folder (spec/BENCH/CORNER or spec/BENCH/CORNER_sample_N) holds the
+command line, written when the run starts (run.log.cmd for a deck,
+command.log.cmd for a command bench), and the log, written until it ends
+(run.log or command.log). A bench's wall time is from its first run's start
+to its last run's end; its core time is the sum over its runs. A missing
+folder or a run folder without a command line and its log is an error
+(exit 2), never a zero.
 """
 import sys
 from pathlib import Path
@@ -24,10 +26,12 @@ def times(root):
             raise SystemExit(f"bench_times: {bench} has no run folders")
         spans = []
         for run in runs:
-            sp, log = run / "run.sp", run / "run.log"
-            if not (sp.is_file() and log.is_file()):
-                raise SystemExit(f"bench_times: {run} lacks run.sp or run.log")
-            spans.append((sp.stat().st_mtime, log.stat().st_mtime))
+            pairs = [(run / f"{log}.cmd", run / log) for log in ("run.log", "command.log")]
+            found = [(cmd, log) for cmd, log in pairs if cmd.is_file() and log.is_file()]
+            if len(found) != 1:
+                raise SystemExit(f"bench_times: {run} lacks a command line and its log (run.log or command.log)")
+            cmd, log = found[0]
+            spans.append((cmd.stat().st_mtime, log.stat().st_mtime))
         wall = max(e for _, e in spans) - min(s for s, _ in spans)
         core = sum(e - s for s, e in spans)
         table.append((bench.name, len(runs), wall, core))

@@ -54,7 +54,40 @@ boosters precharging); hold it at least 2 clock cycles after the clock
 
 ## Results
 
-RESULTS_TABLE
+Figures of the last whole `signoff run` (CI), on the schematic netlists
+(hand-written, estimated wire loads; nothing is drawn or extracted yet).
+"Worst" is over the corners tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, slow
+passives) and ff_hot (1.32 V, 85 C, fast passives); the model rows wait for
+the error-and-noise model. Every unmet row is in signoff/pending.
+
+| row | limit | tt | worst (corner) | bench, netlist | status |
+|---|---|---|---|---|---|
+| convert_tt: worst code error, 8 codes a range + R3/R4/R6 cases | <= 1 LSB | 0 | - | convert, schematic | met |
+| convert: the same at every corner | <= 1 LSB | 0 | 1 (ff_hot: codes 1 and 1022 read 0 and 1023) | convert, schematic | met |
+| power, analog and reference, 250 kS/s | <= 50 uW | 2.40 | - | convert, schematic | met |
+| noise_low, input-referred, 85 C (estimate from .noise) | <= 0.30 mV rms | 0.191 | 0.217 (ff_hot) | noise, schematic | met |
+| offset_low, sigma of 30 samples | <= 3 mV | OFFSET_LOW_TT | OFFSET_LOW_WORST | offset, schematic | OFFSET_LOW_STATUS |
+| offset_full, sigma of 30 samples | <= 6 mV | OFFSET_FULL_TT | OFFSET_FULL_WORST | offset, schematic | OFFSET_FULL_STATUS |
+| thd_full, held signal, -1 dBFS, 114.6 kHz | <= -70 dBc | -107.1 | -104.3 (ff_hot) | thd, schematic | met |
+| logic_reset: outputs unknown after reset | 0 | 0 | - | logic (Icarus) | met |
+| dnl, inl, sndr (both ranges), model_agreement | spec | - | - | model (not built) | pending |
+| logic_bench, flow_violations, flow_setup, flow_hold | spec | - | - | not built | pending |
+
+The project's own rows (signoff/nakvel.toml):
+
+| row | limit | tt | worst (corner) | bench | status |
+|---|---|---|---|---|---|
+| offset_repeat: each sample's search checked against itself | 0 misses | OFFSET_REPEAT_TT | OFFSET_REPEAT_WORST | offset | OFFSET_REPEAT_STATUS |
+| noise_ktc_check: top-plate kT/C from .noise over sqrt(kT/C) | 0.9-1.1 | 1.39 | 1.39 | noise | unmet (kit's PMOS noise model; pending) |
+| comparator gain, low / full range common mode | >= 8 | 12.6 / 12.6 | 9.21 / 9.16 (ff_hot) | comparator | met |
+| comparator resolve time, 0.25 mV | <= 50 ns | 23.4 | 47.3 (ss_cold) | comparator | met |
+| comparator wrong decisions, incl. after a +-250 mV decision | 0 | 0 | 0 | comparator | met |
+| comparator kickback near balance | <= 0.1 LSB | 0.095 | 0.098 (ss_cold) | comparator | met |
+
+Other figures from the same runs: thd_low_dbc -106.6 dBc at tt, -101.9 at
+ff_hot (thd); bootswitch stress max |Vgs|, |Vgd|, |Vds| 1.41 / 1.39 / 1.42 V
+at ff_hot (limit 1.45; thd); comparator energy 0.23 pJ a decision at tt;
+Ctot 5.0 pF and Cp 238 fF a side (a = 0.954; noise, tt).
 
 ## Commands
 

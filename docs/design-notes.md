@@ -158,6 +158,16 @@ netlists of ip/ with estimated wire loads; nothing is drawn yet.
   rises; sample 25 at 1.02 us, as cclk rises), so the offset rows had no
   figure. **Cause:** a numerical corner of gear integration at reltol 1e-4
   with the default abstol (1 pA); any of trap, gmin 1e-15 or abstol 1e-13
-  let both samples through. **Fix:** `abstol=1e-13` in [spice] options, a
-  stricter tolerance (no element added to the circuit). Both samples then
-  gave figures (plain ngspice on signoff's run decks of those samples).
+  let both samples through. **First fix:** `abstol=1e-13` in [spice]
+  options, a stricter tolerance (no element added to the circuit).
+- **Failed again:** with the latch's stack-reset switches, 14 of 90 samples
+  of the offset bench (11 of them at ss_cold) stopped the same way during a
+  decision (1.01-1.07 us) in the first whole signoff run. Trap integration,
+  gmin 1e-15 and a 10 pF VDD decap each left some samples stopping;
+  trtol 1, reltol 1e-5 or chgtol 1e-16 each let ss_cold sample 1 through,
+  all with the same figures (0.3125 / 0.625 mV), and trtol 1 let six more of
+  the failed samples through (plain ngspice on signoff's run decks of those
+  samples). **Fix:** `trtol=1` beside abstol in [spice] options (the convert
+  bench already ran at trtol 1, which XSPICE sets), and the offset bench
+  repeats a transient that stops once at reltol 1e-5 before it gives up with
+  an error; every repeat is noted in its log.
