@@ -66,8 +66,8 @@ the error-and-noise model. Every unmet row is in signoff/pending.
 | convert: the same at every corner | <= 1 LSB | 0 | 1 (ff_hot: codes 1 and 1022 read 0 and 1023) | convert, schematic | met |
 | power, analog and reference, 250 kS/s | <= 50 uW | 2.40 | - | convert, schematic | met |
 | noise_low, input-referred, 85 C (estimate from .noise) | <= 0.30 mV rms | 0.191 | 0.217 (ff_hot) | noise, schematic | met |
-| offset_low, sigma of 30 samples | <= 3 mV | OFFSET_LOW_TT | OFFSET_LOW_WORST | offset, schematic | OFFSET_LOW_STATUS |
-| offset_full, sigma of 30 samples | <= 6 mV | OFFSET_FULL_TT | OFFSET_FULL_WORST | offset, schematic | OFFSET_FULL_STATUS |
+| offset_low, sigma of 30 samples | <= 3 mV | 0.99 | 1.18 (ff_hot) | offset, schematic | met |
+| offset_full, sigma of 30 samples | <= 6 mV | 2.00 | 2.37 (ff_hot) | offset, schematic | met |
 | thd_full, held signal, -1 dBFS, 114.6 kHz | <= -70 dBc | -107.1 | -104.3 (ff_hot) | thd, schematic | met |
 | logic_reset: outputs unknown after reset | 0 | 0 | - | logic (Icarus) | met |
 | dnl, inl, sndr (both ranges), model_agreement | spec | - | - | model (not built) | pending |
@@ -77,7 +77,7 @@ The project's own rows (signoff/nakvel.toml):
 
 | row | limit | tt | worst (corner) | bench | status |
 |---|---|---|---|---|---|
-| offset_repeat: each sample's search checked against itself | 0 misses | OFFSET_REPEAT_TT | OFFSET_REPEAT_WORST | offset | OFFSET_REPEAT_STATUS |
+| offset_repeat: each sample's search checked against itself | 0 misses | 0 of 30 | 0 of 90 | offset | met |
 | noise_ktc_check: top-plate kT/C from .noise over sqrt(kT/C) | 0.9-1.1 | 1.39 | 1.39 | noise | unmet (kit's PMOS noise model; pending) |
 | comparator gain, low / full range common mode | >= 8 | 12.6 / 12.6 | 9.21 / 9.16 (ff_hot) | comparator | met |
 | comparator resolve time, 0.25 mV | <= 50 ns | 23.4 | 47.3 (ss_cold) | comparator | met |
