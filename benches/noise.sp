@@ -93,8 +93,10 @@ LX2 x2s xll.xp 10m
 VREFS vrefs 0 DC {vref} AC 1
 RREF vrefs vrefa 100
 Xrm vrefa 0 vmid vdda 0 refmid
-XAP tp vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid cdac_array
-XAN tn vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid cdac_array
+XAP tp vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid 0 cdac_array
+XAN tn vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid 0 cdac_array
+XWTP tp 0 cparasitic c=150f   $ top-plate trunks, as at the top level
+XWTN tn 0 cparasitic c=150f
 VCMS vcms 0 {vdd/2}
 RVCM vcms vcm 100
 VTPS tpss 0 {vdd}
@@ -104,15 +106,19 @@ Xpd tp tn pdp pdn ckl vdda 0 preamp
 
 * ---- (d1) reference for the integration: the same plates, a plain 2 kohm
 *      resistor from each plate to VCM in place of the top switch
-XAP1 tr1 vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid cdac_array
-XAN1 tr2 vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid cdac_array
+XAP1 tr1 vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid 0 cdac_array
+XAN1 tr2 vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid 0 cdac_array
+XWT1 tr1 0 cparasitic c=150f
+XWT2 tr2 0 cparasitic c=150f
 RRP tr1 vcm 2k
 RRN tr2 vcm 2k
 Xpr tr1 tr2 prp prn ckl vdda 0 preamp
 
 * ---- (d2) the same, top switch off (conversion): the whole top-plate net, Ctot + Cp
-XAP2 tp2 vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid cdac_array
-XAN2 tn2 vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid cdac_array
+XAP2 tp2 vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid 0 cdac_array
+XAN2 tn2 vmid vmid vmid vmid vmid vmid vmid vmid vmid vmid 0 cdac_array
+XWT3 tp2 0 cparasitic c=150f
+XWT4 tn2 0 cparasitic c=150f
 VTPO tpos 0 0
 RTPO tpos tpo 100
 Xts2 tp2 tn2 vcm tpo vdda 0 topswitch
@@ -126,8 +132,7 @@ ITN 0 tn2 DC 0 AC 1 180
 * ---- (e) Ctot: all bottom plates of one array driven, top plate held
 VBE be 0 DC 0.25 AC 1
 VTE te 0 DC {vdd/2}
-XAE te be be be be be be be be be be cdac_array
-
+XAE te be be be be be be be be be be 0 cdac_array
 * (saves: set in .control per analysis; a .save line would void the .noise runs)
 
 .control

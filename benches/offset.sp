@@ -55,8 +55,10 @@ RZ zs z 100
 * the front end
 XBP vinp trk trklo b8p blp blp blp blp blp blp blp blp blp vdd 0 bootswitch
 XBN vinn trk trklo b8n bln bln bln bln bln bln bln bln bln vdd 0 bootswitch
-XAP topp b8p blp blp blp blp blp blp blp blp blp cdac_array
-XAN topn b8n bln bln bln bln bln bln bln bln bln cdac_array
+XAP topp b8p blp blp blp blp blp blp blp blp blp 0 cdac_array
+XAN topn b8n bln bln bln bln bln bln bln bln bln 0 cdac_array
+XWTP topp 0 cparasitic c=150f   $ top-plate trunks, as at the top level
+XWTN topn 0 cparasitic c=150f
 XTS topp topn vcm tps vdd 0 topswitch
 XRM vref 0 vmid vdd 0 refmid
 XDP8 b8p z z mid8 vref vmid 0 vdd 0 refdrv size=1

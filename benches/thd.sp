@@ -67,8 +67,10 @@ RLO los lo 100
 * the sampling path, side P (vinp -> topp) and side N (vinn -> topn)
 XBP pvin trk trklo pb8 pb7 pb6 pb5 pb4 pb3 pb2 pb1 pb0 pbd vdd 0 bootswitch
 XBN nvin trk trklo nb8 nb7 nb6 nb5 nb4 nb3 nb2 nb1 nb0 nbd vdd 0 bootswitch
-XCP topp pb8 pb7 pb6 pb5 pb4 pb3 pb2 pb1 pb0 pbd cdac_array
-XCN topn nb8 nb7 nb6 nb5 nb4 nb3 nb2 nb1 nb0 nbd cdac_array
+XCP topp pb8 pb7 pb6 pb5 pb4 pb3 pb2 pb1 pb0 pbd 0 cdac_array
+XCN topn nb8 nb7 nb6 nb5 nb4 nb3 nb2 nb1 nb0 nbd 0 cdac_array
+XWTP topp 0 cparasitic c=150f   $ top-plate trunks, as at the top level
+XWTN topn 0 cparasitic c=150f
 XTS topp topn vcm tps vdd 0 topswitch
 XRM vref 0 vmid vdd 0 refmid
 * bottom-plate drivers, size = the group's units / 256

@@ -21,8 +21,8 @@ XLOGIC clk rst_n rng cmpp cmpn tps trk trklo cclk up8 up7 up6 up5 up4 up3 up2 up
 XBP vinp trk trklo b8p b7p b6p b5p b4p b3p b2p b1p b0p bdp vdd vss bootswitch
 XBN vinn trk trklo b8n b7n b6n b5n b4n b3n b2n b1n b0n bdn vdd vss bootswitch
 * capacitor arrays
-XAP topp b8p b7p b6p b5p b4p b3p b2p b1p b0p bdp cdac_array
-XAN topn b8n b7n b6n b5n b4n b3n b2n b1n b0n bdn cdac_array
+XAP topp b8p b7p b6p b5p b4p b3p b2p b1p b0p bdp vss cdac_array
+XAN topn b8n b7n b6n b5n b4n b3n b2n b1n b0n bdn vss cdac_array
 * top plates to VCM while tps = 1
 XTS topp topn vcm tps vdd vss topswitch
 * VMID and the VREF decap
@@ -61,4 +61,6 @@ XWC5 cmpp 0 cparasitic c=10f
 XWC6 cmpn 0 cparasitic c=10f
 XWC7 pp 0 cparasitic c=5f
 XWC8 pn 0 cparasitic c=5f
+XWTP topp 0 cparasitic c=150f   $ top-plate trunk from each drawn array to the preamp, shielded (3 % of Ctot)
+XWTN topn 0 cparasitic c=150f
 .ends nakvel

@@ -25,7 +25,8 @@ XMSP topp g vcm vcm sg13_lv_pmos w=16u l=0.2u ng=2 as=5.44p ad=3.04p ps=33.36u p
 XMSN topn g vcm vcm sg13_lv_pmos w=16u l=0.2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u   $ same as XMSP: equal injection on both sides
 XMSH topp g topn vcm sg13_lv_pmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ equalises the plates; narrow, small junctions
 * VCM decoupling on chip: 10 pF (2 Ctot) against the kick when the plates reconnect
-XCVCM vcm vss cap_cmim w=81.6u l=81.6u    $ 1.5 fF/um^2 x 6659 um^2 = 10 pF
+XCVCM1 vcm vss cap_cmim w=57.7u l=57.7u   $ 2 x 5 pF = 10 pF, two devices under MIM.g's 5,625 um^2
+XCVCM2 vcm vss cap_cmim w=57.7u l=57.7u
 * estimated wire loads
 XWG g 0 cparasitic c=20f      $ gate net spanning both plates' switches
 XWV vcm 0 cparasitic c=30f    $ VCM route into the block

@@ -1,10 +1,9 @@
-"""Each capacitor group of ip/cdac_array.spice against n separate units (R7).
+"""The LVS schematic of the array, ip/cdac_array.spice (T1).
 
-Until the array is drawn, a group of n units is one cap_cmim. This test reads
-the kit's cap_cmim formulas from its model files (nominal: cap_carea*w*l +
-CJSW*2*(w+l); mismatch: agauss(1, sigma) scaled by 1/sqrt(w*l in um^2)) and
-holds each group's nominal C to n units' within 0.01 % and its mismatch sigma
-to that of n independent units (sigma_u/sqrt(n)) within 5 %.
+Each group is m = n parallel 2.5 x 2.5 um cap_cmim units (C8..C0 = 256..1,
+CD = 1) and vss is the cell's last port. The unit's mismatch sigma, from the
+kit's cap_cmim formulas (agauss(1, sigma) scaled by 1/sqrt(w*l in um^2)), is
+held to the 0.41 % budget and Ctot to about 5 pF.
 """
 import math
 import os
@@ -54,47 +53,62 @@ def si(text):
 def read_groups(path=NETLIST):
     if not path.is_file():
         pytest.fail(f"missing netlist {path}")
-    found = {}
+    found, ports = {}, None
     for line in path.read_text().splitlines():
+        if line.lower().startswith(".subckt"):
+            ports = line.split()[2:]
+            continue
         if not line.upper().startswith("XC"):
             continue
         words = line.split("$")[0].split()
         params = dict(word.split("=", 1) for word in words if "=" in word)
-        if words[3] != "cap_cmim" or set(params) != {"w", "l"}:
+        if len(words) < 4 or words[3] != "cap_cmim" or set(params) != {"w", "l", "m"}:
             pytest.fail(f"unparsed group line: {line!r}")
-        found[words[0].upper()] = (si(params["w"]), si(params["l"]))
+        if not params["m"].isdigit():
+            pytest.fail(f"unparsed multiplier: {line!r}")
+        found[words[0].upper()] = (si(params["w"]), si(params["l"]), int(params["m"]))
     if set(found) != set(GROUPS):
         pytest.fail(f"groups found {sorted(found)}, expected {sorted(GROUPS)}")
-    return found
+    return ports, found
 
 
 def nominal(area, cjsw, w, l):
     return area * w * l / 1e-12 + cjsw * 2 * (w + l) / 1e-6
 
 
-def test_groups_equal_n_units():
-    area, cjsw, sigma = read_kit(kit_models())
+def check(ports, groups, area, cjsw):
+    assert ports == ["top", "b8", "b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0", "bd", "vss"], ports
     unit_c = nominal(area, cjsw, UNIT_W, UNIT_L)
-    unit_sigma = sigma / math.sqrt(UNIT_W * UNIT_L * 1e12)
-    assert unit_sigma <= 0.0041, "unit sigma above the 0.41 % budget"
     total = 0.0
-    for name, (w, l) in read_groups().items():
-        n = GROUPS[name]
-        c = nominal(area, cjsw, w, l)
-        assert abs(c / (n * unit_c) - 1) <= 1e-4, f"{name}: C {c} vs {n} units {n * unit_c}"
-        s = sigma / math.sqrt(w * l * 1e12)
-        assert abs(s / (unit_sigma / math.sqrt(n)) - 1) <= 0.05, f"{name}: sigma {s} vs {unit_sigma / math.sqrt(n)}"
-        assert w >= 1.14e-6 and l >= 1.14e-6, f"{name}: below the MIM minimum width"
-        total += c
+    for name, (w, l, m) in groups.items():
+        assert math.isclose(w, UNIT_W) and math.isclose(l, UNIT_L), f"{name}: not the 2.5 x 2.5 um unit"
+        assert m == GROUPS[name], f"{name}: {m} units, expected {GROUPS[name]}"
+        total += m * unit_c
     assert 4.5e-12 < total < 5.5e-12, f"Ctot {total} is not about 5 pF"
 
 
-def test_a_wrong_group_is_caught(tmp_path):
-    """The check itself: a C8 drawn as one square of 256 units' area has the right
-    sigma but the wrong perimeter, and must miss the 0.01 % bound."""
+def test_groups_are_units():
+    area, cjsw, sigma = read_kit(kit_models())
+    assert sigma / math.sqrt(UNIT_W * UNIT_L * 1e12) <= 0.0041, "unit sigma above the 0.41 % budget"
+    check(*read_groups(), area, cjsw)
+
+
+def test_a_unit_in_the_wrong_group_is_caught(tmp_path):
+    """The check itself: C8 with 255 units and C7 with 129 must fail."""
     area, cjsw, _ = read_kit(kit_models())
-    side = math.sqrt(256 * UNIT_W * UNIT_L)
-    assert abs(nominal(area, cjsw, side, side) / (256 * nominal(area, cjsw, UNIT_W, UNIT_L)) - 1) > 1e-4
+    bad = tmp_path / "cdac_array.spice"
+    text = NETLIST.read_text().replace("m=256", "m=255").replace("m=128", "m=129")
+    bad.write_text(text)
+    with pytest.raises(AssertionError):
+        check(*read_groups(bad), area, cjsw)
+
+
+def test_missing_vss_port_is_caught(tmp_path):
+    area, cjsw, _ = read_kit(kit_models())
+    bad = tmp_path / "cdac_array.spice"
+    bad.write_text(NETLIST.read_text().replace(" bd vss\n", " bd\n"))
+    with pytest.raises(AssertionError):
+        check(*read_groups(bad), area, cjsw)
 
 
 def test_garbled_netlist_fails(tmp_path):
