@@ -111,4 +111,4 @@ Ctot 5.0 pF and Cp 238 fF a side (a = 0.954; noise, tt).
 ip/ blocks, rtl/ logic, benches/ ngspice decks and their post scripts,
 signoff/ the configuration, the locked limits (an equal copy) and the pending
 list, tests/ product tests (tests/cases: inputs the project wrote), tools/
-small project tools, docs/ design review, design notes and CI times.
+small project tools, doc/ design review, design notes and CI times.
