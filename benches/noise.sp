@@ -1,31 +1,11 @@
 Nakvel noise bench: input-referred noise of the converter, low range (an estimate)
-* The integrating preamp has no DC operating point, so its noise is estimated
-* (design review R5), in four parts, root sum of squares:
-*  noise_pre_mv:   .noise on the preamp held at its mid-window point by a
-*                  DC-only fixture (10 mH inductors from DC sources on its
-*                  outputs and on its detector node, clock held high), the
-*                  input-referred PSD weighted by the window's sinc^2
-*                  (white noise: bandwidth 1/(2 T_int)); T_int, the output
-*                  level at the decision and the gain G come from a
-*                  transient of preamp + latch in this deck (+1 mV, CM 0.25 V).
-*  noise_reset_mv: the load's reset kT/C, sqrt(2kT/C_out)/G, C_out from an AC
-*                  run on the held preamp (latch input as load).
-*  noise_latch_mv: the latch the same way: .noise with its pair's drain nodes
-*                  held at their mid-integration point, inputs at the
-*                  preamp's level at the decision, sinc^2 over the latch's own
-*                  integration time from the transient, then over G.
-*  noise_ktc_mv:   the sampling network, sqrt(2kT/(Ctot+Cp))/(a*k) (or the
-*                  .noise of the switch network below, if larger), a =
-*                  Ctot/(Ctot+Cp), k = 1 (low range); Ctot (top plate to all
-*                  bottom plates) and Ctot+Cp (whole top-plate net: array
-*                  trunk, top switch off, preamp input) from AC runs on the
-*                  netlist's own blocks.
-* Check of the kT/C part (a known answer): .noise of v(topp)-v(topn) with the
-* top switch on and both arrays' bottom plates at VMID, integrated over
-* frequency, against sqrt(2kT/(Ctot+Cp)): ktc_check_ratio, to be 1 +- 10%;
-* ktc_check_resistor_ratio is the same with a plain resistor for the switch.
-* Source resistors that belong to the bench, not the converter, are
-* noiseless (noisy=0).
+* The integrating preamp has no DC operating point (R5): .noise runs on it held at
+* its mid-window point by a DC-only fixture (10 mH inductors), its input PSD
+* weighted by the window's sinc^2; the load's reset kT/C and the latch (held the
+* same way) are referred through G; the sampling network's kT/(Ctot+Cp) through a.
+* T_int, G and the levels come from a transient in this deck; Ctot and Cp from AC.
+* ktc_check_ratio: .noise of the top plates with the switch on, over sqrt(2kT/C).
+* Source resistors of the bench are noiseless (noisy=0).
 
 * supply and clock through their source impedances
 VDD vdds 0 {vdd}

@@ -1,34 +1,10 @@
-* bootswitch: one side's gate-boosted bottom-plate sampling switches (IHP SG13G2, sg13_lv)
-*
-* Two clock boosters, each with its own cap_cmim Cboot:
-*   booster8  (clock trk)   drives the gate g8 of C8's segment switch;
-*   boosterlo (clock trklo) drives the gate glo of the nine segments of C7..C0, CD.
-* A booster precharges Cboot (bottom bn to vss, top bp to vdd) while its clock is 0
-* and holds its gate at vss; while its clock is 1, bn follows vin and the gate sits
-* at vin + vdd*Cboot/(Cboot + Cgate + Cpar), about vin + 0.9*vdd (Abo-Gray style).
-* In the full range trklo stays 0: glo is held at vss by an NMOS and the LSB-half
-* segments are plain off NMOS switches between vin and their bottom plates, so no
-* device ever has to block a boosted level with a vss-to-vdd gate.
-*
-* Stress (|Vgs|, |Vgd|, |Vds| <= 1.45 V, gate-to-bulk of a boosted NMOS exempt):
-*   the gate discharge path is a cascode (gate vdd) over an NMOS gated by ckb; while
-*   the gate is boosted, a PMOS lifts the node between them to vdd, so the cascode
-*   sees at most vin across it and the lower NMOS at most vdd. At track end the
-*   lower pair waits for a delayed clock, so bn (pulled to vss by a wide NMOS)
-*   takes bp and the gate down first and the cascode never sees the whole
-*   boosted level.
-*   At track start an NMOS gated by ck (ms1b) feeds bn from vin while the gate
-*   rises, so bn does not dip below vss.
-*   The PMOS whose drain or source reaches the boosted level (mpchg, ms2) have
-*   their n-well at bp, which is always the highest node of the booster.
-*
-* trk and trklo are CMOS logic levels; each enters through an inverter (ckb),
-* and a second inverter makes the booster's own clock (ck).
-* Segment k is an NMOS from vin to bk, bulk vss, W in proportion to the group's
-* weight (0.05 um a unit, 12.8 um for C8's 256 units), never below 0.15 um.
-* Estimated wire loads: the kit's cparasitic on the boosted gates and the outputs.
-*
-* Ports: vin trk trklo b8 b7 b6 b5 b4 b3 b2 b1 b0 bd vdd vss
+* bootswitch -- one side's gate-boosted bottom-plate sampling switches (IHP SG13G2, sg13_lv)
+* Two boosters: booster8 (clock trk) for C8's segment, boosterlo (clock trklo, low
+* range only) for the nine segments of C7..C0, CD. In the full range glo is held at
+* vss, so no device ever blocks a boosted level with a vss-to-vdd gate (R2).
+* The PMOS that reach the boosted level (mpchg, ms2) have their n-well at bp, the
+* booster's highest node; the gate's discharge path is a cascode so no device sees
+* more than 1.45 V (the gate-to-bulk of a boosted NMOS is exempt).
 .subckt bootswitch vin trk trklo b8 b7 b6 b5 b4 b3 b2 b1 b0 bd vdd vss
 
 * ---------------- booster8: clocked by trk, drives C8's segment ----------------

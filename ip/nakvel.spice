@@ -1,15 +1,7 @@
 * nakvel -- the whole converter: 10-bit 250 kS/s differential SAR ADC, IHP SG13G2.
-*
-* Two sides of bootswitch + cdac_array + ten refdrv, the shared topswitch,
-* refmid, the comparator (preamp then latch), and the conversion logic
-* (rtl/sar_logic.sv) running in d_cosim behind its bridges (ip/sar_digital.spice).
-* The logic's analog outputs only drive inverters inside the blocks.
-*
-* Ranges (RNG registered by the logic once a conversion, R3):
-*   RNG = 0, +-0.5 V: all groups sample VIN (bootswitch trk and trklo).
-*   RNG = 1, +-1.0 V: C8 alone samples (trk); C7..C0, CD stay at VMID.
-* The N side's drivers get up and dn swapped: a decision moves the P side's
-* cap to VREF and the N side's to VREFN, or the reverse.
+* The N side's drivers get up and dn swapped: a decision moves the P side's cap to
+* VREF and the N side's to VREFN, or the reverse. The logic's outputs only drive
+* inverters inside the blocks.
 .include sar_digital.spice
 
 .subckt nakvel vinp vinn vcm vref vrefn vdd vss clk rst_n rng d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 eoc

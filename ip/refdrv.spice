@@ -1,20 +1,9 @@
-* refdrv -- one bottom-plate driver of Nakvel's array: b to VREF (up), VREFN (dn),
-* VMID (mid), or open (all 0: the group tracks the input through its segment).
-*
-* The logic keeps up, dn, mid one-hot; the driver itself breaks before it
-* makes: each request passes two inverters, and the second is skewed (strong
-* NMOS pull-down, weak long PMOS pull-up), so a switch turns off in a fraction
-* of a nanosecond and on in about 1-3 ns. When the logic hands a group from
-* VMID to VREF on one edge, VMID's switch is open before VREF's conducts.
-* (up and dn never hand over to each other directly.) The inputs come from the
-* logic through the first inverters.
-*
-* All three switches are NMOS: b stays in 0..0.5 V while driven, but tracks
-* the input (up to 1.16 V) while open, so a PMOS with its well at VREF would
-* forward-bias and one with its well at vdd is nearly off at ss_cold.
-* Sized for the group: size = n/256 (1 for C8 ... 1/256 for C0), minimum
-* width 0.15 um. Budget: a 256-LSB step settles to 0.1 LSB within 125 ns at
-* ss_cold (tau <= 15 ns).
+* refdrv -- one bottom-plate driver: b to VREF (up), VREFN (dn), VMID (mid), or open (tracking).
+* Break-before-make without gates: each request passes two inverters, the second
+* skewed (strong pull-down, weak long pull-up), so a switch turns off in a fraction
+* of a nanosecond and on in 1-3 ns. All three switches are NMOS: b follows the input
+* up to 1.16 V while its segment tracks, which a PMOS with its well at VREF would
+* forward-bias. size = n/256 of the group (1 for C8).
 .subckt refdrv b up dn mid vref vmid vrefn vdd vss size=1
 .param wref={max(0.15u, 16u*size)}   $ Vgs 0.58 V at ss_cold, Vsb 0.5 V: 44 kohm*um, so 2.8 kohm for C8 (tau <= 7 ns)
 .param wmid={max(0.15u, 2u*size)}    $ Vgs 0.83 V at ss_cold: 2.3 kohm*um, 1.1 kohm for C8

@@ -1,21 +1,10 @@
-* topswitch -- top-plate switches of Nakvel: TOPP->VCM, TOPN->VCM and TOPP<->TOPN.
-*
-* tps = 1 (from the logic) closes them; tps falls at r(4), the sampling instant
-* (bottom-plate sampling: the top plates open first, with an injection that
-* does not depend on the signal and is equal on both sides).
-*
-* PMOS switches with their n-well tied to VCM (their source side), gate at vss
-* when on and at vdd when off. With the well at vdd instead, the body effect
-* at ss_cold (VCM 0.54 V, Vsb 0.54 V) left a 20 um switch at 66 kohm; with the
-* well at VCM a 16 um / 0.2 um switch is 2.4 kohm at ss_cold (Ron*Ctot about
-* 13 ns, budget 20 ns). Off, the gate sits 0.54-0.66 V above the source, so
-* the channel does not leak (R4); what leaks is the drain junction on the top
-* plate, about 0.1 nA at ff_hot with the plate at 0 V (budget 0.2 nA), which is
-* why the plate side is the shared middle diffusion of two fingers. The top
-* plates swing 0.0-0.71 V, so the plate-to-well junction is forward biased by
-* at most 0.05 V (ff_hot) to 0.1 V (ss_cold, 0 C): no conduction to speak of.
-*
-* The block also carries the on-chip VCM decoupling capacitor.
+* topswitch -- top plates to VCM (and to each other) while tps = 1; they open first at r(4).
+* PMOS with the n-well at VCM, not VDD: with the well at VDD the body effect left a
+* 20 um switch at 66 kohm at ss_cold. Off, the gate is 0.54-0.66 V above the source
+* and the channel does not leak; the plate's drain junction leaks about 0.1 nA at
+* ff_hot with the plate at 0 V (budget 0.2 nA), hence the plate on the shared middle
+* diffusion. The plate swings 0.0-0.71 V: the junction to the well forward-biases by
+* at most 0.1 V. The block also carries the VCM decap.
 .subckt topswitch topp topn vcm tps vdd vss
 * tps through the block's own inverter: g = not tps, low = switches on
 XMIN g tps vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ drives ~70 fF of switch gates in about 1 ns
