@@ -4,6 +4,7 @@
 #   make test       everything CI checks: product tests, the logic's tests, and
 #                   `signoff run` on every configuration in signoff/ (SIGNOFF FAIL fails)
 #   make bench B=x  one bench at typical while designing (signoff sim)
+#   make crossings  the blocks' shortest benches at the crossings of the ranges (outside CI)
 #
 # `signoff` is a tool this project needs; it is not part of the project.
 
@@ -12,7 +13,7 @@ PYTHON  ?= python3
 B       ?= convert
 CORNER  ?= tt
 
-.PHONY: all convert bench test test-py signoff-run
+.PHONY: all convert bench test test-py signoff-run crossings
 
 all: convert
 
@@ -28,18 +29,29 @@ bench: logic
 test-py:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration in signoff/, whole; its last line is the verdict
+# every configuration in signoff/, whole, side by side; each one's last line is its verdict
 signoff-run: logic
 	@mkdir -p build
-	@set -e; for cfg in signoff/*.toml; do \
-	  case $$cfg in *.limits.toml) continue;; esac; \
+	@cfgs=$$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); \
+	for cfg in $$cfgs; do \
 	  name=$$(basename $$cfg .toml); \
-	  echo "== signoff run $$cfg"; \
-	  $(SIGNOFF) run $$cfg > build/signoff-$$name.log 2>&1 || true; \
+	  echo "== signoff run $$cfg (started $$(date +%T))"; \
+	  ( $(SIGNOFF) run $$cfg > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.rc ) & \
+	done; wait; \
+	bad=0; for cfg in $$cfgs; do \
+	  name=$$(basename $$cfg .toml); \
+	  echo "== signoff run $$cfg (exit $$(cat build/signoff-$$name.rc))"; \
 	  cat build/signoff-$$name.log; \
 	  last=$$(tail -n 1 build/signoff-$$name.log); \
 	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
-	    *) echo "signoff run $$cfg ended with: $$last"; exit 1;; esac; \
-	done
+	    *) echo "signoff run $$cfg ended with: $$last"; bad=1;; esac; \
+	done; exit $$bad
+
+# the crossings of the specification's ranges, outside CI: run once, recorded in doc/crossings.md
+CROSSINGS := ff_lowv_hot,ss_lowv_hot,ss_cold_bcs,ff_hot_wcs,ff_cold
+crossings: logic
+	@mkdir -p build
+	$(SIGNOFF) sim crossings/nakvel_crossings.toml comparator noise thd convert \
+	  --corner $(CROSSINGS) --out build/crossings 2>&1 | tee build/crossings.log
 
 test: test-py test-logic signoff-run
