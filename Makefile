@@ -43,3 +43,15 @@ signoff-run: logic
 	done
 
 test: test-py test-logic signoff-run
+
+# The drawn array: layout/cdac_array.py draws one side's cdac_array with the
+# kit's cmim PCell in KLayout and writes build/layout/cdac_array.gds (never
+# committed). signoff builds nothing, so the GDS is made before every signoff run.
+PDK_ROOT ?= /opt/pdk
+KLAYOUT  ?= klayout
+
+.PHONY: layout
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/cdac_array.py
+
+signoff-run: layout
