@@ -1,0 +1,122 @@
+Nakvel design review: cases and what answers them
+=================================================
+
+The plan's review (R1-R8), a second reading (S1-S3) and a third on the drawn
+array and the model (T1-T3) were made by reading. One row a case: where it
+lies, the failing case, its severity, the fix (or why none), the test or run
+that covers it, and its latest result with the run that made it. Figures at
+tt come from ``signoff sim signoff/nakvel.toml BENCH --corner tt``; figures at
+every corner from the last whole ``signoff run`` (CI, ``.ci/run`` on a clean
+clone). Netlists: "schematic" (ip/, estimated wire loads) or "extracted" (the
+drawn array of layout/cdac_array.py). An open case names its row of
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 18 6 20 20 21
+
+   * - Case
+     - Where
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Test or run
+     - Latest result
+   * - R1
+     - rtl/sar_logic.sv
+     - tt, low range, VIND = +0.245 V: C8 moved on the edge that starts the integrating preamp; D8 reads the settling tail, code 768 for 762
+     - serious
+     - cap k moves on the falling edge that latches its decision; the comparator starts on the next rising edge
+     - tests/logic/tb_sar_logic.sv checks every cap move against the schedule; the convert bench converts the centres of codes beside 255/256, 511/512, 767/768 and both ends, both ranges, every corner
+     - @R1@
+   * - R2
+     - ip/bootswitch.spice
+     - full range, ss_cold: one booster for both ranges shorts VIN to VMID through the LSB half, or loses the low range's boost
+     - serious
+     - two boosters a side (booster8 on trk, boosterlo on trklo); stress held to 1.45 V
+     - thd bench: largest \|Vgs\|, \|Vgd\|, \|Vds\| of the bootswitch and the LSB-half gate level in the full range
+     - @R2@
+   * - R3
+     - rtl/sar_logic.sv
+     - RNG read raw or not at all: floating LSB-half plates, or VIN shorted to VMID when RNG toggles in track
+     - serious
+     - RNG registered once at r(0), the only reader of the pin, driving trklo and the LSB half's mid
+     - logic bench toggles RNG in track and mid-conversion; convert's conversion 11 has RNG rising in its track
+     - @R3@
+   * - R4
+     - ip/topswitch.spice
+     - ff_hot, low range, VIND = +-0.4995 V: an NMOS top switch leaks 20-50 nA with a plate near 0 V (1.4-3.4 LSB)
+     - serious
+     - PMOS switches, gate at VDD when off, well at VCM; plate on the shared middle diffusion (0.1 nA at ff_hot)
+     - convert: codes 1 and 1022, +0.525 V (5 % beyond full scale) and an in-range code after it, every corner
+     - @R4@
+   * - R5
+     - benches/noise.sp
+     - .noise of an integrating preamp has no operating point: NaN or a leakage figure
+     - serious
+     - preamp held at its mid-window point by a DC-only fixture, PSD weighted by the window's sinc^2; parts printed; an estimate
+     - noise bench, every corner at 85 C; its kT/C part checked against sqrt(kT/C) (row noise_ktc_check)
+     - @R5@
+   * - R6
+     - rtl/sar_logic.sv
+     - the first conversion after reset or power-up is anything from 0 to 1023
+     - serious
+     - reset (asynchronous) is the hold state: segments open, plates at VMID and VCM, Cboot precharging
+     - convert judges the conversion straight out of reset; Icarus reset test (row logic_reset)
+     - @R6@
+   * - R7
+     - benches, signoff/nakvel.toml
+     - CI at 1.5-5 h
+     - serious
+     - mismatch drawn inside the model; offset search on the front end; CI prints each bench's time
+     - tools/bench_times.py in .ci/run; doc/ci-times.md keeps the last
+     - @R7@
+   * - R8
+     - ip/preamp.spice, ip/latch.spice
+     - offset_low 2.4-3.2 mV against 3 mV with a small latch pair and G = 6-10
+     - serious
+     - preamp <= 1.2 mV, latch <= 8 mV, G >= 8
+     - offset bench, 30 samples at every corner; comparator bench prints G at both range common modes
+     - @R8@
+   * - S1
+     - benches/offset.sp
+     - a search whose comparator is drawn anew at each reset reads a 4 mV sigma as 2.7 mV
+     - serious
+     - each sample's search is checked against itself
+     - row offset_repeat: inputs 4 steps below and above the threshold must decide 0 and 1, 30 samples, every corner
+     - @S1@
+   * - S2
+     - benches/thd.sp, model
+     - a weak LSB-half booster gives about -53 dBc in the low range while DC conversions pass; the model would borrow the full range's harmonics
+     - serious
+     - the thd bench runs the held tone in both ranges; each range's SNDR takes its own range's harmonics
+     - thd bench prints thd_low_dbc beside thd_full_dbc
+     - @S2@
+   * - S3
+     - rtl/sar_logic.sv
+     - a clock stopped mid-conversion froze the converter outside the hold state
+     - serious
+     - CLK may stop only while RST_N is low; reset acts without a clock and is the hold state
+     - convert cuts conversion 20 with RST_N, stops the clock 3.1 us, restarts and judges conversion 21
+     - @S3@
+   * - T1
+     - ip/cdac_array.spice and every instance
+     - a vss port for the dummies breaks every bench at once (too few parameters); an m = n schematic run with samples gives C8 one draw; LVS passes a unit in the wrong large group
+     - serious
+     - vss is the last port of cdac_array, every instance passes it (same change); the LVS schematic is m = n units and never simulated with samples (benches use the extracted array, each unit its own instance); a miswired unit is caught by array_dnl
+     - tests/test_cdac_groups.py (ports, units); the array bench counts separate units in the extracted netlist; fault_layout moves one C8 unit into C7
+     - @T1@
+   * - T2
+     - layout/cdac_array.py
+     - a TopMetal1 top plate across a ring of dummies shorts top to vss or leaves an open
+     - serious
+     - top-plate straps on TopMetal1 over active units only, 1.64 um clear of dummy pads, joined on a bus over active units; the trunk leaves on TopMetal2
+     - signoff/cdac_array.toml: KLayout DRC, netgen LVS; the array bench prints cp_ratio
+     - @T2@
+   * - T3
+     - benches, Makefile
+     - with the array drawn and the model, CI over 45 min
+     - serious
+     - see doc/ci-times.md: the profile of the whole-converter run, cut at the cause; configurations side by side
+     - .ci/run prints each bench's wall and core time
+     - @T3@
