@@ -171,3 +171,40 @@ netlists of ip/ with estimated wire loads; nothing is drawn yet.
   bench already ran at trtol 1, which XSPICE sets), and the offset bench
   repeats a transient that stops once at reltol 1e-5 before it gives up with
   an error; every repeat is noted in its log.
+
+## The drawn array (layout/cdac_array.py)
+
+- **Failed:** in the first cut, Metal4 group buses ran the full row with no
+  shield: the extracted coupling to the top plate was 0.44 fF a unit for C8
+  but 0.71 fF for C0 and CD (each full-length bus picked up about 0.27 fF
+  through the gaps between plates). **Fix:** the buses moved to Metal3 under
+  a Metal4 shield on vss: 0.49-0.53 fF a unit in every group (extracted,
+  Magic, capacitance only).
+- **Failed:** that cut put Via4 straight under the MIM, against Magic's MIM.i
+  (KLayout's deck has no such rule). **Fix:** a tongue of each Metal5 plate
+  carries the Via4 0.81 um away from its MIM.
+- **Failed:** the TopMetal1 straps must stop 1.64 um short of the dummy ring's
+  pads, so the units of the end rows (32 of C7's 128 and 32 of C8's 256) lost
+  about 0.05 fF each: C7 read 1.8 fF low, nominal DNL -0.163 LSB at code 255,
+  worst of 30 samples 0.335 LSB (array bench, tt, extracted). **Fix:** the
+  ring's rows sit 1.1 um further out than the inner pitch, so the straps run
+  past the end rows as far as between rows: nominal 0.042 LSB, worst of 30
+  samples 0.186 LSB (array bench, tt, extracted).
+- signoff's LVS refuses a C8 unit wired to C7 (merged area 1593.75 against
+  1600 um^2, 0.39 %), although its help and the plan expected a 1 % match to
+  pass it; the array's DNL row catches the same fault on its figure. Both are
+  kept as faults.
+
+## Simulator settings, with the units of the array
+
+- **Failed:** once the array was written as units (the LVS schematic's
+  `m = n`, then the extracted array's 1,224 separate cap_cmim), a 6 us piece
+  of the convert bench at tt ran for more than 13 minutes instead of 46 s.
+  **Cause:** the kit's cap_cmim carries a 55 mohm series resistor; 256 units
+  in parallel put about 4,600 S on one node, and with abstol 1e-13 (set for
+  the offset bench's numerical stops) the Newton iterations hardly converge.
+  The old single-device groups (one 55 mohm resistor a group) were not hit.
+  With the default abstol (1 pA) the same piece on the extracted array took
+  61 s (6,203 timepoints, 1,226 rejected; the old group netlist: 46 s, 6,205
+  and 1,271). Plain ngspice on signoff's run deck of convert at tt, the first
+  6 us; klu or pivrel 1e-2 with abstol 1e-13 did not help.
