@@ -4,6 +4,22 @@ Each design failure met on the way: what failed, the cause, the fix. Figures
 name their run (bench, corner, netlist). "Schematic" means the hand-written
 netlists of ip/ with estimated wire loads; nothing is drawn yet.
 
+## The end codes at ff_hot (ip/refmid.spice)
+
+- **Failed:** the convert bench at ff_hot read the centres of codes 1 and 1022
+  as 0 and 1023 in both ranges (1 LSB; convert, ff_hot, schematic, CI of
+  87c01c3). **Cause, the chain:** the VMID divider drew 3.6 uA at ff_hot
+  through the bench's 100 ohm VREF source, so the VREF pin sat at 0.49964 V;
+  the steps are binary to 0.03 %, so the whole transfer was expanded by
+  0.08 %, and at the centre of code 1 (511 LSB from the middle) the last
+  decision saw -0.14 LSB in place of -0.5 LSB; a state-dependent offset of
+  the comparator toward the previous decisions (below) did the rest. The
+  divider was also 1.26 of the 2.40 uW at tt. **Fix:** two 400 kohm rhigh
+  halves (0.63 uA at tt, a 0.06 mV drop); VMID stays at 0.2500 V at the
+  operating point (convert, tt). After: every judged conversion exact at tt,
+  ss_cold and ff_hot, and power 1.60 uW at tt (convert, extracted array,
+  default abstol, the comparator of before its fix below).
+
 ## Top-plate switch (ip/topswitch.spice)
 
 - **Failed:** a PMOS top switch with its n-well at VDD, as first planned
