@@ -1,43 +1,8 @@
 Nakvel comparator block bench: preamp + latch on 5 pF top plates
-* The top plates are two 5 pF kit MIM caps, left floating at their test levels
-* (set by .ic), so the comparator's kickback shows on them as it would on the
-* array. clk is cclk: 4 MHz, high for the first half of each cycle, 0.5 ns
-* edges, through 100 ohm. Each case runs two decision cycles (clk rises at
-* 20 ns and 270 ns); the SR output starts in the opposite state, so the first
-* decision must flip it.
-* Figures:
-*  gain_low, gain_full: v(pop)-v(pon) over the top plates' initial difference,
-*   +1 mV input, CM 0.25 V and 0.43 V, at the moment the latch fires: the
-*   mean of its nodes xn, xp falls back to 10 mV below vdd (they start above
-*   vdd by the clock's feedthrough), before its regeneration kicks the preamp.
-*  window_low_ns, window_full_ns: clk rise to that moment.
-*  resolve_ns: clk at vdd/2 to outp at vdd/2, +0.25 mV, CM 0.25 V;
-*   resolve_full_ns: the same at CM 0.43 V.
-*  wrong_decisions: +-0.25 mV, +-1 mV, +-100 mV at both CMs, two cycles each,
-*   outputs checked (complementary, within 10% of the rails) at clk's falling
-*   edge, when the logic samples them, and at the end of the hold.
-*  kickback_lsb: the larger of the largest excursion of v(topp)-v(topn) over
-*   a cycle for the small inputs (+-0.25 mV, +-1 mV: where a kick could turn
-*   a decision) and the change left at the end of the cycle for any input
-*   (what the next decision sees); LSB = 1 V/1024 (low range).
-*   kickback_peak_lsb: largest excursion for any input (+-100 mV included);
-*   kickback_residual_lsb: largest change left at the end of a cycle.
-*  energy_pj: from vdd over the second cycle, +1 mV, CM 0.25 V.
-* Memory test (as in the converter, where D9 decides a large input and D8,
-* one cycle later, a small residue of the opposite sign): the top plates float
-* and the residue changes between decisions by stepping each 5 pF cap's far
-* terminal (as the array's bottom plates move), 35 ns after clk falls. Eight
-* cycles: a large input (+-250 mV), then an opposite residue of 0.5 mV, the
-* large input again, 0.25 mV, again, 0.1 mV, again, 0.03 mV; both signs, both
-* CMs. The steps are calibrated by a first two-cycle run (the 5 pF see the
-* preamp's gate capacitance, so a step couples by ~0.985, and the first
-* decision's kick stays on the plates); each decision is judged against the
-* residue measured on the plates just before its clk rise.
-*  wrong_decisions also counts the large inputs and the 0.5 mV and 0.25 mV
-*   residues of the memory test.
-*  memory_mv: the smallest opposite residue of the ladder decided right (with
-*   every larger one right too), over all four sequences: an upper bound of
-*   the bias a large decision leaves on the next one.
+* The top plates float at their test levels (.ic), so kickback stays on them
+* as on the array; their far terminals (the array's bottom plates) are driven
+* through 1 ohm. Each case runs two decisions (clk rises at 20 ns and 270 ns)
+* and the SR output starts in the opposite state. LSB = 1 V/1024 (low range).
 
 .param vcmi=0.25 vdi=1m
 .param opi={vdi > 0 ? 0 : vdd}
@@ -70,7 +35,7 @@ XCLP outp 0 cparasitic c=5f
 XCLN outn 0 cparasitic c=5f
 
 .ic v(topp)={vcmi+vdi/2} v(topn)={vcmi-vdi/2} v(outp)={opi} v(outn)={vdd-opi}
-.save v(topp) v(topn) v(pop) v(pon) v(outp) v(outn) v(clk) v(xlat.xn) v(xlat.xp) i(VDD) v(vdda)
+.save v(topp) v(topn) v(pop) v(pon) v(outp) v(outn) v(clk) v(xlat.xn) v(xlat.xp) i(VDD) v(vdda) i(VBP) i(VBN)
 
 .control
 set nwrong = 0
@@ -78,6 +43,7 @@ set kick = 0
 set kickpk = 0
 set kickres = 0
 set bad = 0
+set cmq = 0
 foreach cm 0.25 0.43
   foreach vd 1e-3 -1e-3 0.25e-3 -0.25e-3 0.1 -0.1
     alterparam vcmi = $cm
@@ -87,7 +53,9 @@ foreach cm 0.25 0.43
     let vsup = v(vdda)[0]
     let half = vsup/2
     let sgn = $vd / abs($vd)
-    * decisions: at clk's falling edges (145 ns, 395 ns) and at the end of the holds
+    * wrong_decisions: outputs complementary and within 10% of the rails at
+    * clk's falling edges (145 ns, 395 ns: the logic samples them) and at the
+    * end of each hold
     foreach tc 145n 269n 395n 519n
       meas tran op_at find v(outp) at=$tc
       meas tran on_at find v(outn) at=$tc
@@ -99,7 +67,11 @@ foreach cm 0.25 0.43
         set nwrong = $&nw
       end
     end
-    * kickback: v(topp)-v(topn) against its value just before clk rises
+    * kickback against v(topp)-v(topn) just before clk rises: kickback_lsb is the
+    * larger of the largest excursion over a cycle for the small inputs (where a
+    * kick could turn a decision) and the change left at the end of a cycle for
+    * any input (what the next decision sees); kickback_peak_lsb the largest
+    * excursion for any input, kickback_residual_lsb the largest change left
     let vdt = v(topp) - v(topn)
     meas tran vd0 find vdt at=19n
     meas tran vdmax max vdt from=19n to=269n
@@ -116,7 +88,13 @@ foreach cm 0.25 0.43
     if kres gt $kickres
       set kickres = $&kres
     end
-    * gain and timing of the +1 mV and +0.25 mV cases
+    * gain_low/_full: v(pop)-v(pon) over the plates' initial difference, +1 mV, when the latch fires
+    * (the mean of xn, xp back to 10 mV below vdd, before its regeneration
+    * kicks the preamp); window_*_ns: clk rise to that moment; energy_pj: from
+    * vdd over the second cycle, CM 0.25 V; cm_charge_fc: the common-mode
+    * charge the comparator draws through each plate from clk rise to that
+    * moment (through the bottom-plate drivers it becomes an offset that
+    * depends on the array's state), the larger of both CMs
     if $vd = 1e-3
       let tdec = -1
       let xavg = (v(xlat.xn) + v(xlat.xp))/2
@@ -128,6 +106,12 @@ foreach cm 0.25 0.43
       else
         let vdo = v(pop) - v(pon)
         meas tran gdo find vdo at=$&tdec
+        let icm = (i(VBP) + i(VBN))/2
+        meas tran qcm integ icm from=20n to=$&tdec
+        let qf = abs(qcm)*1e15
+        if qf gt $cmq
+          set cmq = $&qf
+        end
         let g = gdo / $vd
         if $cm = 0.25
           set gain_low = $&g
@@ -143,6 +127,7 @@ foreach cm 0.25 0.43
         end
       end
     end
+    * resolve_ns / resolve_full_ns: clk at vdd/2 to outp at vdd/2, +0.25 mV
     if $vd = 0.25e-3
       let tclk = -1
       let tout = -1
@@ -163,7 +148,17 @@ foreach cm 0.25 0.43
     destroy all
   end
 end
-* memory test
+* memory test, as in the converter (D9 decides a large input, D8 one cycle
+* later a small residue of the opposite sign): eight cycles, +-250 mV, then an
+* opposite residue of 0.5 mV, the large input again, 0.25, again, 0.1, again,
+* 0.03 mV; both signs, both CMs. The residue changes by stepping each plate's
+* far terminal 35 ns after clk falls; the steps are calibrated by a first
+* two-cycle run (the plates see the preamp's gate capacitance, and the first
+* decision's kick stays on them), and each decision is judged against the
+* residue measured on the plates just before its clk rise. wrong_decisions
+* also counts the large inputs and the 0.5 and 0.25 mV residues; memory_mv is
+* the smallest opposite residue decided right with every larger one right, over
+* the four sequences: an upper bound of the bias a large decision leaves.
 set memmax = 0
 set membad = 0
 foreach cm 0.25 0.43
@@ -263,6 +258,7 @@ if $bad = 0
   echo resolve_ns = $resolve
   echo resolve_full_ns = $resolve_full
   echo energy_pj = $energy
+  echo cm_charge_fc = $cmq
 end
 echo wrong_decisions = $nwrong
 if $kickres gt $kick

@@ -1,26 +1,19 @@
 Nakvel offset bench: front end, binary search of the input that flips D9, per range
-* Front end of the converter as in ip/nakvel.spice, less the logic: both
-* sides' bootswitch and cdac_array, the topswitch, refmid, preamp and latch.
-* Up to D9 the nine groups of the LSB half always move together (all sample,
-* or all sit at VMID), so their bottom plates are one net per side here,
-* driven by one refdrv of the half's total size (1 = C8's), beside C8's own:
-* the same charge and switch strength with 2 drivers a side in place of 10,
-* which keeps 30 mismatch samples at three corners inside the time budget. Their logic-level inputs come from sources through 100 ohm with
-* 0.5 ns edges, in the sequence of one conversion up to its first decision:
-*   0.125 us trk (and trklo in the low range) rise: track (0.5 us: a DC input
-*            settles in << 0.1 us through the segments, Ron*C <= 1 ns);
-*   0.625 us tps falls (sampling instant); 0.6875 us trk, trklo fall;
-*   0.75 us  mid rises on every group; 1.0 us cclk rises: preamp, then latch;
-*   1.11 us  the latch's held decision D9 = v(cmpn) is read.
-* One signoff run is one mismatch sample, kept across alterparam and reset.
-* A 9-step binary search per range (low: +-32 mV, 0.125 mV steps; full:
-* +-64 mV, 0.25 mV steps) finds the VIND at which D9 flips: that is the
-* input-referred offset. Then the sample is checked against itself: the input
-* 0.5 mV (low) / 1 mV (full) below the found threshold must give D9 = 0 and
-* as far above it D9 = 1. If the mismatch were drawn anew at each reset, these
-* repeats would disagree for most samples (offset_repeat_misses counts them).
-* A search that ends at its span's edge is an error, not a figure.
+* Up to D9 the nine groups of the LSB half always move together, so their
+* bottom plates are one net a side here, driven by one refdrv of the half's
+* total size beside C8's own: the same charge and switch strength with 2
+* drivers a side in place of 10.
+* One run is one mismatch sample, kept across alterparam and reset.
 .param vind=0 rngsel=0
+* one conversion up to D9, compressed: a DC input needs no long track
+.param ton=20n      $ trk rises: the boosters start from their precharged operating point
+.param ttrk=200n    $ track: the top switch's Ron*Ctot <= 20 ns at ss_cold, so 10 tau for the plates' kick
+.param tset=125n    $ array settling after mid: refdrv tau <= 15 ns at ss_cold, 8 tau
+.param tsam={ton+ttrk}        $ tps falls: the sampling instant
+.param tmid={tsam+125n}       $ trk, trklo fall at tsam+62.5n, mid rises here
+.param tclk={tmid+tset}       $ cclk rises: preamp, then latch
+.param tread={tclk+110n}      $ D9 = v(cmpn) read from the latch's held decision
+.csparam tread={tread}
 
 VVDD vdds 0 {vdd}
 RVDD vdds vdd 1
@@ -36,18 +29,18 @@ VSIN sinn 0 {vdd/2-vind/2}
 RIN sinn vinn 100
 CIN vinn 0 1p
 * logic-level controls through 100 ohm, 0.5 ns edges
-VTPS tpss 0 PWL(0 {vdd} 0.625u {vdd} 0.6255u 0)
+VTPS tpss 0 PWL(0 {vdd} {tsam} {vdd} {tsam+0.5n} 0)
 RTPS tpss tps 100
-VTRK trks 0 PWL(0 0 0.125u 0 0.1255u {vdd} 0.6875u {vdd} 0.688u 0)
+VTRK trks 0 PWL(0 0 {ton} 0 {ton+0.5n} {vdd} {tsam+62.5n} {vdd} {tsam+63n} 0)
 RTRK trks trk 100
-VTRL trls 0 PWL(0 0 0.125u 0 0.1255u {vdd*(1-rngsel)} 0.6875u {vdd*(1-rngsel)} 0.688u 0)
+VTRL trls 0 PWL(0 0 {ton} 0 {ton+0.5n} {vdd*(1-rngsel)} {tsam+62.5n} {vdd*(1-rngsel)} {tsam+63n} 0)
 RTRL trls trklo 100
-* mid of C8: off in track, on from 0.75 us; mid of the LSB half: on in the full range's track too
-VM8 m8s 0 PWL(0 0 0.75u 0 0.7505u {vdd})
+* mid of C8: off in track; mid of the LSB half: on in the full range's track too
+VM8 m8s 0 PWL(0 0 {tmid} 0 {tmid+0.5n} {vdd})
 RM8 m8s mid8 100
-VML mls 0 PWL(0 {vdd*rngsel} 0.75u {vdd*rngsel} 0.7505u {vdd})
+VML mls 0 PWL(0 {vdd*rngsel} {tmid} {vdd*rngsel} {tmid+0.5n} {vdd})
 RML mls midl 100
-VCC cks 0 PWL(0 0 1.0u 0 1.0005u {vdd} 1.125u {vdd} 1.1255u 0)
+VCC cks 0 PWL(0 0 {tclk} 0 {tclk+0.5n} {vdd} {tclk+125n} {vdd} {tclk+125.5n} 0)
 RCC cks cclk 100
 VZ zs 0 0
 RZ zs z 100
@@ -87,13 +80,16 @@ let hi = 0
 let tend = 0
 let dec = 0
 let rsel = 0
+let tstop = 0
 while rsel < 2
   alterparam rngsel = $&rsel
   let span = 32m*(1+rsel)
   let lo = -span
   let hi = span
-* steps 0-8: the binary search; 9 and 10: the sample checked against itself,
-* 4 search steps below and above the threshold found
+* steps 0-8: the binary search (low: +-32 mV, 0.125 mV steps; full: +-64 mV,
+* 0.25 mV); 9 and 10: the sample checked against itself, 4 search steps
+* below and above the threshold found (a search whose comparator were drawn
+* anew at each reset would miss here)
   let n = 0
   while n < 11
     if n lt 9
@@ -112,23 +108,28 @@ while rsel < 2
     end
     alterparam vind = $&vt
     reset
-    tran 10n 1.12u
+    let tstop = tread + 10n
+* the maximum step of 25 ns only acts in the quiet DC track; every edge sets its own steps
+    tran 5n $&tstop 0 25n
+    rusage traniter tranpoints rejected
     let tend = time[length(time)-1]
-    if tend lt 1.119u
+    if tend lt tstop - 1n
 * a numerical stop ("timestep too small"): the same sample once more at a
-* tenfold tighter reltol; a second stop is an error
+* tenfold tighter reltol (for this transient only: reset restores the
+* options); a second stop is an error
       echo "note: transient stopped at $&tend; repeated at reltol 1e-5"
       reset
       option reltol=1e-5
-      tran 10n 1.12u
+      tran 5n $&tstop 0 25n
+      rusage traniter tranpoints rejected
       let tend = time[length(time)-1]
-      if tend lt 1.119u
+      if tend lt tstop - 1n
         echo "ERROR: transient stopped at $&tend"
         quit 1
       end
     end
-    meas tran dd find v(cmpn) at=1.11u
-    meas tran de find v(cmpp) at=1.11u
+    meas tran dd find v(cmpn) at=$&tread
+    meas tran de find v(cmpp) at=$&tread
     if abs(dd - de) lt 0.5
       echo "ERROR: the latch's outputs are not complementary at the read time"
       quit 1

@@ -1,32 +1,13 @@
 Nakvel thd bench: THD of the sampled-and-held signal, both sides' sampling path
-* The sampling path of both sides on transistors: bootswitch (each side),
-* topswitch, cdac_array (each side), ten refdrv a side, refmid, and the
-* preamp's input (its clock held low) as the load on the top plates.
-*
-* Record: 64 coherent held samples, one every 1.5 us (six 250 ns cycles; the
-* shorter period that architecture section 5 allows), 11 input cycles in 64
-* samples: fin = 11/(64*1.5 us) = 114.58 kHz, -1 dBFS (0.4456 V a side in the
-* full range, 0.2228 V in the low range), per side around VCM = vdd/2.
-* One sample, cycles r(n) = t0 + n*250 ns, f(n) = r(n) + 125 ns (section 3):
-*   r(0) C8's driver (and in the low range every driver) off, tps = 1
-*   f(0) trk rises (trklo too in the low range): track 1.0 us (>= 0.75 us)
-*   r(4) tps falls: the sampling instant
-*   f(4) trk (trklo) falls
-*   r(5) mid on for every group; the held value is read at r(6) - 20 ns
-* The held differential v(topp)-v(topn) of each sample is written to
-* thd_full.txt (and thd_low.txt) in the run folder; benches/thd_fft.py reads
-* them and prints thd_full_dbc (and thd_low_dbc): harmonics 2..9 over the
-* fundamental, aliased bins folded.
-* The deck also prints the bootswitch stress over both runs, the largest
-* |Vgs|, |Vgd|, |Vds| over its 46 MOS on both sides (boot_vgs_max_v,
-* boot_vgd_max_v, boot_vds_max_v), and the LSB-half boosted gate's highest
-* level in the full range (boot_lsbgate_full_max_v: must stay at vss).
-* rng = 1: full range (C8 samples, LSB half at VMID); rng = 0: low range.
+* A held sample every 1.5 us (six cycles, the shorter period architecture
+* section 5 allows): track from f(0) to f(4), the sampling instant at r(4),
+* mid on at r(5), read at r(6) - 20 ns; r(6) is the next sample's r(0).
+* The preamp's input, its clock held low, is the top plates' load.
 
-.param rng=1
+.param rng=1                 $ 1: full range (C8 samples, LSB half at VMID); 0: low range
 .param per=1.5u t0=0.5u
-.param fin={11/(64*per)}
-.param amp={0.5*pwr(10, -1/20)*(1+rng)/2}
+.param fin={11/(64*per)}     $ 11 cycles in 64 samples: 114.58 kHz, coherent
+.param amp={0.5*pwr(10, -1/20)*(1+rng)/2}   $ -1 dBFS a side around VCM
 
 * supplies through their source impedances (architecture section 5)
 VDD vdds 0 {vdd}
@@ -121,6 +102,7 @@ foreach r 1 0
   alterparam rng = $r
   reset
   tran 20n 96.5u
+  rusage traniter tranpoints rejected
   set run = $curplot
   * the run must have reached its end, or nothing is recorded
   let tend = time[length(time)-1]
@@ -129,8 +111,8 @@ foreach r 1 0
     quit 1
   end
 
-  * bootswitch stress: every MOS of both sides, (drain gate source) as in
-  * ip/bootswitch.spice; 0 is vss
+  * bootswitch stress, largest |Vgs|, |Vgd|, |Vds| over both runs: every MOS
+  * of both sides, (drain gate source) as in ip/bootswitch.spice; 0 is vss
   foreach s p n
     set dn = ( v(xb{$s}.ckb8) v(xb{$s}.ckb8) v(xb{$s}.ck8) v(xb{$s}.ck8) v(xb{$s}.bn8) v(vdd) v(xb{$s}.bn8) v(xb{$s}.bn8) v(xb{$s}.g8) v(xb{$s}.x8) v(xb{$s}.x8) v(xb{$s}.x8) v(xb{$s}.g8) v(xb{$s}.m8) v(xb{$s}.d8) v(xb{$s}.ckd8) v(xb{$s}.ckd8) v(xb{$s}.m8) v(xb{$s}.ckbl) v(xb{$s}.ckbl) v(xb{$s}.ckl) v(xb{$s}.ckl) v(xb{$s}.bnl) v(vdd) v(xb{$s}.bnl) v(xb{$s}.bnl) v(xb{$s}.glo) v(xb{$s}.xl) v(xb{$s}.xl) v(xb{$s}.xl) v(xb{$s}.glo) v(xb{$s}.ml) v(xb{$s}.dl) v(xb{$s}.ckdl) v(xb{$s}.ckdl) v(xb{$s}.ml) v({$s}b8) v({$s}b7) v({$s}b6) v({$s}b5) v({$s}b4) v({$s}b3) v({$s}b2) v({$s}b1) v({$s}b0) v({$s}bd) )
     set gn = ( v(trk) v(trk) v(xb{$s}.ckb8) v(xb{$s}.ckb8) v(xb{$s}.ckb8) v(xb{$s}.g8) v(xb{$s}.g8) v(xb{$s}.ck8) v(xb{$s}.x8) v(xb{$s}.g8) v(xb{$s}.ck8) v(xb{$s}.ck8) v(vdd) v(xb{$s}.ckb8) v(xb{$s}.ckd8) v(xb{$s}.ck8) v(xb{$s}.ck8) v(xb{$s}.ckb8) v(trklo) v(trklo) v(xb{$s}.ckbl) v(xb{$s}.ckbl) v(xb{$s}.ckbl) v(xb{$s}.glo) v(xb{$s}.glo) v(xb{$s}.ckl) v(xb{$s}.xl) v(xb{$s}.glo) v(xb{$s}.ckl) v(xb{$s}.ckl) v(vdd) v(xb{$s}.ckbl) v(xb{$s}.ckdl) v(xb{$s}.ckl) v(xb{$s}.ckl) v(xb{$s}.ckbl) v(xb{$s}.g8) v(xb{$s}.glo) v(xb{$s}.glo) v(xb{$s}.glo) v(xb{$s}.glo) v(xb{$s}.glo) v(xb{$s}.glo) v(xb{$s}.glo) v(xb{$s}.glo) v(xb{$s}.glo) )
@@ -152,6 +134,7 @@ foreach r 1 0
       let k = k + 1
     end
   end
+  * the LSB half's boosted gate must stay at vss in the full range
   if $r = 1
     let x = vecmax(v(xbp.glo))
     let y = vecmax(v(xbn.glo))
@@ -174,6 +157,7 @@ foreach r 1 0
     let held[k] = {$lin}.v(topp)[it] - {$lin}.v(topn)[it]
     let k = k + 1
   end
+  * the record that benches/thd_fft.py reads from the run folder
   echo "* nakvel thd record: figure thd_{$range}_dbc samples 64 cycles 11" > thd_{$range}.txt
   set appendwrite
   set wr_singlescale

@@ -1,23 +1,9 @@
 #!/usr/bin/env python3
 """THD of the sampled-and-held signal, from the records that benches/thd.sp writes.
 
-A record is a text file written by the deck:
-
-    * nakvel thd record: figure thd_full_dbc samples 64 cycles 11
-     0.00000000e+00  <held differential top-plate voltage of sample 0>
-     1.00000000e+00  <sample 1>
-     ...
-
-The header announces the figure's name, the number of samples N and the whole
-number of input cycles M in the record (coherent sampling: M and N coprime).
-THD is the power sum of harmonics 2..9 over the fundamental, from the DFT of the
-record with its mean removed and no window. Harmonic h falls in bin h*M mod N,
-folded about N/2 (aliased bins folded back).
-
-Usage: thd_fft.py [RECORD ...]. With no argument the records are read from
-$SIGNOFF_DIR (or the current folder): thd_full.txt, and thd_low.txt when the
-deck wrote one. Prints "figure = value" for each record; exits non-zero, with a
-message, on a missing, empty, truncated or garbled record.
+The harmonics 2..9 fold about N/2 onto the bins of the coherent record; a record
+whose header, row count or values disagree is an error, never a figure. With no
+argument it reads thd_full.txt (and thd_low.txt) in $SIGNOFF_DIR.
 """
 
 import math

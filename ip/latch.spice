@@ -1,10 +1,6 @@
-* latch: StrongARM latch of the Nakvel comparator, NMOS input pair driven by
-* the preamp outputs (double-tail: the preamp outputs rise from vss and turn
-* the pair on), two inverters, then an SR latch of NOR gates that holds the
-* decision through the reset phase. outp = 1 when inp > inn at the decision;
-* outp/outn are complementary CMOS levels, valid from a decision until the
-* next one. The inverters keep the SR state off the StrongARM nodes (an SR
-* gate on xn/xp loads them by its state: hysteresis).
+* latch: StrongARM latch of the Nakvel comparator with an SR output stage that holds the decision through reset.
+* Double-tail: the preamp outputs rise from vss and turn the input stacks on. Inverters sit between xn/xp
+* and the SR gates: an SR gate on xn/xp loads them by its state (hysteresis).
 .subckt latch inp inn outp outn clk vdd vss
 * clock buffer (cclk from the logic): ck = clk, ckb its inverse
 XMI1 ckb clk vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u     $ drives the second inverter and the ten stack-reset gates (~3 fF)

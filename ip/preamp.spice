@@ -1,38 +1,32 @@
-* preamp: dynamic integrating preamplifier of the Nakvel comparator.
-* PMOS input pair (input common mode 0.2-0.5 V). While clk is low both
-* outputs are reset to vss. While clk is high the pair's currents integrate up
-* on the two load capacitors; the latch's NMOS pair sits on outp/outn and fires
-* once they reach about its threshold (double-tail timing). A detector opens
-* the tail once either output passes a short NMOS's threshold (about the
-* latch's firing level): the window ends there, the outputs never run on to
-* vdd, and the charge a decision is about 2 x C_out x 0.6 V. If the detector
-* trips first, the outputs hold and the latch decides on them.
-* Polarity: v(outp)-v(outn) has the sign of v(inp)-v(inn).
-* Gain at the decision = (gm/Id of the pair, 18-25 /V in weak/moderate
-* inversion) x (output level at the decision, 0.45-0.6 V): ~9 at ff_hot to
-* ~15 at ss_cold; window = C_out x that level / Id (~20 ns at tt).
+* preamp: dynamic integrating preamplifier of the Nakvel comparator (PMOS pair, input CM 0.2-0.5 V).
+* The outputs are reset to vss and integrate up until the latch's NMOS stacks fire on them (~0.45-0.6 V);
+* a detector then opens the tail. Polarity: v(outp)-v(outn) has the sign of v(inp)-v(inn).
+* While the outputs rise, the pair's gate-drain capacitance draws ~0.6 V x 17 fF a side from the
+* floating top plates; through the bottom-plate drivers (VREF and VREFN switches differ by up to 2x)
+* that charge left a state-dependent offset of up to 0.23 mV toward the previous decisions. A sense
+* copy of the pair and an NMOS mirror draw the same charge back through XCX1/XCX2 (CM compensation).
 .subckt preamp inp inn outp outn clk vdd vss
-* clock inverter (cclk from the logic): clkb = 0 during the window
-XMI1 clkb clk vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u    $ small: drives ~5 fF of gates
+* clock inverters (cclk from the logic): clkb = 0 during the window, clkd = clk
+XMI1 clkb clk vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u    $ small: drives ~6 fF of gates
 XMI2 clkb clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u    $ 2x the NMOS for equal edges
+XMI3 clkd clkb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ drives the two precharge gates
+XMI4 clkd clkb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   $
 * tail: clock switch, stop switch, then a long PMOS that limits the current
 XMT1 t1 clkb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u     $ clock switch, drops a few mV
 XMT3 t2 stop t1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u      $ stop switch, opened by the detector
-XMT2 tail vss t2 vdd sg13_lv_pmos w=0.3u l=0.8u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u        $ always on, triode: sets the pair's ~5 uA a side at tt (the window's length)
+XMT2 tail vss t2 vdd sg13_lv_pmos w=0.35u l=0.8u ng=1 as=0.119p ad=0.119p ps=1.38u pd=1.38u       $ always on, triode: sets the current, window 28 ns at ss_cold (resolve <= 40 ns), 9 ns at ff_hot
 * input pair: inn drives outp, inp drives outn (a lower gate takes more current)
-XM1 outp inn tail vdd sg13_lv_pmos w=48u l=0.3u ng=1 as=16.32p ad=16.32p ps=96.68u pd=96.68u   $ W*L=14.4 um2: sigma(dVt)=sqrt2*2.2mV*um/3.8um=0.82 mV; W/L=160 keeps ~5 uA near weak inversion (short L: the lower |Vt| of the kit's short PMOS)
-XM2 outn inp tail vdd sg13_lv_pmos w=48u l=0.3u ng=1 as=16.32p ad=16.32p ps=96.68u pd=96.68u   $ same as XM1; n-well at vdd: the body effect lifts the tail node (headroom at 0.25 V CM) and keeps the tail's ramp off the outputs
-* integrating loads: MIM caps, linear and matched (1%*um/sqrt(A) -> 0.13%)
-XCL1 outp vss cap_cmim w=5.5u l=5.5u   $ 46 fF; with junctions, latch gates and wire C_out = 92 fF (AC, noise bench): noise ~ 1/sqrt(C_out x Vo x gm/Id) = 0.15 mV at 85 C; window ~ C_out x Vo / Id
-XCL2 outn vss cap_cmim w=5.5u l=5.5u   $ same as XCL1
+XM1 outp inn tail vdd sg13_lv_pmos w=40u l=0.36u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u   $ W*L=14.4 um2: sigma(dVt)=sqrt2*2.2mV*um/3.8um=0.82 mV; weak inversion; 10 um fingers: a single lv PMOS finger wider than ~16 um loses its current in the kit's model (32 um: 1/90 of 16 x 2 um at ss_cold); W=40 um, not 48: less gate-drain C (kickback, CM charge) at G >= 9.3 at ff_hot
+XM2 outn inp tail vdd sg13_lv_pmos w=40u l=0.36u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u   $ same as XM1; drains on the shared inner diffusions; n-well at vdd
+* integrating loads: MIM caps, linear and matched (1%*um/sqrt(A) -> 0.14%)
+XCL1 outp vss cap_cmim w=7u l=7u   $ 75 fF; C_out = 103 fF at ff_hot, 110 fF at tt with junctions, latch gates and wire (AC, noise bench): preamp noise 0.147 mV at 85 C, ff_hot (~ 1/sqrt(C_out x Vo x gm/Id))
+XCL2 outn vss cap_cmim w=7u l=7u   $ same as XCL1
 * reset switches: outputs to vss while clk is low
-XMR1 outp clkb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ resets 92 fF in < 1 ns, small injection
+XMR1 outp clkb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ resets 103 fF in < 1 ns, small injection
 XMR2 outn clkb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ same as XMR1
 * detector: a dynamic node nr, precharged high while clk is low, pulled down
 * by either output once it passes a short NMOS's threshold (~0.5 V at tt);
 * stop = not nr opens the tail. No static current.
-XMI3 clkd clkb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ second inverter: clk phase for the precharge
-XMI4 clkd clkb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   $
 XMD0 nr clkd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u     $ precharge of nr during reset
 XMD3 nr outp nd3 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ two minimum short NMOS in series: high threshold and weak, trips near the latch's firing level
 XMD3B nd3 outp vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $
@@ -41,8 +35,21 @@ XMD4B nd4 outn vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=
 XMD5 stop nr vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u     $ inverter driving the stop switch
 XMD6 stop nr vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u     $
 XCW4 nr vss cparasitic c=3f            $ detector node: sets how long the pull-down takes
+* CM compensation: a 1/20 copy of the pair (one half on each input) feeds an
+* NMOS diode; its mirror discharges ycm (precharged to vdd) while the outputs
+* rise, and XCX1/XCX2 take charge from both inputs as the pair's gate-drain C
+* gives it. Common mode only: both inputs see the same ycm through equal caps.
+XS1 cs inp tail vdd sg13_lv_pmos w=2u l=0.36u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ sense half on inp: the pair's L, so its current tracks the pair's (2 x 2 um of 80 um)
+XS2 cs inn tail vdd sg13_lv_pmos w=2u l=0.36u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ sense half on inn
+XN1 cs cs vss vss sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u        $ diode; short and small: the mirror follows within ~1 ns
+XN2 ycm cs vss vss sg13_lv_nmos w=1.4u l=0.3u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u   $ mirror x2.8, tuned on both arrays with their drivers held at full scale (P at VREF, N at VREFN, and the reverse): half the offset difference 8 uV at ff_hot, -15 tt, -32 ss_cold (229, 102, -97 uV with the former preamp; schematic, low-range CM)
+XNR cs clkb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ clears cs while clk is low: the mirror is off during the precharge, each cycle starts alike
+XMY ycm clkd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ precharges ycm (~40 fF) while clk is low
+XCX1 inp ycm cap_cmim w=3.2u l=3.2u   $ 16 fF: ycm falls ~0.4-0.6 V in a window
+XCX2 inn ycm cap_cmim w=3.2u l=3.2u   $ same as XCX1: equal, so ycm adds no differential charge
 * estimated wire loads
 XCW1 outp vss cparasitic c=5f          $ route to the latch
 XCW2 outn vss cparasitic c=5f          $ same
 XCW3 tail vss cparasitic c=3f          $ tail net of the pair
+XCW5 ycm vss cparasitic c=5f           $ compensation node: routed across the pair to both XCX caps, ~40 um
 .ends preamp

@@ -1,43 +1,23 @@
-* sar_digital: the conversion logic (rtl/sar_logic.sv through rtl/sar_cosim.sv)
-* in ngspice's d_cosim, with its analog-to-digital and digital-to-analog
-* bridges. This subcircuit is the logic's boundary: every output drives the
-* gates of a transistor inverter inside the analog block it controls, and
-* every input comes from a CMOS output (pins, the latch's SR stage).
-*
-* Build first: `make logic` makes build/logic/sar_cosim.so (Verilator through
-* ngspice's vlnggen). $ROOT is the project root (replaced by signoff; the
-* plain-ngspice smoke test replaces it with sed).
-*
-* Needs .param vdd (the supply value): thresholds and output levels follow it.
-*
-* Index map: up8/dn8/mid9 = C8 ... up0/dn0/mid1 = C0, mid0 = CD (dummy).
-* d_cosim port order is fixed by the generated Verilator class (see
-* rtl/sar_cosim.sv): inputs din[4:0] = {clk rst_n rng cmp_p cmp_n};
-* outputs dout_dat[10:0] = {d9..d0 eoc}, then
-* dout_ctl[31:0] = {~tps trk trklo cclk up8..up0 dn8..dn0 ~mid9..~mid0}.
-* tps and mid leave the model inverted and are inverted back in the node
-* list (~node): d_cosim holds its outputs at 0 until the model first runs,
-* and this makes that all-0 start the hold state (tps = 1, every mid = 1),
-* at the operating point too.
-*
-* Delays (XSPICE defaults are 1 ns; all set here):
-*   adc_bridge 0.1 ns  - a CMOS input stage's delay at this load
-*   d_cosim    0.1 ns  - clock-to-output of the registers
-*   dac_bridge 0.5 ns rise and fall - edges of a small CMOS output driver
-*   so an output follows its clock edge by about 0.2 ns plus half its edge.
-
+* sar_digital -- the conversion logic (rtl/sar_logic.sv via rtl/sar_cosim.sv) in d_cosim, behind its bridges.
+* Needs build/logic/sar_cosim.so (`make logic`) and .param vdd. The node lists follow
+* the port order of the generated Verilator class (rtl/sar_cosim.sv), not the source's.
+* tps and mid leave the model inverted and are inverted back in the node list (~node):
+* d_cosim holds every output at 0 until the model first runs, and so the all-0 start
+* is the hold state (tps = 1, every mid = 1), at the operating point too.
+* up8/dn8/mid9 drive C8 ... up0/dn0/mid1 C0; mid0 drives CD.
 .subckt sar_digital clk rst_n rng cmp_p cmp_n tps trk trklo cclk
 + up8 up7 up6 up5 up4 up3 up2 up1 up0
 + dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + mid9 mid8 mid7 mid6 mid5 mid4 mid3 mid2 mid1 mid0
 + d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 eoc
 
-* inputs: threshold at vdd/2, like a balanced CMOS inverter
+* inputs: threshold at vdd/2, like a balanced CMOS inverter; 0.1 ns, a CMOS input stage at this load
 ain [clk rst_n rng cmp_p cmp_n] [dclk drst_n drng dcmp_p dcmp_n] sar_dig_in
 .model sar_dig_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
 + rise_delay=0.1n fall_delay=0.1n
 
-* the logic: one input vector, two output vectors (d/eoc first, then control)
+* the logic: one input vector, two output vectors (d/eoc first, then control);
+* 0.1 ns, the registers' clock to output
 alogic [dclk drst_n drng dcmp_p dcmp_n]
 + [dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 deoc
 +  ~dtps dtrk dtrklo dcclk
@@ -46,7 +26,7 @@ alogic [dclk drst_n drng dcmp_p dcmp_n]
 +  ~dmid9 ~dmid8 ~dmid7 ~dmid6 ~dmid5 ~dmid4 ~dmid3 ~dmid2 ~dmid1 ~dmid0] sar_dig_core
 .model sar_dig_core d_cosim simulation="$ROOT/build/logic/sar_cosim.so" delay=0.1n
 
-* outputs: CMOS levels 0 / vdd with 0.5 ns edges
+* outputs: CMOS levels 0 / vdd with the 0.5 ns edges of a small CMOS driver (XSPICE's default is 1 ns)
 aout [dtps dtrk dtrklo dcclk
 +     dup8 dup7 dup6 dup5 dup4 dup3 dup2 dup1 dup0
 +     ddn8 ddn7 ddn6 ddn5 ddn4 ddn3 ddn2 ddn1 ddn0

@@ -9,13 +9,15 @@ half (C8) alone while the other half's bottom plates sit at VMID, so the
 redistributed charge scales the input by one half with no amplifier. Supply
 1.08-1.32 V, 0-85 C, reference 0.5 V.
 
-This release is the whole converter at typical as first-cut transistors:
-every block of the architecture is a hand-written SPICE subcircuit in ip/,
-the conversion logic is synthesisable SystemVerilog (rtl/) running inside the
-same ngspice simulation through d_cosim (Verilator), and the transistor rows
-of the specification each have a bench. Corners, mismatch closure, the drawn
-array, the error-and-noise model and the logic's flow come next; what is not
-met or not built stands in signoff/pending.
+This release is the whole converter at three corners with one side's CDAC
+array drawn: every block is a hand-written SPICE subcircuit in ip/, the
+conversion logic is synthesisable SystemVerilog (rtl/) running inside the same
+ngspice simulation through d_cosim (Verilator), the array is drawn by a short
+klayout.db script (layout/cdac_array.py), checked by KLayout DRC and netgen LVS,
+and its extracted netlist (612 cap_cmim units, each its own instance with its
+own mismatch draw) is what every bench simulates. The error-and-noise model and
+the logic's flow come next; what is not met or not built stands in
+signoff/pending.
 
 ## Block diagram
 
@@ -32,7 +34,8 @@ met or not built stands in signoff/pending.
 | file | block |
 |---|---|
 | ip/bootswitch.spice | two clock boosters a side (C8's segment on trk, the LSB half's nine on trklo) and the segment switches |
-| ip/cdac_array.spice | one side: C8..C0 = 256..1 units and a dummy, 2.5 um x 2.5 um cap_cmim units (about 5.0 pF a side) |
+| ip/cdac_array.spice | one side's LVS schematic: C8..C0 = 256..1 units and CD, 2.5 um x 2.5 um cap_cmim, `m = n` (about 5.0 pF a side); vss is the dummies' port |
+| layout/cdac_array.py | the drawn array: 32 x 16 active units, common centroid, a ring of 100 dummies (`make layout`; doc/cdac_array.png) |
 | ip/topswitch.spice | top plates to VCM (PMOS, well at VCM) and the VCM decap |
 | ip/refdrv.spice | one bottom-plate driver: VREF, VMID, VREFN or open, break-before-make |
 | ip/refmid.spice | VMID divider (rhigh) and the VREF and VMID decaps |
@@ -93,22 +96,29 @@ Ctot 5.0 pF and Cp 238 fF a side (a = 0.954; noise, tt).
 
     make          # build the logic, run the convert bench at typical, print its codes
     make test     # everything CI checks (.ci/run calls it)
+    make layout   # draw the array: build/layout/cdac_array.gds (never committed)
+    make crossings  # the blocks' shortest benches at the crossings of the ranges (outside CI; doc/crossings.md)
 
 `make bench B=thd CORNER=ff_hot` runs one bench at one corner while designing.
 
 ## Tools this project needs
 
-- `signoff`, the sign-off command (`signoff run signoff/nakvel.toml`). Only
+- `signoff`, the sign-off command (`signoff run signoff/nakvel.toml` and
+  `signoff run signoff/cdac_array.toml`, run side by side by `make test`). Only
   a last line of **SIGNOFF PASS** means signed off; SIGNOFF OPEN means that
   every failure is on the list signoff/pending, which CI prints.
 - ngspice 45 with XSPICE d_cosim and its vlnggen script, Verilator, Icarus
   Verilog, Yosys (read_slang built in), Python 3 with numpy and pytest, and the
-  IHP SG13G2 kit under $PDK_ROOT (ihp-sg13g2). .ci/run installs the Python
+  IHP SG13G2 kit under $PDK_ROOT (ihp-sg13g2), KLayout (the kit's PCells, its
+  DRC deck), Magic and Netgen (signoff's LVS and extraction). .ci/run installs the Python
   packages and Debian's make, and stops with an error if any other is missing.
 
 ## Layout of the repository
 
-ip/ blocks, rtl/ logic, benches/ ngspice decks and their post scripts,
-signoff/ the configuration, the locked limits (an equal copy) and the pending
-list, tests/ product tests (tests/cases: inputs the project wrote), tools/
-small project tools, doc/ design review, design notes and CI times.
+ip/ blocks, rtl/ logic, layout/ the array's drawing script and its plot,
+benches/ ngspice decks and their post scripts, signoff/ the configurations,
+the locked limits (equal copies) and the pending list, crossings/ the
+crossings' configuration (outside CI), tests/ product tests (tests/cases:
+inputs the project wrote; tests/faults: the planted faults), tools/ small
+project tools, doc/ design review (design_review.rst), design notes,
+crossings and CI times.

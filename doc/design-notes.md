@@ -125,6 +125,41 @@ netlists of ip/ with estimated wire loads; nothing is drawn yet.
   the plates' far terminals were driven through 100 ohm, so the kick current
   moved them. **Fix:** 1 ohm.
 
+- **Failed:** the preamp's pair was one 48 um PMOS finger. **Cause:** the
+  kit's lv PMOS model loses its current for a finger wider than about 16 um
+  (ss_cold, 0 C, Vsg 0.56 V, Vsd 0.76 V: 19 uA at 16 um, 3.7 uA at 24 um,
+  0.52 uA at 32 um, 0.08 uA at 48 um; 32 um as 2, 4 or 8 fingers 38-45 uA; the
+  NMOS model scales normally), so the pair had been sized on a broken region
+  of the model. **Fix:** 40 um / 0.36 um in four 10 um fingers (the same
+  14.4 um^2: offset estimate 0.82 mV), loads 46 -> 75 fF, limiter 0.35 um.
+  resolve_ns at ss_cold 47.3 -> 32.3 ns, resolve_full_ns 96.9 -> 41.2 ns,
+  kickback 0.098 -> 0.070 LSB (comparator bench, three corners, schematic).
+- **Failed:** a state-dependent offset toward the previous decisions, the
+  second link of the ff_hot end-code chain. **Cause:** as the preamp's
+  outputs rise, the pair's gate-drain capacitance draws charge from the
+  floating plates (about 1.3 uA a plate at ff_hot while it integrates, and a
+  burst as the tail starts); it flows through the arrays into the drivers,
+  and at codes 1 and 1022 one side's switched groups sit on the VREF switch
+  and the other's on VREFN, whose resistances differ: the common-mode charge
+  becomes a differential error. Half the threshold difference between the
+  two mirrored driver states: +229 uV at ff_hot, +102 at tt, -97 at ss_cold
+  (a fixture of both arrays, 20 drivers, refmid and the top switch, one
+  decision searched by bisection). The comparator alone showed none (nine
+  same-sign decisions, then an opposite residue: right within 0.02 LSB).
+  Sizing the VREFN switch cannot balance it at every corner (3x: -64 uV at
+  ff_hot, -210 uV at ss_cold). **Fix:** a 1/20 sense copy of the pair into an
+  NMOS mirror that discharges a precharged node tied to both inputs by 16 fF
+  each, drawing the charge back (common mode only): 8 / -15 / -32 uV at
+  ff_hot / tt / ss_cold in the same fixture.
+- **Failed:** neutralisation caps for the kickback (0.098 -> 0.004 LSB).
+  **Cause:** they double the common-mode charge: the state-dependent offset
+  went from 229 to 421 uV. **Fix:** dropped; the narrower pair brings the
+  kickback down instead. A cascode on the pair (gate at vss) had no headroom
+  at 0.25 V common mode (gain 8.9): not used.
+- **Failed:** with the compensation, the noise bench stopped once at ff_hot
+  ("timestep too small", node vdda). **Fix:** the compensation node carries
+  its 5 fF wire estimate (a route of about 40 um).
+
 ## Benches
 
 - **Failed:** the offset bench printed no figure. **Cause:** an ngspice
