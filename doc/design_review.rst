@@ -28,95 +28,95 @@ signoff/pending.
      - serious
      - cap k moves on the falling edge that latches its decision; the comparator starts on the next rising edge
      - tests/logic/tb_sar_logic.sv checks every cap move against the schedule; the convert bench converts the centres of codes beside 255/256, 511/512, 767/768 and both ends, both ranges, every corner
-     - @R1@
+     - logic bench (Icarus): 0 failures; convert: 0 LSB at tt, ss_cold and ff_hot (extracted array, commit 40c5bc7's tree with default abstol) and at the five crossings (doc/crossings.md)
    * - R2
      - ip/bootswitch.spice
      - full range, ss_cold: one booster for both ranges shorts VIN to VMID through the LSB half, or loses the low range's boost
      - serious
      - two boosters a side (booster8 on trk, boosterlo on trklo); stress held to 1.45 V
      - thd bench: largest \|Vgs\|, \|Vgd\|, \|Vds\| of the bootswitch and the LSB-half gate level in the full range
-     - @R2@
+     - thd, ff_hot (last CI): see README; crossings: 1.462 V \|Vds\| at ff_cold (1.32 V, 0 C) against 1.45 V: open, signoff/pending crossing_ff_cold_boot_stress; LSB-half gate <= 0.010 V in the full range at every crossing
    * - R3
      - rtl/sar_logic.sv
      - RNG read raw or not at all: floating LSB-half plates, or VIN shorted to VMID when RNG toggles in track
      - serious
      - RNG registered once at r(0), the only reader of the pin, driving trklo and the LSB half's mid
      - logic bench toggles RNG in track and mid-conversion; convert's conversion 11 has RNG rising in its track
-     - @R3@
+     - logic bench: 0 failures; convert's conversion 11 right at every corner and crossing
    * - R4
      - ip/topswitch.spice
      - ff_hot, low range, VIND = +-0.4995 V: an NMOS top switch leaks 20-50 nA with a plate near 0 V (1.4-3.4 LSB)
      - serious
      - PMOS switches, gate at VDD when off, well at VCM; plate on the shared middle diffusion (0.1 nA at ff_hot)
      - convert: codes 1 and 1022, +0.525 V (5 % beyond full scale) and an in-range code after it, every corner
-     - @R4@
+     - convert: codes 1 and 1022 exact at every corner (they read 0 and 1023 at ff_hot before; cause and fix in doc/design-notes.md, "The end codes at ff_hot"), +0.525 V and the code after it right; extracted array
    * - R5
      - benches/noise.sp
      - .noise of an integrating preamp has no operating point: NaN or a leakage figure
      - serious
      - preamp held at its mid-window point by a DC-only fixture, PSD weighted by the window's sinc^2; parts printed; an estimate
      - noise bench, every corner at 85 C; its kT/C part checked against sqrt(kT/C) (row noise_ktc_check)
-     - @R5@
+     - noise_low 0.180 / 0.161 / 0.207 mV at tt / ss_cold / ff_hot, 85 C (noise, extracted array, commit 6647cb9); ktc_check_ratio 1.378: open, signoff/pending nakvel:spec:noise_ktc_check (the kit's PMOS noise at Vds = 0)
    * - R6
      - rtl/sar_logic.sv
      - the first conversion after reset or power-up is anything from 0 to 1023
      - serious
      - reset (asynchronous) is the hold state: segments open, plates at VMID and VCM, Cboot precharging
      - convert judges the conversion straight out of reset; Icarus reset test (row logic_reset)
-     - @R6@
+     - convert: conversion 0 exact at every corner; logic_reset 0
    * - R7
      - benches, signoff/nakvel.toml
      - CI at 1.5-5 h
      - serious
      - mismatch drawn inside the model; offset search on the front end; CI prints each bench's time
      - tools/bench_times.py in .ci/run; doc/ci-times.md keeps the last
-     - @R7@
+     - groups are now drawn units (T1); the offset search runs on the front end with a compressed track; times in doc/ci-times.md
    * - R8
      - ip/preamp.spice, ip/latch.spice
      - offset_low 2.4-3.2 mV against 3 mV with a small latch pair and G = 6-10
      - serious
      - preamp <= 1.2 mV, latch <= 8 mV, G >= 8
      - offset bench, 30 samples at every corner; comparator bench prints G at both range common modes
-     - @R8@
+     - offset sigma: see README (offset, 30 samples, every corner, extracted array, last CI); preamp gain >= 9.30 at the CI corners, >= 8.99 at the crossings (comparator bench)
    * - S1
      - benches/offset.sp
      - a search whose comparator is drawn anew at each reset reads a 4 mV sigma as 2.7 mV
      - serious
      - each sample's search is checked against itself
      - row offset_repeat: inputs 4 steps below and above the threshold must decide 0 and 1, 30 samples, every corner
-     - @S1@
+     - offset_repeat: see README (last CI)
    * - S2
      - benches/thd.sp, model
      - a weak LSB-half booster gives about -53 dBc in the low range while DC conversions pass; the model would borrow the full range's harmonics
      - serious
      - the thd bench runs the held tone in both ranges; each range's SNDR takes its own range's harmonics
      - thd bench prints thd_low_dbc beside thd_full_dbc
-     - @S2@
+     - thd_low_dbc at every crossing -103.2 to -109.2 dBc (doc/crossings.md); at the CI corners: README; the model (not built) is listed in signoff/pending
    * - S3
      - rtl/sar_logic.sv
      - a clock stopped mid-conversion froze the converter outside the hold state
      - serious
      - CLK may stop only while RST_N is low; reset acts without a clock and is the hold state
      - convert cuts conversion 20 with RST_N, stops the clock 3.1 us, restarts and judges conversion 21
-     - @S3@
+     - convert: conversion 21 exact at every corner and crossing
    * - T1
      - ip/cdac_array.spice and every instance
      - a vss port for the dummies breaks every bench at once (too few parameters); an m = n schematic run with samples gives C8 one draw; LVS passes a unit in the wrong large group
      - serious
      - vss is the last port of cdac_array, every instance passes it (same change); the LVS schematic is m = n units and never simulated with samples (benches use the extracted array, each unit its own instance); a miswired unit is caught by array_dnl
      - tests/test_cdac_groups.py (ports, units); the array bench counts separate units in the extracted netlist; fault_layout moves one C8 unit into C7
-     - @T1@
+     - tests/test_cdac_groups.py passes; the array bench reads 256/128/64/32/16/8/4/2/1/1 separate units and 100 dummies (array_units 0); fault_layout caught: array_dnl 1.81-2.13 LSB over 30 samples (nominal 2.0), and LVS refuses it too (0.39 % area)
    * - T2
      - layout/cdac_array.py
      - a TopMetal1 top plate across a ring of dummies shorts top to vss or leaves an open
      - serious
      - top-plate straps on TopMetal1 over active units only, 1.64 um clear of dummy pads, joined on a bus over active units; the trunk leaves on TopMetal2
      - signoff/cdac_array.toml: KLayout DRC, netgen LVS; the array bench prints cp_ratio
-     - @T2@
+     - signoff run signoff/cdac_array.toml: DRC 0 errors, LVS match, cp_ratio 0.025 at tt (extracted; Magic's wiring capacitance does not follow the cap corner), array_dnl 0.186 LSB worst of 30 samples at tt
    * - T3
      - benches, Makefile
      - with the array drawn and the model, CI over 45 min
      - serious
      - see doc/ci-times.md: the profile of the whole-converter run, cut at the cause; configurations side by side
      - .ci/run prints each bench's wall and core time
-     - @T3@
+     - doc/ci-times.md: the last run's wall and core time per bench, and the profile before and after; the extracted array's 1,224 cap_cmim with abstol 1e-13 had stalled Newton (design notes)

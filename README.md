@@ -57,40 +57,58 @@ boosters precharging); hold it at least 2 clock cycles after the clock
 
 ## Results
 
-Figures of the last whole `signoff run` (CI), on the schematic netlists
-(hand-written, estimated wire loads; nothing is drawn or extracted yet).
-"Worst" is over the corners tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, slow
-passives) and ff_hot (1.32 V, 85 C, fast passives); the model rows wait for
-the error-and-noise model. Every unmet row is in signoff/pending.
+Figures of the last whole `signoff run` (`.ci/run` on a clean clone of commit
+6647cb9, exit 0): every bench simulated the extracted array (each run's
+cells.spice holds the 612 cap_cmim units of layout/cdac_array.py, each its own
+instance; signoff's own table calls these runs "on the schematic", since the
+other blocks are schematics). "Worst" is over tt (1.2 V, 27 C), ss_cold (1.08 V,
+0 C, slow passives) and ff_hot (1.32 V, 85 C, fast passives). The model rows
+wait for the error-and-noise model. Every unmet row is in signoff/pending.
 
-| row | limit | tt | worst (corner) | bench, netlist | status |
+| row | limit | tt | worst (corner) | bench | status |
 |---|---|---|---|---|---|
-| convert_tt: worst code error, 8 codes a range + R3/R4/R6 cases | <= 1 LSB | 0 | - | convert, schematic | met |
-| convert: the same at every corner | <= 1 LSB | 0 | 1 (ff_hot: codes 1 and 1022 read 0 and 1023) | convert, schematic | met |
-| power, analog and reference, 250 kS/s | <= 50 uW | 2.40 | - | convert, schematic | met |
-| noise_low, input-referred, 85 C (estimate from .noise) | <= 0.30 mV rms | 0.191 | 0.217 (ff_hot) | noise, schematic | met |
-| offset_low, sigma of 30 samples | <= 3 mV | 0.99 | 1.18 (ff_hot) | offset, schematic | met |
-| offset_full, sigma of 30 samples | <= 6 mV | 2.00 | 2.37 (ff_hot) | offset, schematic | met |
-| thd_full, held signal, -1 dBFS, 114.6 kHz | <= -70 dBc | -107.1 | -104.3 (ff_hot) | thd, schematic | met |
+| convert_tt: worst code error, 8 codes a range + R3/R4/R6 cases | <= 1 LSB | 0 | - | convert | met |
+| convert: the same at every corner | <= 1 LSB | 0 | 0 (every judged conversion exact) | convert | met |
+| power, analog and reference, 250 kS/s | <= 50 uW | 1.76 | - | convert | met |
+| noise_low, input-referred, 85 C (estimate from .noise) | <= 0.30 mV rms | 0.180 | 0.207 (ff_hot) | noise | met |
+| offset_low, sigma of 30 samples | <= 3 mV | 0.94 | 1.13 (ff_hot) | offset | met |
+| offset_full, sigma of 30 samples | <= 6 mV | 1.86 | 2.25 (ff_hot) | offset | met |
+| thd_full, held signal, -1 dBFS, 114.6 kHz | <= -70 dBc | -96.4 | -78.1 (ss_cold) | thd | met |
 | logic_reset: outputs unknown after reset | 0 | 0 | - | logic (Icarus) | met |
+| array_dnl (signoff/cdac_array.toml), worst of 30 samples | <= 0.5 LSB | 0.186 | 0.186 (ss_cold, array_dnl_corners) | array | met |
 | dnl, inl, sndr (both ranges), model_agreement | spec | - | - | model (not built) | pending |
 | logic_bench, flow_violations, flow_setup, flow_hold | spec | - | - | not built | pending |
 
-The project's own rows (signoff/nakvel.toml):
+The project's own rows:
 
 | row | limit | tt | worst (corner) | bench | status |
 |---|---|---|---|---|---|
 | offset_repeat: each sample's search checked against itself | 0 misses | 0 of 30 | 0 of 90 | offset | met |
-| noise_ktc_check: top-plate kT/C from .noise over sqrt(kT/C) | 0.9-1.1 | 1.39 | 1.39 | noise | unmet (kit's PMOS noise model; pending) |
-| comparator gain, low / full range common mode | >= 8 | 12.6 / 12.6 | 9.21 / 9.16 (ff_hot) | comparator | met |
-| comparator resolve time, 0.25 mV | <= 50 ns | 23.4 | 47.3 (ss_cold) | comparator | met |
+| noise_ktc_check: top-plate kT/C from .noise over sqrt(kT/C) | 0.9-1.1 | 1.378 | 1.378 | noise | unmet (the kit's PMOS noise model; pending) |
+| comparator gain, low / full range common mode | >= 8 | 12.6 / 13.4 | 9.30 / 9.71 (ff_hot) | comparator | met |
+| comparator resolve time, 0.25 mV | <= 50 ns | 19.2 | 32.3 (ss_cold) | comparator | met |
 | comparator wrong decisions, incl. after a +-250 mV decision | 0 | 0 | 0 | comparator | met |
-| comparator kickback near balance | <= 0.1 LSB | 0.095 | 0.098 (ss_cold) | comparator | met |
+| comparator kickback near balance | <= 0.1 LSB | 0.066 | 0.070 (ss_cold) | comparator | met |
+| array_cp: top-plate Cp over Ctot (extracted) | <= 0.10 | 0.025 | 0.028 (ff_hot) | array | met |
+| array_units: groups with a wrong count of separate units | 0 | 0 | 0 | array | met |
 
-Other figures from the same runs: thd_low_dbc -106.6 dBc at tt, -101.9 at
-ff_hot (thd); bootswitch stress max |Vgs|, |Vgd|, |Vds| 1.41 / 1.39 / 1.42 V
-at ff_hot (limit 1.45; thd); comparator energy 0.23 pJ a decision at tt;
-Ctot 5.0 pF and Cp 238 fF a side (a = 0.954; noise, tt).
+The same rows on the schematic (the LVS schematic's `m = n` units) beside the
+extracted array, where both were run:
+
+| row | schematic (run) | extracted array (run) |
+|---|---|---|
+| convert, code error | 0 at tt, ss_cold, ff_hot (signoff sim, commit 6647cb9's benches with the comparator of before; one core each) | 0 at every corner (last CI) and at the five crossings (doc/crossings.md) |
+| noise_low, 85 C | 0.191 mV at tt (signoff sim --schematic, the comparator of before) | 0.190 mV at tt, same comparator (signoff sim); 0.180 / 0.207 mV tt / ff_hot now (last CI) |
+| Ctot, Cp, a (noise bench, tt) | 5.006 pF, 238 fF, 0.955 | 5.263 pF, 371 fF, 0.934 (the 150 fF trunk estimate included) |
+
+Other figures of the last CI: thd_low_dbc -110.5 dBc at tt, -98.2 at ff_hot;
+bootswitch stress max |Vgs|, |Vgd|, |Vds| 1.430 / 1.389 / 1.430 V at ff_hot
+(budget 1.45; at the crossing ff 1.32 V 0 C |Vds| is 1.462 V: pending);
+comparator energy 0.30 pJ a decision at tt. The drawn array is 170.7 x 90.9 um
+(15,517 um^2), 34 x 18 cells on a 5 um pitch (doc/cdac_array.png). The planted
+faults are caught on their figures: a preamp pair typed w=4u fails noise_low
+(0.309 mV at ff_hot), a C8 unit moved into C7 fails array_dnl (1.81-2.13 LSB)
+and LVS.
 
 ## Commands
 

@@ -259,3 +259,17 @@ netlists of ip/ with estimated wire loads; nothing is drawn yet.
   61 s (6,203 timepoints, 1,226 rejected; the old group netlist: 46 s, 6,205
   and 1,271). Plain ngspice on signoff's run deck of convert at tt, the first
   6 us; klu or pivrel 1e-2 with abstol 1e-13 did not help.
+
+## Open observation: thd_full on the extracted array
+
+- thd_full read -96.4 / -78.1 / -100.7 dBc at tt / ss_cold / ff_hot in the
+  last CI (thd, extracted array, commit 6647cb9), against -107.1 / about
+  -105 / -104.3 dBc on the schematic groups (CI of 87c01c3); thd_low stayed
+  at -98 to -111 dBc. The row (-70 dBc) is met with 8 dB to spare at
+  ss_cold. The crossings on the extracted array before the comparator change
+  read -86.7 (ss_lowv_hot) and -90.4 dBc (ss_cold_bcs). Not understood yet:
+  the full range samples on C8 alone while the LSB half sits at VMID through
+  its small drivers, and the extracted array couples the group buses to each
+  other (tens of fF between neighbouring buses); that coupling at slow
+  corners is the first suspect. Not run yet: the thd bench on the schematic
+  with the new comparator at ss_cold, which would separate the two.
