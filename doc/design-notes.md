@@ -273,3 +273,25 @@ netlists of ip/ with estimated wire loads; nothing is drawn yet.
   other (tens of fF between neighbouring buses); that coupling at slow
   corners is the first suspect. Not run yet: the thd bench on the schematic
   with the new comparator at ss_cold, which would separate the two.
+
+## Simulator settings, the step statistics (convert, offset, thd)
+
+- **Failed:** with trtol 3 or 7 (also with chgtol 3e-15 or KLU) the latch's
+  regeneration stopped convert at ss_cold and offset in 5 of 11 full-range
+  steps of one ss_cold sample, while the array was m-fold groups. **Cause:**
+  while the preamp integrates the steps grow to 2.5-13 ns; the latch fires
+  inside one step. **Fix:** trtol 1 stays. Not run in CI yet: with the array
+  as separate units (as extracted), convert at ngspice's trtol 7 (`set
+  xtrtol=7`) passed all three corners with the same codes in 457-551 s (a test
+  copy, signoff sim, schematic written as units); offset still needed 1-2
+  repeats a sample at ss_cold there and would keep trtol 1.
+- **Failed:** reltol 1e-3 read convert's VDD current 25 % high (9.25 us
+  piece, tt). **Fix:** reltol stays 1e-4. thd at trtol 7 read the bootswitch's
+  |Vgs| peak 7.6 mV low (1.3061 against 1.3137 V): thd stays at trtol 1.
+- Shortening the offset transient bought 6-10 %: the edges, not the DC track,
+  take the steps; the residue before the decision is unchanged to 0.1 uV.
+  Thresholds of the first three samples identical at tt, ss_cold and ff_hot.
+- Observed, not acted on: the latch's inner nodes p1/p2 rise to 1.33 V at
+  ss_cold (VDD 1.08 V) while the preamp integrates (offset, ss_cold, sample 2,
+  schematic); d_cosim prints "XSPICE time is behind vtime" once or twice a
+  convert run, with the codes unaffected.
