@@ -1,0 +1,1 @@
+# Nakvel's error-and-noise model and its measurements.
