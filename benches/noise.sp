@@ -2,7 +2,8 @@ Nakvel noise bench: input-referred noise of the converter, low range (an estimat
 * The integrating preamp has no DC operating point (R5): .noise runs on it held at
 * its mid-window point by a DC-only fixture (10 mH inductors), its input PSD
 * weighted by the window's sinc^2; the load's reset kT/C and the latch (held the
-* same way) are referred through G; the sampling network's kT/(Ctot+Cp) through a.
+* same way) are referred through G; every part, the sampling network's
+* kT/(Ctot+Cp) too, is referred from the top plates to the input through a.
 * T_int, G and the levels come from a transient in this deck; Ctot and Cp from AC.
 * ktc_check_ratio: .noise of the top plates with the switch on, over sqrt(2kT/C).
 * Source resistors of the bench are noiseless (noisy=0).
@@ -184,6 +185,9 @@ if $bad = 0
   set cout_s = $&cout_r
   set a_s = $&a_r
   echo capacitance: C_out = $&cout_ff fF a side, Ctot = $&ctot_pf pF, Cp = $&cp_ff fF, a = $&a_r
+  let cnode_pf = cnode_r*1e12
+  set ctotpf_s = $&ctot_pf
+  set cnodepf_s = $&cnode_pf
   * ---------- preamp: input-referred PSD weighted by sinc^2 over T_int
   delete all
   noise v(bop,bon) VINP dec 50 100k 100G
@@ -237,17 +241,21 @@ if $bad = 0
   if $ktcsim_s gt $ktccalc_s
     let ktc_use = $ktcsim_s
   end
-  * ---------- the parts, input-referred, and their sum
+  * ---------- the parts at the top plates, then input-referred through a (k = 1, low range)
   let nres = sqrt(2*kb*tk/$cout_s)/$g_s*1e3
-  let nktc = ktc_use/($a_s*1)
-  let ntot = sqrt($npre_s^2 + nres^2 + $nlat_s^2 + nktc^2)
+  let ncmp = sqrt($npre_s^2 + nres^2 + $nlat_s^2)
+  let ntot = sqrt(ncmp^2 + ktc_use^2)/$a_s
   echo window_ns = $tintns_s
   echo gain = $g_s
+  echo ctot_pf = $ctotpf_s
+  echo cnode_pf = $cnodepf_s
+  echo attenuation_a = $a_s
   echo noise_pre_mv = $npre_s
   echo noise_reset_mv = $&nres
   echo noise_latch_mv = $nlat_s
-  echo noise_ktc_mv = $&nktc
-  echo an estimate: the four parts above, root sum of squares, input-referred, low range
+  echo noise_cmp_top_mv = $&ncmp
+  echo noise_ktc_top_mv = $&ktc_use
+  echo an estimate: the comparator's three parts and the sampled kT/C, root sum of squares at the top plates, over a: input-referred, low range
   echo noise_low_mv = $&ntot
 end
 .endc

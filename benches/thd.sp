@@ -93,7 +93,9 @@ let tstop = 0.5u + 64*1.5u
 set vgsmax = 0
 set vgdmax = 0
 set vdsmax = 0
-foreach r 1 0
+* the ranges to run: both here; the model bench runs one range a copy (model/blocks.py)
+set ranges = ( 1 0 )
+foreach r $ranges
   if $r = 1
     set range = full
   else
@@ -166,6 +168,9 @@ foreach r 1 0
   let swing = vecmax(held) - vecmin(held)
   echo "thd: $range range, held differential swing $&swing V peak to peak"
   setplot $run
+end
+if $#ranges < 2
+  quit 0
 end
 echo "boot_vgs_max_v = $vgsmax"
 echo "boot_vgd_max_v = $vgdmax"
