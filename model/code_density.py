@@ -33,9 +33,9 @@ import math
 import pathlib
 import sys
 from dataclasses import dataclass
-from statistics import NormalDist
 
 import numpy as np
+from scipy.stats import norm
 
 INL_LINE = "endpoint"
 
@@ -49,7 +49,7 @@ def z_two_sided(confidence):
     if not 0.0 < confidence < 1.0:
         raise ValueError(f"confidence must lie strictly between 0 and 1, got {confidence}")
     alpha = 1.0 - confidence
-    return NormalDist().inv_cdf(1.0 - alpha / 2.0)
+    return float(norm.ppf(1.0 - alpha / 2.0))
 
 
 def required_samples(bits, beta=0.1, confidence=0.99, overrange_eps=0.0):
