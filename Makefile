@@ -67,3 +67,8 @@ layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/cdac_array.py
 
 signoff-run: layout
+
+# the logic through the stock OpenROAD flow to a routed block, timed at slow and fast (signoff sim)
+.PHONY: flow
+flow:
+	$(SIGNOFF) sim signoff/nakvel.toml flow --out build/sim-flow
