@@ -295,3 +295,61 @@ netlists of ip/ with estimated wire loads; nothing is drawn yet.
   ss_cold (VDD 1.08 V) while the preamp integrates (offset, ss_cold, sample 2,
   schematic); d_cosim prints "XSPICE time is behind vtime" once or twice a
   convert run, with the codes unaffected.
+
+## Noise referred to the input (benches/noise.sp)
+
+- **Failed:** noise_low added the comparator's three parts at the top plates
+  (preamp, load reset, latch over G) to the sampled kT/C referred to the
+  input, so the comparator's share was read a factor a (0.935) low: 0.180 mV
+  at tt, 85 C (noise, extracted array, last CI). **Cause:** the comparator
+  sees a*k times the input; only the kT/C part was divided by a. **Fix:** the
+  root sum of all four parts at the top plates, divided by a: 0.191 mV at tt,
+  85 C (signoff sim noise, extracted array). The bench now prints the parts at
+  the top plates (noise_cmp_top_mv, noise_ktc_top_mv), Ctot, the node's C and
+  a, which the model takes.
+
+## The model's short bench and its planted fault (model/bench.py --held)
+
+- The planted circuit fault that must move a figure of the model wires the
+  C7 segment's gate to the booster's clock input trklo in place of its boosted
+  output glo (tests/faults/bootswitch_c7_gate.patch). In the full range trklo
+  stays low and C7 sits at VMID, so thd_full cannot see it (S2); in the low
+  range C7 samples through an NMOS with VDD on its gate. The low range's held
+  tone then reads -50.3 dBc and the model's low-range SNDR 49.8 dB against
+  59.6 dB (model_held, tt, extracted array, a patched copy). A first choice,
+  the preamp tail's long device typed at the minimum length (l = 0.13u for
+  0.8u), only moved the model's low-range SNDR with the noise deck's noise
+  from 59.6 to 59.2 dB at tt and 57.8 dB at ff_hot (a patched copy, a
+  noise-only bench since removed): the comparator's noise would have to reach
+  about 0.41 mV at the input before SNDR falls under 56 dB.
+
+## Code density with a deterministic phase (model/code_density.py)
+
+- **Failed:** a record with random sampling phases and no converter error read
+  INL -0.75 / +1.40 LSB and offset -0.31 LSB at 1.2 M samples
+  (tests/test_code_density.py, its random-phase record). **Cause:** the
+  cumulative counts scatter by sqrt(N p (1 - p)), about 0.77 LSB at mid-scale;
+  the record count of "Full-Speed Testing of A/D Converters" (Doernberg, Lee
+  and Hodges), section 2.3, secures DNL only. **Fix:** the model drives the
+  test with a deterministic phase at an incommensurate f/fs (the golden
+  section, (3 - sqrt 5)/2): INL and offset within +-0.005 LSB on an ideal
+  quantizer.
+
+## The logic's flow (flow/)
+
+- **Failed:** a -combinational generated clock on cclk left it an
+  unconstrained endpoint and its output delay found no path. **Cause:** the
+  port became the clock's source. **Fix:** no generated clock; cclk is timed
+  as an output against clk (flow/constraint.sdc).
+- **Failed:** reset release to the outputs met a 5 ns budget by 0.84 ns and
+  hold repair put three delay gates in series on rst_n. **Cause:** the
+  same-edge hold checks carried the setup uncertainty, and release paths were
+  timed though no output moves at release. **Fix:** a false path from rst_n to
+  the outputs, uncertainty on setup only: hold +0.153 ns at the fast corner.
+- **Failed:** the flow's KLayout deck counted 15 markers. **Cause:** global
+  density rules (fill of active, gate poly, Metal1-5, TopMetal1-2) measured
+  over the block's own 150 um die. **Fix:** printed apart as density_markers
+  and left out of violations: the chip's fill around the macro meets them.
+- OpenROAD's sta::max_fanout_violation_count crashes unless
+  report_check_types -max_fanout ran first in the session; flow/run.sh runs it
+  first.

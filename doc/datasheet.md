@@ -1,0 +1,117 @@
+# Nakvel: 10-bit 250 kS/s differential SAR ADC macro, IHP SG13G2
+
+Reference manual of the macro as built in this repository: what it is, its
+pins, how to operate it, and what has been shown by simulation. Every figure
+names the run that made it. "Extracted" means the drawn array
+(layout/cdac_array.py) extracted by Magic, 612 cap_cmim units a side, each its
+own instance with its own mismatch draw, together with the other blocks'
+hand-written schematics (ip/); signoff's own tables call these runs "on the
+schematic" because the other blocks are schematics. "Model" means the
+error-and-noise model (model/) with its parameters taken from block simulations
+of that same netlist at the same corner. No silicon exists.
+
+## 1. What it is
+
+A fully differential successive-approximation converter with bottom-plate
+sampling on a VCM-based switched capacitor array (512 units of 2.5 um x 2.5 um
+cap_cmim a side, 9.775 fF each, about 5.26 pF with wiring), gate-boosted
+sampling switches, a dynamic integrating preamplifier and a StrongARM latch,
+and synthesisable conversion logic (rtl/sar_logic.sv). Two input ranges are
+set inside the converter by charge redistribution, with no amplifier:
+
+- low range, RNG = 0: +-0.5 V differential, the whole array samples the input;
+  1 LSB = 0.977 mV;
+- full range, RNG = 1: +-1.0 V differential, the MSB half (C8, 256 units)
+  samples the input while the other half's bottom plates sit at VMID; the
+  redistributed charge scales the input by one half; 1 LSB = 1.953 mV.
+
+Output code: straight binary, D[9:0] = 0 at -full scale, 1023 at +full scale,
+the 511/512 transition at 0 V differential. The centre of code c is
+(c - 511.5) LSB.
+
+## 2. Pins
+
+| pin | direction | what it is |
+|---|---|---|
+| vinp, vinn | analog in | the differential input, common mode VCM; each side sampled on its own array |
+| vcm | analog in | input and top-plate common mode, VDD/2; the macro holds a 10 pF decap on it |
+| vref | analog in | reference, 0.5 V; the macro holds its decap (>= 4 Ctot) and the VMID divider |
+| vrefn | analog in | low reference, 0 V (tie to vss at the macro) |
+| vdd, vss | supply | 1.08-1.32 V; vss also the substrate and the dummies of the array |
+| clk | digital in | 4 MHz conversion clock, 50 % duty; may stop only while rst_n is low |
+| rst_n | digital in | asynchronous reset to the hold state, active low; release between a falling and a rising edge of clk |
+| rng | digital in | range: 0 low (+-0.5 V), 1 full (+-1.0 V); registered once a conversion at r(0) |
+| d9..d0 | digital out | the last conversion's code, D9 the MSB; holds from f(15) to the next f(15) |
+| eoc | digital out | high for one clock period from f(15): a new code is on d9..d0 |
+
+## 3. Operating conditions
+
+| condition | min | typ | max | unit |
+|---|---|---|---|---|
+| VDD | 1.08 | 1.2 | 1.32 | V |
+| temperature | 0 | 27 | 85 | C |
+| VREF (VREFN = 0) | | 0.5 | | V |
+| VCM | | VDD/2 | | V |
+| clock | | 4 | | MHz (16 cycles a conversion: 250 kS/s) |
+| source impedance of VREF, VCM, each input (as simulated) | | 100 | | ohm |
+| input per side, full range | 0.04 (ss_cold) | | 1.16 (ff_hot) | V |
+
+The benches feed every supply and signal through a real source impedance
+(VDD through 1 ohm, VREF, VCM, the clock and each input through 100 ohm, the
+inputs with 1 pF to ground) with 0.5 ns edges. The corners simulated are tt
+(1.2 V, 27 C), ss_cold (1.08 V, 0 C, slow passives) and ff_hot (1.32 V, 85 C,
+fast passives); the noise row also at 85 C at each; the crossings of the ranges
+in doc/crossings.md.
+
+## 4. Conversion timing
+
+Sixteen cycles of CLK a conversion; r(n) is the rising edge that starts cycle
+n, f(n) = r(n) + 125 ns.
+
+| edge | what happens |
+|---|---|
+| r(0) | RNG registered; drivers of the sampling groups off; top plates to VCM |
+| f(0) | track starts (C8's segment; the LSB half's too in the low range), 0.875 us |
+| r(4) | top plates open: the sampling instant |
+| f(4) | segments open |
+| r(5) | every bottom plate to VMID; the array settles for a whole cycle |
+| r(6)..r(15) | the comparator decides D9..D0, one a cycle, in the high half |
+| f(6)..f(14) | the decision is latched and the next cap moves (C8 at f(6) .. C0 at f(14)) |
+| f(15) | D0 latched; D[9:0] and EOC update |
+
+Reset and a stopped clock are the hold state: segments open, bottom plates at
+VMID, top plates at VCM, the boosters precharging. Hold rst_n low for at least
+2 clock cycles after the clock (re)starts: the first conversion after release
+is valid (convert bench, every corner). A change of RNG takes effect on the
+next conversion.
+
+## 5. The two ranges
+
+Both ranges convert with the same reference and the same steps; only which
+groups sample differs. In the full range the input is attenuated by one half
+before the comparator, so offset and noise referred to the input double
+against the low range while the LSB doubles too. The comparator's input common
+mode is VMID (about 0.25 V) in the low range and (VCM + VMID)/2 (0.40-0.46 V)
+in the full range; both are inside the preamplifier's range.
+
+## 6. Results
+
+RESULTS
+
+## 7. Area
+
+| part | size | source |
+|---|---|---|
+| one side's drawn array (cdac_array) | 170.7 um x 90.9 um = 15,517 um^2 (34 x 18 cells on a 5 um pitch, 512 active units and 100 dummies) | layout/cdac_array.py, `make layout` |
+| conversion logic, routed (stock OpenROAD flow, ihp-sg13g2) | FLOW_AREA | flow/run.sh, bench flow |
+
+The rest of the macro (boosters, drivers, comparator, decaps) is not drawn;
+the two arrays (31,034 um^2 drawn) and the decaps (VREF 22 pF, VMID 12 pF
+and VCM 10 pF: 29,305 um^2 of MIM in seven devices of at most 4,886 um^2,
+ip/refmid.spice and ip/topswitch.spice) set the macro's size.
+
+![the drawn array](cdac_array.png)
+
+## 8. Known limitations
+
+LIMITATIONS
