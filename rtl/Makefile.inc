@@ -3,8 +3,9 @@
 #
 #   make logic        build/logic/sar_cosim.so (Verilator through ngspice's
 #                     vlnggen, Verilator's default -Os, no -march=native)
-#   make test-logic   Icarus self-checking bench of sar_logic, yosys synthesis
-#                     with no latch, and the plain-ngspice d_cosim smoke deck
+#   make test-logic   self-checking bench of sar_logic in Verilator and Icarus
+#                     (the `logic` bench's script), yosys synthesis with no
+#                     latch, and the plain-ngspice d_cosim smoke deck
 
 LOGIC_DIR   := build/logic
 LOGIC_RTL   := rtl/sar_cosim.sv rtl/sar_logic.sv
@@ -12,7 +13,7 @@ LOGIC_SO    := $(LOGIC_DIR)/sar_cosim.so
 LOGIC_ROOT  := $(abspath .)
 LOGIC_SMOKE := $(LOGIC_DIR)/smoke
 
-.PHONY: logic test-logic test-logic-icarus test-logic-synth test-logic-cosim
+.PHONY: logic test-logic test-logic-bench test-logic-synth test-logic-cosim
 
 logic: $(LOGIC_SO)
 
@@ -35,15 +36,14 @@ $(LOGIC_SO): $(LOGIC_RTL) rtl/Makefile.inc
 	  || { echo "d_cosim output order changed: see rtl/sar_cosim.sv"; exit 1; }
 	cp $(LOGIC_DIR)/vlng/.so $@
 
-test-logic: test-logic-icarus test-logic-synth test-logic-cosim
+test-logic: test-logic-bench test-logic-synth test-logic-cosim
 
-# (a)-(e) of the logic bench; the closing line is "N passed, M failed"
-test-logic-icarus:
+# (a)-(e) of the logic bench in Verilator and Icarus, as signoff runs it
+test-logic-bench:
 	mkdir -p $(LOGIC_DIR)
-	iverilog -g2012 -Wall -o $(LOGIC_DIR)/tb_sar_logic.vvp \
-	  tests/logic/tb_sar_logic.sv rtl/sar_logic.sv
-	vvp -n $(LOGIC_DIR)/tb_sar_logic.vvp | tee $(LOGIC_DIR)/tb_sar_logic.log
-	@tail -n 3 $(LOGIC_DIR)/tb_sar_logic.log | grep -q '^[0-9]* passed, 0 failed$$' \
+	SIGNOFF_DIR=$(LOGIC_DIR) bash tests/logic/logic_bench.sh | tee $(LOGIC_DIR)/logic_bench.log
+	@grep -q '^failures = 0$$' $(LOGIC_DIR)/logic_bench.log && \
+	 grep -q '^reset_unknown = 0$$' $(LOGIC_DIR)/logic_bench.log \
 	  || { echo "logic bench failed"; exit 1; }
 
 # synthesisable, with no latch
