@@ -52,6 +52,9 @@ XMX3_8 x8 ck8 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68
 XMCAS8 g8 vdd m8 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMDIS8 m8 ckb8 d8 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMDIT8 d8 ckd8 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* holds d8 at vss through track: with both pair devices off, ckd8's fall coupled
+* d8 to -0.14 V (ff, 1.32 V, 0 C), and XMDIS8 then saw 1.46 V; minimum W
+XMDK8 d8 ck8 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * delay inverter from ck8: a narrow 0.15/0.5 um PMOS charging a 24 fF MIM makes
 * ckd8 rise ~0.5 ns (ff_hot) to ~2 ns (ss_cold) after ck8 falls, while bn8
 * reaches vss in ~0.3 ns. The MIM also swamps the input's coupling: with
@@ -82,6 +85,7 @@ XMX3_L xl ckl vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68
 XMCASL glo vdd ml vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMDISL ml ckbl dl vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMDITL dl ckdl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMDKL dl ckl vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMD1NL ckdl ckl vss vss sg13_lv_nmos w=0.15u l=0.25u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMD1PL ckdl ckl vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XCDL ckdl vss cap_cmim w=4u l=4u

@@ -12,7 +12,8 @@ $SIGNOFF_DIR set. What comes from where:
   and the rest of Cp (trunk, top switch, preamp) from the noise deck's AC run
   (Ctot with every bottom plate driven, and the top-plate node);
 - comparator noise and sampled kT/C noise: the noise deck (benches/noise.sp) at
-  the corner's temperature, at the top plates;
+  the corner's process and supply and at 85 C, the range's hottest (as the
+  noise row; at 0 C its fixtures' operating point fails), at the top plates;
 - the comparator's threshold per range: the offset deck (benches/offset.sp),
   no mismatch sample: the input that flips D9;
 - each range's sampling harmonics 2..9: the thd deck (benches/thd.sp) run in
@@ -48,6 +49,7 @@ SNDR_DBFS = -1.0
 CODES = (1, 255, 256, 511, 512, 767, 768, 1022)   # the convert bench's inputs, per range
 HARMONICS = range(2, 10)
 WORKERS = 4
+NOISE_TEMP = 85   # the noise deck runs at the range's hottest, as the noise row does
 
 
 def harmonics_from_record(path):
@@ -156,14 +158,14 @@ def unit_at_corner(array, folder, header, netlist):
 
 def full(array, folder, header, netlist):
     jobs = {
-        "dc_low": ("benches/model_dc.sp", [], ["dc_code_7", "vref_v", "vmid_v", "vcm_v"]),
+        "dc_low": ("benches/model_dc.sp", [], ["dc_code_7", "vref_v", "vmid_v", "vcm_v"], None),
         "dc_full": ("benches/model_dc.sp", [(".param rng=0", ".param rng=1")],
-                    ["dc_code_7", "vref_v", "vmid_v", "vcm_v"]),
-        "held_full": ("benches/thd.sp", [("set ranges = ( 1 0 )", "set ranges = ( 1 )")], []),
-        "held_low": ("benches/thd.sp", [("set ranges = ( 1 0 )", "set ranges = ( 0 )")], []),
-        "offset": ("benches/offset.sp", [], ["offset_low_mv", "offset_full_mv"]),
+                    ["dc_code_7", "vref_v", "vmid_v", "vcm_v"], None),
+        "held_full": ("benches/thd.sp", [("set ranges = ( 1 0 )", "set ranges = ( 1 )")], [], None),
+        "held_low": ("benches/thd.sp", [("set ranges = ( 1 0 )", "set ranges = ( 0 )")], [], None),
+        "offset": ("benches/offset.sp", [], ["offset_low_mv", "offset_full_mv"], None),
         "noise": ("benches/noise.sp", [], ["ctot_pf", "cnode_pf", "noise_cmp_top_mv",
-                                          "noise_ktc_top_mv"]),
+                                          "noise_ktc_top_mv"], NOISE_TEMP),
     }
     res = blocks.run_all(jobs, folder, header, netlist, WORKERS)
     noise = res["noise"]
@@ -185,6 +187,10 @@ def full(array, folder, header, netlist):
         print(f"{r} range: unit {unit_cap * 1e15:.4f} fF, Cp {cp * 1e15:.1f} fF, gain a*k {conv.gain(r):.5f} "
               f"(held tone {held_gain / amp:.5f}), VREF {levels.vref:.6f} V, VMID {levels.vmid:.5f} V, "
               f"threshold {vos * 1e3:+.3f} mV at the input, harmonics 2-9 {hd:.1f} dBc")
+        vref_source = float(env("SIGNOFF_VREF"))
+        print(f"{r} range, the effects on codes: the VREF pin's drop "
+              f"{(vref_source - levels.vref) / vref_source * 511:+.3f} LSB at the end codes, "
+              f"the comparator's threshold {vos / sar.lsb(r):+.3f} LSB, Cp none (it scales input and steps alike)")
         print(f"vref_{r}_v = {levels.vref:.6g}")
         print(f"held_thd_{r}_dbc = {hd:.2f}")
         # agreement: nominal array, noise off, the DC deck's inputs

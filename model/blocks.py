@@ -45,8 +45,9 @@ def _inline(path, seen=()):
     return out
 
 
-def compose(deck, header, netlist, edits=()):
-    """The text of a run deck; edits are (line, replacement) pairs."""
+def compose(deck, header, netlist, edits=(), temp=None):
+    """The text of a run deck; edits are (line, replacement) pairs; temp, if given,
+    replaces the header's temperature."""
     lines = _inline(os.path.join(ROOT, deck))
     for old, new in edits:
         hits = [i for i, line in enumerate(lines) if line.strip() == old]
@@ -58,6 +59,10 @@ def compose(deck, header, netlist, edits=()):
             head = handle.read().rstrip("\n")
     except OSError as err:
         raise BlockError(f"{header}: cannot read the corner's header ({err.strerror})") from None
+    if temp is not None:
+        head, count = re.subn(r"(?im)^\.temp\s+\S+\s*$", f".temp {temp:g}", head)
+        if count != 1:
+            raise BlockError(f"{header}: {count} .temp lines, not one")
     if not os.path.isfile(netlist):
         raise BlockError(f"{netlist}: the cells' netlist is missing")
     return "\n".join([lines[0], head, f".include {netlist}"] + lines[1:]) + "\n"
@@ -76,12 +81,12 @@ def figures(text):
     return out
 
 
-def run(name, deck, folder, header, netlist, edits=(), owes=()):
+def run(name, deck, folder, header, netlist, edits=(), owes=(), temp=None):
     """Run one deck in folder/name; return its figures, which must include `owes`."""
     where = os.path.join(folder, name)
     os.makedirs(where, exist_ok=True)
     with open(os.path.join(where, "run.sp"), "w", encoding="utf-8") as handle:
-        handle.write(compose(deck, header, netlist, edits))
+        handle.write(compose(deck, header, netlist, edits, temp))
     with open(os.path.join(where, "run.log"), "w", encoding="utf-8") as log:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=where, stdout=log,
                               stderr=subprocess.STDOUT, check=False)
@@ -99,11 +104,11 @@ def run(name, deck, folder, header, netlist, edits=(), owes=()):
 
 
 def run_all(jobs, folder, header, netlist, workers):
-    """Run jobs {name: (deck, edits, owes)} side by side; every failure is reported."""
+    """Run jobs {name: (deck, edits, owes, temp)} side by side; every failure is reported."""
     results, errors = {}, []
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {pool.submit(run, name, deck, folder, header, netlist, edits, owes): name
-                   for name, (deck, edits, owes) in jobs.items()}
+        futures = {pool.submit(run, name, deck, folder, header, netlist, edits, owes, temp): name
+                   for name, (deck, edits, owes, temp) in jobs.items()}
         for future in concurrent.futures.as_completed(futures):
             name = futures[future]
             try:

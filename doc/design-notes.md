@@ -353,3 +353,18 @@ netlists of ip/ with estimated wire loads; nothing is drawn yet.
 - OpenROAD's sta::max_fanout_violation_count crashes unless
   report_check_types -max_fanout ran first in the session; flow/run.sh runs it
   first.
+
+## Bootswitch stress at the crossing ff, 1.32 V, 0 C (ip/bootswitch.spice)
+
+- **Failed:** the largest |Vds| of the bootswitch read 1.462 V against its
+  1.45 V budget at the crossing ff, 1.32 V, 0 C, fast passives (thd, make
+  crossings, extracted array; doc/crossings.md). **Cause:** a probe of the
+  bench's device list put it on XMDIS8 (and XMDISL), the upper device of the
+  gate's discharge pair: in track both devices of the pair are off and their
+  middle node d8 floats; ckd8's fall at track start couples it through XMDIT8
+  to about -0.14 V, while XMPU8 holds m8 at VDD. Cold, nothing leaks it back.
+  **Fix:** a minimum NMOS keeper (XMDK8, XMDKL) gated by the booster's clock
+  holds the middle node at vss through track; in hold it is off and the pair
+  discharges the gate as before. After: the largest |Vds| at that crossing,
+  full range, 1.416 V (XMS2_8; thd, full range alone, a copy with the
+  bench's probe, extracted array), thd_full -105.2 dBc (was -104.3).
