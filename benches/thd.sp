@@ -116,11 +116,11 @@ foreach r $ranges
   * bootswitch stress, largest |Vgs|, |Vgd|, |Vds| over both runs: every MOS
   * of both sides, (drain gate source) as in ip/bootswitch.spice; 0 is vss
   foreach s p n
-    set dn = ( v(xb{$s}.ckb8) v(xb{$s}.ckb8) v(xb{$s}.ck8) v(xb{$s}.ck8) v(xb{$s}.bn8) v(vdd) v(xb{$s}.bn8) v(xb{$s}.bn8) v(xb{$s}.g8) v(xb{$s}.x8) v(xb{$s}.x8) v(xb{$s}.x8) v(xb{$s}.g8) v(xb{$s}.m8) v(xb{$s}.d8) v(xb{$s}.ckd8) v(xb{$s}.ckd8) v(xb{$s}.m8) v(xb{$s}.ckbl) v(xb{$s}.ckbl) v(xb{$s}.ckl) v(xb{$s}.ckl) v(xb{$s}.bnl) v(vdd) v(xb{$s}.bnl) v(xb{$s}.bnl) v(xb{$s}.glo) v(xb{$s}.xl) v(xb{$s}.xl) v(xb{$s}.xl) v(xb{$s}.glo) v(xb{$s}.ml) v(xb{$s}.dl) v(xb{$s}.ckdl) v(xb{$s}.ckdl) v(xb{$s}.ml) v({$s}b8) v({$s}b7) v({$s}b6) v({$s}b5) v({$s}b4) v({$s}b3) v({$s}b2) v({$s}b1) v({$s}b0) v({$s}bd) )
-    set gn = ( v(trk) v(trk) v(xb{$s}.ckb8) v(xb{$s}.ckb8) v(xb{$s}.ckb8) v(xb{$s}.g8) v(xb{$s}.g8) v(xb{$s}.ck8) v(xb{$s}.x8) v(xb{$s}.g8) v(xb{$s}.ck8) v(xb{$s}.ck8) v(vdd) v(xb{$s}.ckb8) v(xb{$s}.ckd8) v(xb{$s}.ck8) v(xb{$s}.ck8) v(xb{$s}.ckb8) v(trklo) v(trklo) v(xb{$s}.ckbl) v(xb{$s}.ckbl) v(xb{$s}.ckbl) v(xb{$s}.glo) v(xb{$s}.glo) v(xb{$s}.ckl) v(xb{$s}.xl) v(xb{$s}.glo) v(xb{$s}.ckl) v(xb{$s}.ckl) v(vdd) v(xb{$s}.ckbl) v(xb{$s}.ckdl) v(xb{$s}.ckl) v(xb{$s}.ckl) v(xb{$s}.ckbl) v(xb{$s}.g8) v(xb{$s}.glo) v(xb{$s}.glo) v(xb{$s}.glo) v(xb{$s}.glo) v(xb{$s}.glo) v(xb{$s}.glo) v(xb{$s}.glo) v(xb{$s}.glo) v(xb{$s}.glo) )
-    set sn = ( 0 v(vdd) 0 v(vdd) 0 v(xb{$s}.bp8) v({$s}vin) v({$s}vin) v(xb{$s}.bp8) v(xb{$s}.bn8) v(xb{$s}.bn8) v(vdd) v(xb{$s}.m8) v(xb{$s}.d8) 0 0 v(vdd) v(vdd) 0 v(vdd) 0 v(vdd) 0 v(xb{$s}.bpl) v({$s}vin) v({$s}vin) v(xb{$s}.bpl) v(xb{$s}.bnl) v(xb{$s}.bnl) v(vdd) v(xb{$s}.ml) v(xb{$s}.dl) 0 0 v(vdd) v(vdd) v({$s}vin) v({$s}vin) v({$s}vin) v({$s}vin) v({$s}vin) v({$s}vin) v({$s}vin) v({$s}vin) v({$s}vin) v({$s}vin) )
+    set dn = ( v(xb{$s}.ckb8) v(xb{$s}.ckb8) v(xb{$s}.ck8) v(xb{$s}.ck8) v(xb{$s}.bn8) v(vdd) v(xb{$s}.bn8) v(xb{$s}.bn8) v(xb{$s}.g8) v(xb{$s}.x8) v(xb{$s}.x8) v(xb{$s}.x8) v(xb{$s}.g8) v(xb{$s}.m8) v(xb{$s}.d8) v(xb{$s}.ckd8) v(xb{$s}.ckd8) v(xb{$s}.m8) v(xb{$s}.d8) v(xb{$s}.ckbl) v(xb{$s}.ckbl) v(xb{$s}.ckl) v(xb{$s}.ckl) v(xb{$s}.bnl) v(vdd) v(xb{$s}.bnl) v(xb{$s}.bnl) v(xb{$s}.glo) v(xb{$s}.xl) v(xb{$s}.xl) v(xb{$s}.xl) v(xb{$s}.glo) v(xb{$s}.ml) v(xb{$s}.dl) v(xb{$s}.ckdl) v(xb{$s}.ckdl) v(xb{$s}.ml) v(xb{$s}.dl) v({$s}b8) v({$s}b7) v({$s}b6) v({$s}b5) v({$s}b4) v({$s}b3) v({$s}b2) v({$s}b1) v({$s}b0) v({$s}bd) )
+    set gn = ( v(trk) v(trk) v(xb{$s}.ckb8) v(xb{$s}.ckb8) v(xb{$s}.ckb8) v(xb{$s}.g8) v(xb{$s}.g8) v(xb{$s}.ck8) v(xb{$s}.x8) v(xb{$s}.g8) v(xb{$s}.ck8) v(xb{$s}.ck8) v(vdd) v(xb{$s}.ckb8) v(xb{$s}.ckd8) v(xb{$s}.ck8) v(xb{$s}.ck8) v(xb{$s}.ckb8) v(xb{$s}.ck8) v(trklo) v(trklo) v(xb{$s}.ckbl) v(xb{$s}.ckbl) v(xb{$s}.ckbl) v(xb{$s}.glo) v(xb{$s}.glo) v(xb{$s}.ckl) v(xb{$s}.xl) v(xb{$s}.glo) v(xb{$s}.ckl) v(xb{$s}.ckl) v(vdd) v(xb{$s}.ckbl) v(xb{$s}.ckdl) v(xb{$s}.ckl) v(xb{$s}.ckl) v(xb{$s}.ckbl) v(xb{$s}.ckl) v(xb{$s}.g8) v(xb{$s}.glo) v(xb{$s}.glo) v(xb{$s}.glo) v(xb{$s}.glo) v(xb{$s}.glo) v(xb{$s}.glo) v(xb{$s}.glo) v(xb{$s}.glo) v(xb{$s}.glo) )
+    set sn = ( 0 v(vdd) 0 v(vdd) 0 v(xb{$s}.bp8) v({$s}vin) v({$s}vin) v(xb{$s}.bp8) v(xb{$s}.bn8) v(xb{$s}.bn8) v(vdd) v(xb{$s}.m8) v(xb{$s}.d8) 0 0 v(vdd) v(vdd) 0 0 v(vdd) 0 v(vdd) 0 v(xb{$s}.bpl) v({$s}vin) v({$s}vin) v(xb{$s}.bpl) v(xb{$s}.bnl) v(xb{$s}.bnl) v(vdd) v(xb{$s}.ml) v(xb{$s}.dl) 0 0 v(vdd) v(vdd) 0 v({$s}vin) v({$s}vin) v({$s}vin) v({$s}vin) v({$s}vin) v({$s}vin) v({$s}vin) v({$s}vin) v({$s}vin) v({$s}vin) )
     let k = 1
-    while k <= 46
+    while k <= 48
       let x = vecmax(abs($gn[$&k] - $sn[$&k]))
       if x > $vgsmax
         set vgsmax = $&x
