@@ -90,8 +90,8 @@ signoff/pending.
      - a weak LSB-half booster gives about -53 dBc in the low range while DC conversions pass; the model would borrow the full range's harmonics
      - serious
      - the thd bench runs the held tone in both ranges; each range's SNDR takes its own range's harmonics
-     - thd bench prints thd_low_dbc beside thd_full_dbc
-     - thd_low_dbc at every crossing -103.2 to -109.2 dBc (doc/crossings.md); at the CI corners: README; the model (not built) is listed in signoff/pending
+     - thd bench prints thd_low_dbc beside thd_full_dbc; the model bench runs the held tone once a range and each range's SNDR takes that range's harmonics 2-9 (model/bench.py); the short bench model_held (row model_held_sndr_low) and the planted fault fault_circuit_model: C7's segment gate on the unboosted trklo, a slip seen only in the low range
+     - S2_RESULT
    * - S3
      - rtl/sar_logic.sv
      - a clock stopped mid-conversion froze the converter outside the hold state
@@ -120,3 +120,10 @@ signoff/pending.
      - see doc/ci-times.md: the profile of the whole-converter run, cut at the cause; configurations side by side
      - .ci/run prints each bench's wall and core time
      - doc/ci-times.md: the last run's wall and core time per bench, and the profile before and after; the extracted array's 1,224 cap_cmim with abstol 1e-13 had stalled Newton (design notes)
+   * - T3, lesser
+     - model/bench.py
+     - model_agreement reads the 1 LSB of the ff_hot end codes unless their cause (a gain expansion of 0.1 % or more) is removed or modelled
+     - lesser
+     - the cause, the VREF pin's drop through its source, was cut (the VMID divider at 0.63 uA) and the model takes the pin's level from its own DC run, with the comparator's threshold from the offset deck and Cp from the netlist and the noise deck's AC
+     - row model_agreement: eight DC conversions a range in the model bench, noise off, every corner
+     - AGREE_RESULT

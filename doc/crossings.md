@@ -39,8 +39,17 @@ loads the plates with the preamp's input, its clock held low). 670-690 s a run.
 thd_full is met everywhere (limit -70 dBc; worst -86.7 dBc, slow and hot at
 low supply). The bootswitch's stress budget (architecture section 3: 1.45 V on
 every device) is missed at ff_cold by 12 mV (|Vds|); at the CI corner ff_hot
-(1.32 V, 85 C) it is 1.43 V. Not mended yet: listed in signoff/pending as
-crossing_ff_cold_boot_stress with its figure.
+(1.32 V, 85 C) it is 1.43 V. Mended since (doc/design-notes.md, "Bootswitch
+stress at the crossing ff, 1.32 V, 0 C"): keepers hold the middle node of each
+gate-discharge pair at vss through track. Rerun at ff_cold only, after the
+change (`signoff sim crossings/nakvel_crossings.toml thd --corner ff_cold`,
+extracted array, the comparator of 6647cb9 and after):
+
+| corner | thd_full_dbc | thd_low_dbc | boot \|Vgs\| max (V) | \|Vgd\| max (V) | \|Vds\| max (V) | LSB-half gate, full range (V) | status |
+|---|---|---|---|---|---|---|---|
+| ff_cold | -105.19 | -112.19 | 1.430 | 1.389 | 1.430 | 0.007 | met |
+
+The other four crossings were not rerun after the keepers.
 
 ## convert
 

@@ -114,4 +114,37 @@ ip/refmid.spice and ip/topswitch.spice) set the macro's size.
 
 ## 8. Known limitations
 
-LIMITATIONS
+- **Simulation only.** One side's array is drawn and extracted; every other
+  block is a hand-written schematic with estimated wire loads, and the rest of
+  the macro is not drawn. Magic's wiring capacitance of the array does not
+  follow the cap corner.
+- **Noise is an estimate.** ngspice has no periodic noise analysis and its
+  devices are silent in transient: noise_low comes from .noise on the preamp
+  held at its mid-window point, weighted by the window's sinc^2, plus the
+  latch over G, the load's reset kT/C and the sampled kT/C, all referred
+  through a (benches/noise.sp). The model takes the same parts at 85 C at
+  every corner and the low range's common mode for both ranges.
+- **The kT/C check reads 1.38** against 0.9-1.1 (row noise_ktc_check, pending):
+  the kit's sg13_lv_pmos gives about 1.9 times a resistor's thermal noise
+  power at Vds = 0, so the PMOS top switch's sampled noise reads high; the
+  noise figures use that larger simulated value.
+- **The full range's held-signal THD is -78 dBc at ss_cold** (row met at
+  -70 dBc; -96 to -101 dBc at tt and ff_hot), lower than on the schematic
+  groups before the array was drawn (about -105 dBc); the cause is not yet
+  known (doc/design-notes.md).
+- **Stretch rows.** SNDR_STRETCH
+- **The model leaves out** settling, kickback (at most 0.07 LSB), top-plate
+  leakage and any change of the comparator's threshold with the residue
+  within a conversion; model/bench.py says why for each. Its DNL and INL are
+  a code-density test of the model, not a measurement of transistors: no
+  whole-converter transient is long enough for 1.17 M samples.
+- **Clock and reset.** CLK may stop only while RST_N is low. The comparator
+  clock cclk is CLK gated by a 3-input AND of CLK, a falling-edge-registered
+  enable and RST_N; the flow's timing (OpenSTA) made no clock-gating check on
+  a 3-input gate, so that check rests on the enable's half-cycle timing read
+  from the slow corner's report (0.48 ns after CLK falls, against 125 ns).
+- **The flow's density rules** (15 markers: fill of active, gate poly,
+  Metal1-5 and TopMetal1-2 over the block's own die) are chip-level and are
+  printed apart from the flow's violations; the chip's fill meets them.
+- **No trim.** Offset is before trim: sigma OFFSET_SIGMA.
+- **CI time.** CI_TIME

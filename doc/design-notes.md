@@ -368,3 +368,33 @@ netlists of ip/ with estimated wire loads; nothing is drawn yet.
   discharges the gate as before. After: the largest |Vds| at that crossing,
   full range, 1.416 V (XMS2_8; thd, full range alone, a copy with the
   bench's probe, extracted array), thd_full -105.2 dBc (was -104.3).
+  Rerun with the bench's full stress list (both ranges, the keepers added to
+  it): |Vgs|, |Vgd|, |Vds| at most 1.430 / 1.389 / 1.430 V, thd_full -105.19
+  and thd_low -112.19 dBc (thd, crossing ff_cold, extracted array).
+
+## Step control of the d_cosim decks (benches/convert.sp, benches/model_dc.sp)
+
+- **Failed:** convert at trtol 7 (`option trtol=7` with `set xtrtol=7` in its
+  .control: with d_cosim's A devices ngspice keeps trtol 1 unless xtrtol is
+  set and the options' trtol is above 1) stopped at ss_cold at 77.03 us with
+  "Timestep too small" on the extracted array; tt and ff_hot passed with the
+  same codes (signoff sim convert, one corner a run). **Cause:** not found;
+  the same class of stop as the latch's regeneration with m-fold groups.
+  **Fix:** trtol 3 in the two d_cosim decks alone: convert's 21 codes the same
+  as at trtol 1 at tt, ss_cold and ff_hot, power 1.7614 / 1.5210 / 2.5331 uW
+  against 1.7634 / 1.5239 / 2.5319 (the last CI), 273,157 iterations against
+  358,879 at ss_cold; 833-863 s a run at tt and ff_hot with three runs side
+  by side (signoff sim, extracted array).
+
+## The offset search (benches/offset.sp)
+
+- **Failed (cost):** 22 transients a sample, each after a reset and a full
+  re-parse (about 0.6 s), a 9-step binary search over the whole span in each
+  range. **Cause:** the search used neither the comparator's small offset nor
+  that the full range's threshold is about the low range's doubled; the reset
+  was only there to change the input. **Fix:** the inputs change with
+  `alter`, one reset a range; the low range searches outwards from 0 on the
+  old grid and halves the bracket, the full range starts from the low range's
+  grid index: 11-12 transients, 40 s a sample against 78 s, the same
+  thresholds at three samples at each of tt, ss_cold and ff_hot and
+  offset_repeat_misses 0 (signoff sim offset --samples 3, extracted array).
