@@ -6,7 +6,11 @@ Nakvel thd bench: THD of the sampled-and-held signal, both sides' sampling path
 
 .param rng=1                 $ 1: full range (C8 samples, LSB half at VMID); 0: low range
 .param per=1.5u t0=0.5u
-.param fin={11/(64*per)}     $ 11 cycles in 64 samples: 114.58 kHz, coherent
+* 11 cycles in 64 samples: 114.58 kHz, coherent (the model bench's copies: 5 in 32, 104.17 kHz)
+.param nsam=64 ncyc=11
+.param fin={ncyc/(nsam*per)}
+.csparam nsam={nsam}
+.csparam ncyc={ncyc}
 .param amp={0.5*pwr(10, -1/20)*(1+rng)/2}   $ -1 dBFS a side around VCM
 
 * supplies through their source impedances (architecture section 5)
@@ -89,7 +93,7 @@ XPA topp topn pao pan lo vdd 0 preamp
 
 .control
 * stress maxima are kept in variables, which outlive each run's plot
-let tstop = 0.5u + 64*1.5u
+let tstop = 0.5u + nsam*1.5u
 set vgsmax = 0
 set vgdmax = 0
 set vdsmax = 0
@@ -103,7 +107,7 @@ foreach r $ranges
   end
   alterparam rng = $r
   reset
-  tran 20n 96.5u
+  tran 20n $&tstop
   rusage traniter tranpoints rejected
   set run = $curplot
   * the run must have reached its end, or nothing is recorded
@@ -150,17 +154,19 @@ foreach r $ranges
   linearize v(topp) v(topn)
   set lin = $curplot
   setplot new
-  let idx = vector(64)
-  let held = vector(64)
+  let idx = vector(nsam)
+  let held = vector(nsam)
   setscale idx
   let k = 0
-  while k < 64
+  while k < nsam
     let it = floor((0.5u + (k+1)*1.5u - 20n)/20n + 0.5)
     let held[k] = {$lin}.v(topp)[it] - {$lin}.v(topn)[it]
     let k = k + 1
   end
   * the record that benches/thd_fft.py reads from the run folder
-  echo "* nakvel thd record: figure thd_{$range}_dbc samples 64 cycles 11" > thd_{$range}.txt
+  let ns = nsam
+  let nc = ncyc
+  echo "* nakvel thd record: figure thd_{$range}_dbc samples $&ns cycles $&nc" > thd_{$range}.txt
   set appendwrite
   set wr_singlescale
   wrdata thd_{$range}.txt held

@@ -28,7 +28,7 @@ signoff/pending.
      - serious
      - cap k moves on the falling edge that latches its decision; the comparator starts on the next rising edge
      - tests/logic/tb_sar_logic.sv checks every cap move against the schedule; the convert bench converts the centres of codes beside 255/256, 511/512, 767/768 and both ends, both ranges, every corner
-     - logic bench (Icarus): 0 failures; convert: 0 LSB at tt, ss_cold and ff_hot (extracted array, commit 40c5bc7's tree with default abstol) and at the five crossings (doc/crossings.md)
+     - logic bench (Verilator and Icarus, tests/logic/logic_bench.sh): 0 failures of 376,909 checks; convert: 0 LSB at tt, ss_cold and ff_hot (CI, extracted array) and at the five crossings (doc/crossings.md)
    * - R2
      - ip/bootswitch.spice
      - full range, ss_cold: one booster for both ranges shorts VIN to VMID through the LSB half, or loses the low range's boost
@@ -42,7 +42,7 @@ signoff/pending.
      - serious
      - RNG registered once at r(0), the only reader of the pin, driving trklo and the LSB half's mid
      - logic bench toggles RNG in track and mid-conversion; convert's conversion 11 has RNG rising in its track
-     - logic bench: 0 failures; convert's conversion 11 right at every corner and crossing
+     - logic bench: 0 failures (row logic_bench, CI); the planted fault_logic (trklo from the raw pin) caught with 21,252 failures; convert's conversion 11 right at every corner and crossing
    * - R4
      - ip/topswitch.spice
      - ff_hot, low range, VIND = +-0.4995 V: an NMOS top switch leaks 20-50 nA with a plate near 0 V (1.4-3.4 LSB)
@@ -62,8 +62,8 @@ signoff/pending.
      - the first conversion after reset or power-up is anything from 0 to 1023
      - serious
      - reset (asynchronous) is the hold state: segments open, plates at VMID and VCM, Cboot precharging
-     - convert judges the conversion straight out of reset; Icarus reset test (row logic_reset)
-     - convert: conversion 0 exact at every corner; logic_reset 0
+     - convert judges the conversion straight out of reset; the logic bench asserts reset in each of the 32 half-cycles of a conversion and judges the next conversion; Icarus reset test (row logic_reset)
+     - convert: conversion 0 exact at every corner; logic bench 0 failures; logic_reset 0 (CI)
    * - R7
      - benches, signoff/nakvel.toml
      - CI at 1.5-5 h

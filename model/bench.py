@@ -17,7 +17,8 @@ $SIGNOFF_DIR set. What comes from where:
 - the comparator's threshold per range: the offset deck (benches/offset.sp),
   no mismatch sample: the input that flips D9;
 - each range's sampling harmonics 2..9: the thd deck (benches/thd.sp) run in
-  that range alone, the held record's harmonics relative to its fundamental;
+  that range alone on 32 held samples of 5 cycles (104.17 kHz), the held
+  record's harmonics relative to its fundamental;
 - VREF at the pin (its drop through the source), VMID and VCM: averages over
   the DC deck's conversions (benches/model_dc.sp), one run a range, whose eight
   codes a range are the transistors' side of agreement_lsb.
@@ -48,6 +49,9 @@ SNDR_N, SNDR_CYCLES = 4096, 1801   # coherent: 1801 / 4096 x 250 kHz = 109.9 kHz
 SNDR_DBFS = -1.0
 CODES = (1, 255, 256, 511, 512, 767, 768, 1022)   # the convert bench's inputs, per range
 HARMONICS = range(2, 10)
+# the held tone: 5 cycles in 32 samples (104.17 kHz), half the thd bench's record;
+# harmonics 2..9 still land on bins of their own (10, 15, 12, 7, 2, 3, 8, 13)
+HELD_RECORD = (".param nsam=64 ncyc=11", ".param nsam=32 ncyc=5")
 WORKERS = 4
 NOISE_TEMP = 85   # the noise deck runs at the range's hottest, as the noise row does
 
@@ -125,7 +129,7 @@ def held_only(array, folder, header, netlist):
     """The model_held bench: the low range's held tone alone, then the model's SNDR
     of that range with the nominal levels, unit mismatch, and noise off."""
     blocks.run("held_low", "benches/thd.sp", folder, header, netlist,
-               edits=[("set ranges = ( 1 0 )", "set ranges = ( 0 )")])
+               edits=[("set ranges = ( 1 0 )", "set ranges = ( 0 )"), HELD_RECORD])
     vref = float(env("SIGNOFF_VREF"))
     levels = sar.Levels(vref, 0.0, vref / 2, float(env("SIGNOFF_VDD")) / 2)
     # Cp: the extracted wiring alone; the trunk and the devices scale input and
@@ -161,8 +165,8 @@ def full(array, folder, header, netlist):
         "dc_low": ("benches/model_dc.sp", [], ["dc_code_7", "vref_v", "vmid_v", "vcm_v"], None),
         "dc_full": ("benches/model_dc.sp", [(".param rng=0", ".param rng=1")],
                     ["dc_code_7", "vref_v", "vmid_v", "vcm_v"], None),
-        "held_full": ("benches/thd.sp", [("set ranges = ( 1 0 )", "set ranges = ( 1 )")], [], None),
-        "held_low": ("benches/thd.sp", [("set ranges = ( 1 0 )", "set ranges = ( 0 )")], [], None),
+        "held_full": ("benches/thd.sp", [("set ranges = ( 1 0 )", "set ranges = ( 1 )"), HELD_RECORD], [], None),
+        "held_low": ("benches/thd.sp", [("set ranges = ( 1 0 )", "set ranges = ( 0 )"), HELD_RECORD], [], None),
         "offset": ("benches/offset.sp", [], ["offset_low_mv", "offset_full_mv"], None),
         "noise": ("benches/noise.sp", [], ["ctot_pf", "cnode_pf", "noise_cmp_top_mv",
                                           "noise_ktc_top_mv"], NOISE_TEMP),

@@ -5,7 +5,9 @@ Generator of the committed pictures. Reads the records that the model bench
 worst-DNL draw's code-density test) and sndr_{low,full}.txt (the worst-SNDR
 draw's coherent record), and names that folder on each plot.
 
-    python3 tools/datasheet_plots.py RUN_FOLDER [OUT_FOLDER]
+    python3 tools/datasheet_plots.py RUN_FOLDER OUT_FOLDER "LABEL"
+
+LABEL names the run on each plot (bench, corner, netlist, commit).
 
 Needs matplotlib (python3 -m pip install matplotlib); CI does not run it.
 """
@@ -41,15 +43,13 @@ def load_codes(folder, r):
 
 
 def main(argv):
-    if len(argv) not in (2, 3):
+    if len(argv) != 4:
         raise SystemExit(__doc__)
-    folder = argv[1]
-    out = argv[2] if len(argv) == 3 else "doc"
+    folder, out, run = argv[1], argv[2], argv[3]
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    run = os.path.normpath(folder)
     fig, axes = plt.subplots(2, 2, figsize=(9, 5), sharex=True)
     for col, (r, title) in enumerate(RANGES):
         data = load_dnl_inl(folder, r)

@@ -96,14 +96,53 @@ in the full range; both are inside the preamplifier's range.
 
 ## 6. Results
 
-RESULTS
+Run: `.ci/run` on a clean clone of commit COMMIT (empty HOME, 8 cores), which
+runs `signoff run signoff/nakvel.toml` and `signoff run signoff/cdac_array.toml`
+side by side; corners tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, slow passives)
+and ff_hot (1.32 V, 85 C, fast passives), every row at every corner it names.
+The table is made by `python3 tools/results_table.py signoff/nakvel.toml
+build/signoff/nakvel` from that run's folder (and the same for
+signoff/cdac_array.toml); "from" says what each figure comes from: the
+transistor benches on the extracted array, the comparator's block bench on
+schematics alone (5 pF MIM fixtures for the plates), the model on the extracted
+array, or the logic. The worst is the corner (and sample) where the row is
+closest to its limit; the margin is the distance to the limit (negative:
+missed).
+
+TABLE_NAKVEL
+
+The drawn array's own configuration (signoff/cdac_array.toml, kind analog:
+KLayout DRC 0 errors, netgen LVS match, extracted):
+
+TABLE_ARRAY
+
+What else the run printed:
+- model: agreement 0 LSB at every corner (all 8 DC conversions a range
+  identical in model and transistors); the effects on codes it models are the
+  VREF pin's drop (EFFECT_VREF LSB at the end codes) and the comparator's
+  threshold (within the offset search's 0.0625 mV step, 0.064 LSB); Cp moves
+  no code. 1,173,943 samples a code-density record (beta = 0.1 LSB at 99 %
+  for 10 % over-range; "Full-Speed Testing of A/D Converters", section 2.3),
+  30 draws of unit mismatch a corner and range.
+- thd bench: thd_low_dbc THD_LOW; the bootswitch's largest |Vgs|, |Vgd|,
+  |Vds| at ff_hot BOOT (budget 1.45 V).
+- power at ss_cold and ff_hot (not a row): POWER_OTHER.
+- The planted faults were caught on their figures: FAULTS.
+
+![DNL and INL against code, both ranges](model_dnl_inl.png)
+
+![output spectrum, both ranges](model_spectrum.png)
+
+The two plots are made by `python3 tools/datasheet_plots.py` from the model
+bench's run folder at ff_hot (the corner of the worst DNL and SNDR) of the same
+run; the worst INL, 0.24 LSB, is at ss_cold in the full range.
 
 ## 7. Area
 
 | part | size | source |
 |---|---|---|
 | one side's drawn array (cdac_array) | 170.7 um x 90.9 um = 15,517 um^2 (34 x 18 cells on a 5 um pitch, 512 active units and 100 dummies) | layout/cdac_array.py, `make layout` |
-| conversion logic, routed (stock OpenROAD flow, ihp-sg13g2) | FLOW_AREA | flow/run.sh, bench flow |
+| conversion logic, routed (stock OpenROAD flow, ihp-sg13g2) | 289 standard cells (4,273 um^2 of cells) on a 150 um x 150 um die with a 110 um x 110 um core (11,583 um^2), routed with no violation | flow/run.sh, bench flow |
 
 The rest of the macro (boosters, drivers, comparator, decaps) is not drawn;
 the two arrays (31,034 um^2 drawn) and the decaps (VREF 22 pF, VMID 12 pF
