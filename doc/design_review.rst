@@ -35,7 +35,7 @@ signoff/pending.
      - serious
      - two boosters a side (booster8 on trk, boosterlo on trklo); stress held to 1.45 V
      - thd bench: largest \|Vgs\|, \|Vgd\|, \|Vds\| of the bootswitch and the LSB-half gate level in the full range
-     - thd, ff_hot (last CI): see README; crossings: 1.462 V \|Vds\| at ff_cold (1.32 V, 0 C) against 1.45 V: open, signoff/pending crossing_ff_cold_boot_stress; LSB-half gate <= 0.010 V in the full range at every crossing
+     - thd (CI of 81f547e, extracted array): largest \|Vgs\|, \|Vgd\|, \|Vds\| 1.424 / 1.386 / 1.424 V at ff_hot; at the crossing ff_cold (1.32 V, 0 C) 1.462 V \|Vds\| before the keepers on the gate-discharge pairs, 1.430 V after (doc/crossings.md); LSB-half gate <= 0.010 V in the full range at every crossing
    * - R3
      - rtl/sar_logic.sv
      - RNG read raw or not at all: floating LSB-half plates, or VIN shorted to VMID when RNG toggles in track
@@ -56,7 +56,7 @@ signoff/pending.
      - serious
      - preamp held at its mid-window point by a DC-only fixture, PSD weighted by the window's sinc^2; parts printed; an estimate
      - noise bench, every corner at 85 C; its kT/C part checked against sqrt(kT/C) (row noise_ktc_check)
-     - noise_low 0.180 / 0.161 / 0.207 mV at tt / ss_cold / ff_hot, 85 C (noise, extracted array, commit 6647cb9); ktc_check_ratio 1.378: open, signoff/pending nakvel:spec:noise_ktc_check (the kit's PMOS noise at Vds = 0)
+     - noise_low 0.191 mV at tt, 0.220 mV worst (ff_hot), 85 C (noise, extracted array, CI of 81f547e), every part now referred through a (doc/design-notes.md); ktc_check_ratio 1.378: open, signoff/pending nakvel:spec:noise_ktc_check (the kit's PMOS noise at Vds = 0)
    * - R6
      - rtl/sar_logic.sv
      - the first conversion after reset or power-up is anything from 0 to 1023
@@ -70,28 +70,28 @@ signoff/pending.
      - serious
      - mismatch drawn inside the model; offset search on the front end; CI prints each bench's time
      - tools/bench_times.py in .ci/run; doc/ci-times.md keeps the last
-     - groups are now drawn units (T1); the offset search runs on the front end with a compressed track; times in doc/ci-times.md
+     - groups are drawn units (T1); the model draws unit mismatch itself, 30 draws a corner; the offset search runs on the front end in 11-12 transients a sample; CI of 81f547e: 37 min, about 336 core-minutes (doc/ci-times.md): over the 30 min asked
    * - R8
      - ip/preamp.spice, ip/latch.spice
      - offset_low 2.4-3.2 mV against 3 mV with a small latch pair and G = 6-10
      - serious
      - preamp <= 1.2 mV, latch <= 8 mV, G >= 8
      - offset bench, 30 samples at every corner; comparator bench prints G at both range common modes
-     - offset sigma: see README (offset, 30 samples, every corner, extracted array, last CI); preamp gain >= 9.30 at the CI corners, >= 8.99 at the crossings (comparator bench)
+     - offset sigma 1.26 mV (low) and 2.49 mV (full) worst, ff_hot (offset, 30 samples, every corner, extracted array, CI of 81f547e); preamp gain >= 9.30 at the CI corners, >= 8.99 at the crossings (comparator bench)
    * - S1
      - benches/offset.sp
      - a search whose comparator is drawn anew at each reset reads a 4 mV sigma as 2.7 mV
      - serious
      - each sample's search is checked against itself
      - row offset_repeat: inputs 4 steps below and above the threshold must decide 0 and 1, 30 samples, every corner
-     - offset_repeat: see README (last CI)
+     - offset_repeat 0 misses in all 90 samples (CI of 81f547e)
    * - S2
      - benches/thd.sp, model
      - a weak LSB-half booster gives about -53 dBc in the low range while DC conversions pass; the model would borrow the full range's harmonics
      - serious
      - the thd bench runs the held tone in both ranges; each range's SNDR takes its own range's harmonics
      - thd bench prints thd_low_dbc beside thd_full_dbc; the model bench runs the held tone once a range and each range's SNDR takes that range's harmonics 2-9 (model/bench.py); the short bench model_held (row model_held_sndr_low) and the planted fault fault_circuit_model: C7's segment gate on the unboosted trklo, a slip seen only in the low range
-     - S2_RESULT
+     - model (CI of 81f547e, extracted array): held harmonics of the low range -109.8 / -105.1 / -97.8 dBc at tt / ss_cold / ff_hot, sndr_low 58.60 dB worst (ff_hot); thd_low_dbc -110.6 / -110.3 / -98.1 dBc (thd); model_held_sndr_low 60.70 dB worst; fault_circuit_model caught: 36.2 dB at ss_cold
    * - S3
      - rtl/sar_logic.sv
      - a clock stopped mid-conversion froze the converter outside the hold state
@@ -119,11 +119,11 @@ signoff/pending.
      - serious
      - see doc/ci-times.md: the profile of the whole-converter run, cut at the cause; configurations side by side
      - .ci/run prints each bench's wall and core time
-     - doc/ci-times.md: the last run's wall and core time per bench, and the profile before and after; the extracted array's 1,224 cap_cmim with abstol 1e-13 had stalled Newton (design notes)
+     - CI of 81f547e: 2215 s (37 min) wall on 8 cores, about 336 core-minutes; the longest run convert at 19 min (target 15), the model bench 13 min a corner; the profile and the cuts (default abstol, offset search, trtol 3 in the d_cosim decks, the model's 32-sample held tone) in doc/ci-times.md and doc/design-notes.md: still over the 30 min asked
    * - T3, lesser
      - model/bench.py
      - model_agreement reads the 1 LSB of the ff_hot end codes unless their cause (a gain expansion of 0.1 % or more) is removed or modelled
      - lesser
      - the cause, the VREF pin's drop through its source, was cut (the VMID divider at 0.63 uA) and the model takes the pin's level from its own DC run, with the comparator's threshold from the offset deck and Cp from the netlist and the noise deck's AC
      - row model_agreement: eight DC conversions a range in the model bench, noise off, every corner
-     - AGREE_RESULT
+     - model_agreement 0 LSB at tt, ss_cold and ff_hot (CI of 81f547e): every DC conversion the same in model and transistors; the VREF drop the model carries is +0.08 to +0.12 LSB at the end codes

@@ -96,7 +96,7 @@ in the full range; both are inside the preamplifier's range.
 
 ## 6. Results
 
-Run: `.ci/run` on a clean clone of commit COMMIT (empty HOME, 8 cores), which
+Run: `.ci/run` on a clean clone of commit 81f547e (empty HOME, 8 cores), which
 runs `signoff run signoff/nakvel.toml` and `signoff run signoff/cdac_array.toml`
 side by side; corners tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, slow passives)
 and ff_hot (1.32 V, 85 C, fast passives), every row at every corner it names.
@@ -109,25 +109,66 @@ array, or the logic. The worst is the corner (and sample) where the row is
 closest to its limit; the margin is the distance to the limit (negative:
 missed).
 
-TABLE_NAKVEL
+| row | limit | tt | worst (corner) | margin | from |
+|---|---|---|---|---|---|
+| convert_tt | <= 1 LSB | 0 | 0 (tt) | 1 | transistors, extracted array |
+| convert | <= 1 LSB | 0 | 0 (tt) | 1 | transistors, extracted array |
+| dnl_low | <= 0.5 LSB | 0.1298 | 0.1352 (ff_hot) | 0.3648 | model, extracted array |
+| dnl_full | <= 0.5 LSB | 0.1197 | 0.1292 (ss_cold) | 0.3708 | model, extracted array |
+| inl_low | <= 1 LSB | 0.1611 | 0.1786 (ff_hot) | 0.8214 | model, extracted array |
+| inl_full | <= 1 LSB | 0.1684 | 0.2889 (ss_cold) | 0.7111 | model, extracted array |
+| sndr_low | >= 56 dB | 59.12 | 58.6 (ff_hot) | 2.602 | model, extracted array |
+| sndr_full | >= 56 dB | 59.14 | 58.72 (ff_hot) | 2.718 | model, extracted array |
+| noise_low | <= 0.3 mV rms | 0.1912 | 0.2203 (ff_hot temp=85) | 0.0797 | transistors, extracted array |
+| offset_low | <= 3 mV | 1.043 | 1.261 (ff_hot, sigma of 30 samples) | 1.739 | transistors, extracted array |
+| offset_full | <= 6 mV | 2.039 | 2.494 (ff_hot, sigma of 30 samples) | 3.506 | transistors, extracted array |
+| thd_full | <= -70 dBc | -96.44 | -78.06 (ss_cold) | 8.06 | transistors, extracted array |
+| power | <= 50 uW | 1.761 | 1.761 (tt) | 48.24 | transistors, extracted array |
+| model_agreement | <= 1 LSB | 0 | 0 (tt) | 1 | model, extracted array |
+| logic_bench | <= 0 failures | 0 | 0 (tt) | 0 | RTL (Verilator, Icarus) |
+| logic_reset | <= 0 outputs | 0 | 0 (tt) | 0 | RTL (Verilator, Icarus) |
+| flow_violations | <= 0 violations | 0 | 0 (tt) | 0 | routed logic (OpenROAD) |
+| flow_setup | >= 0 ns | 23.09 | 23.09 (tt) | 23.09 | routed logic (OpenROAD) |
+| flow_hold | >= 0 ns | 0.1533 | 0.1533 (tt) | 0.1533 | routed logic (OpenROAD) |
+| sndr_full_stretch (stretch) | >= 59 dB | 59.14 | 58.72 (ff_hot) | -0.2824 | model, extracted array |
+| dnl_low_stretch (stretch) | <= 0.3 LSB | 0.1298 | 0.1352 (ff_hot) | 0.1648 | model, extracted array |
+| dnl_full_stretch (stretch) | <= 0.3 LSB | 0.1197 | 0.1292 (ss_cold) | 0.1708 | model, extracted array |
+| offset_repeat | <= 0 misses | 0 | 0 (tt sample 1) | 0 | transistors, extracted array |
+| noise_ktc_check | >= 0.9 and <= 1.1 ratio | 1.378 | 1.378 (tt temp=85) | -0.278 | transistors, extracted array |
+| model_held_sndr_low | >= 56 dB | 60.73 | 60.7 (ff_hot) | 4.701 | model, extracted array |
+| comparator_gain_low | >= 8 V/V | 12.58 | 9.302 (ff_hot) | 1.302 | transistors, schematic |
+| comparator_gain_full | >= 8 V/V | 13.43 | 9.706 (ff_hot) | 1.706 | transistors, schematic |
+| comparator_resolve | <= 50 ns | 19.21 | 32.29 (ss_cold) | 17.71 | transistors, schematic |
+| comparator_decisions | <= 0 decisions | 0 | 0 (tt) | 0 | transistors, schematic |
+| comparator_kickback | <= 0.1 LSB | 0.06561 | 0.07001 (ss_cold) | 0.02999 | transistors, schematic |
 
 The drawn array's own configuration (signoff/cdac_array.toml, kind analog:
 KLayout DRC 0 errors, netgen LVS match, extracted):
 
-TABLE_ARRAY
+| row | limit | tt | worst (corner) | margin | from |
+|---|---|---|---|---|---|
+| array_dnl | <= 0.5 LSB | 0.1855 | 0.1855 (tt sample 26) | 0.3145 | transistors, extracted array |
+| array_cp | <= 0.1 ratio | 0.02512 | 0.02764 (ff_hot) | 0.07236 | transistors, extracted array |
+| array_units | <= 0 groups | 0 | 0 (tt) | 0 | transistors, extracted array |
+| array_dnl_corners | <= 0.5 LSB | 0.1855 | 0.1862 (ss_cold sample 26) | 0.3138 | transistors, extracted array |
 
 What else the run printed:
 - model: agreement 0 LSB at every corner (all 8 DC conversions a range
   identical in model and transistors); the effects on codes it models are the
-  VREF pin's drop (EFFECT_VREF LSB at the end codes) and the comparator's
+  VREF pin's drop (+0.08 to +0.12 LSB at the end codes) and the comparator's
   threshold (within the offset search's 0.0625 mV step, 0.064 LSB); Cp moves
   no code. 1,173,943 samples a code-density record (beta = 0.1 LSB at 99 %
   for 10 % over-range; "Full-Speed Testing of A/D Converters", section 2.3),
   30 draws of unit mismatch a corner and range.
-- thd bench: thd_low_dbc THD_LOW; the bootswitch's largest |Vgs|, |Vgd|,
-  |Vds| at ff_hot BOOT (budget 1.45 V).
-- power at ss_cold and ff_hot (not a row): POWER_OTHER.
-- The planted faults were caught on their figures: FAULTS.
+- thd bench: thd_low_dbc -110.56 / -110.32 / -98.10 dBc at tt / ss_cold / ff_hot (the row judges thd_full only); the bootswitch's largest |Vgs|, |Vgd|,
+  |Vds| at ff_hot 1.424 / 1.386 / 1.424 V (budget 1.45 V).
+- power at ss_cold and ff_hot (not a row): 1.520 uW at ss_cold, 2.533 uW at ff_hot.
+- The planted faults were caught on their figures: a preamp input pair typed w=4u (fault_circuit_pair_width) reads noise_low
+  0.327 mV at ff_hot; C7's segment gate on the unboosted trklo
+  (fault_circuit_model) reads the model's low-range SNDR 36.2 dB at ss_cold
+  (model_held); trklo registered from the raw RNG pin (fault_logic) reads
+  21,252 failures; one C8 unit wired into C7 (layout fault) reads array_dnl
+  1.81-2.13 LSB and fails LVS.
 
 ![DNL and INL against code, both ranges](model_dnl_inl.png)
 
@@ -135,7 +176,7 @@ What else the run printed:
 
 The two plots are made by `python3 tools/datasheet_plots.py` from the model
 bench's run folder at ff_hot (the corner of the worst DNL and SNDR) of the same
-run; the worst INL, 0.24 LSB, is at ss_cold in the full range.
+run; the worst INL, 0.29 LSB, is at ss_cold in the full range.
 
 ## 7. Area
 
@@ -167,11 +208,17 @@ ip/refmid.spice and ip/topswitch.spice) set the macro's size.
   the kit's sg13_lv_pmos gives about 1.9 times a resistor's thermal noise
   power at Vds = 0, so the PMOS top switch's sampled noise reads high; the
   noise figures use that larger simulated value.
-- **The full range's held-signal THD is -78 dBc at ss_cold** (row met at
-  -70 dBc; -96 to -101 dBc at tt and ff_hot), lower than on the schematic
-  groups before the array was drawn (about -105 dBc); the cause is not yet
-  known (doc/design-notes.md).
-- **Stretch rows.** SNDR_STRETCH
+- **The full range's held-signal THD is -78 dBc at ss_cold** (thd bench,
+  114.6 kHz; row met at -70 dBc; -96 to -101 dBc at tt and ff_hot), lower
+  than on the schematic groups before the array was drawn (about -105 dBc);
+  the model's own held tone at 104.2 kHz reads -73.2 dBc there (harmonics
+  2-9). The cause is not yet known (doc/design-notes.md).
+- **Stretch rows.** The full range's SNDR reads 58.72 dB at ff_hot against
+  the 59 dB stretch row (model, worst of 30 draws; 59.14 at tt, 59.21 at
+  ss_cold): an ideal 10-bit converter reads 60.96 dB at -1 dBFS, and the
+  comparator's and the sampled noise at 85 C, referred to the input through
+  a*k = 0.47, take 2.2 dB of it at the hot corner, 0.28 dB more than the
+  stretch leaves. The DNL stretch rows (0.3 LSB) are met: 0.135 LSB worst.
 - **The model leaves out** settling, kickback (at most 0.07 LSB), top-plate
   leakage and any change of the comparator's threshold with the residue
   within a conversion; model/bench.py says why for each. Its DNL and INL are
@@ -185,5 +232,8 @@ ip/refmid.spice and ip/topswitch.spice) set the macro's size.
 - **The flow's density rules** (15 markers: fill of active, gate poly,
   Metal1-5 and TopMetal1-2 over the block's own die) are chip-level and are
   printed apart from the flow's violations; the chip's fill meets them.
-- **No trim.** Offset is before trim: sigma OFFSET_SIGMA.
-- **CI time.** CI_TIME
+- **No trim.** Offset is before trim: sigma 1.26 mV (low range) and 2.49 mV (full range) at ff_hot, 30 samples.
+- **CI time.** `.ci/run` took 2215 s (37 min) on 8 cores in the run above,
+  against about 30 min asked, and about 330 core-minutes; the convert bench's
+  single run took 19 min at its slowest, against 15 min asked
+  (doc/ci-times.md).

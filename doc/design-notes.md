@@ -398,3 +398,26 @@ netlists of ip/ with estimated wire loads; nothing is drawn yet.
   grid index: 11-12 transients, 40 s a sample against 78 s, the same
   thresholds at three samples at each of tt, ss_cold and ff_hot and
   offset_repeat_misses 0 (signoff sim offset --samples 3, extracted array).
+
+## Observed: a new set of mismatch samples after the keepers
+
+- offset_low's sigma read 1.043 / 1.261 mV at tt / ff_hot in the CI run of
+  62d5a2e against 0.945 / 1.126 mV before (offset, 30 samples, extracted
+  array). Sample 1 at tt moved from -0.4375 to -0.9375 mV with the same seed.
+  **Cause:** the bootswitch's two keepers are new devices, so the seeded
+  mismatch draws fall on other devices from there on: a new set of 30
+  samples, not a changed circuit (the offset bench's search gave identical
+  thresholds before and after its own change on one netlist). The spread of
+  a 30-sample sigma estimate is about 13 %.
+
+## The model's held tone on 32 samples (model/bench.py)
+
+- The model bench spent about 880 s on each of its two held-tone runs under
+  the CI's load (64 samples, 96.5 us; CI run of 62d5a2e), its largest part
+  with the DC runs. The model takes only the harmonics 2..9 relative to the
+  fundamental, so its copies of the thd deck hold 32 samples of 5 cycles
+  (104.17 kHz), whose harmonics 2..9 still land on bins of their own: 170 s
+  against 350 s for the low range alone (model_held, tt, extracted array),
+  held harmonics -109.8 dBc against -110.5 and the short bench's SNDR 60.73
+  dB either way. The thd bench's own record stays 64 samples of 11 cycles
+  (thd_full -96.44 dBc at tt, unchanged).
