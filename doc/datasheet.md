@@ -212,7 +212,9 @@ ip/refmid.spice and ip/topswitch.spice) set the macro's size.
   114.6 kHz; row met at -70 dBc; -96 to -101 dBc at tt and ff_hot), lower
   than on the schematic groups before the array was drawn (about -105 dBc);
   the model's own held tone at 104.2 kHz reads -73.2 dBc there (harmonics
-  2-9). The cause is not yet known (doc/design-notes.md).
+  2-9). It comes with the drawn array: on the LVS schematic's groups the
+  same bench reads -110.3 dBc at ss_cold. The mechanism is not yet found
+  (doc/design-notes.md).
 - **Stretch rows.** The full range's SNDR reads 58.72 dB at ff_hot against
   the 59 dB stretch row (model, worst of 30 draws; 59.14 at tt, 59.21 at
   ss_cold): an ideal 10-bit converter reads 60.96 dB at -1 dBFS, and the

@@ -2,7 +2,8 @@
 
 Each design failure met on the way: what failed, the cause, the fix. Figures
 name their run (bench, corner, netlist). "Schematic" means the hand-written
-netlists of ip/ with estimated wire loads; nothing is drawn yet.
+netlists of ip/ with estimated wire loads; "extracted array" means the drawn
+array of layout/cdac_array.py, extracted, beside those schematics.
 
 ## The end codes at ff_hot (ip/refmid.spice)
 
@@ -273,6 +274,22 @@ netlists of ip/ with estimated wire loads; nothing is drawn yet.
   other (tens of fF between neighbouring buses); that coupling at slow
   corners is the first suspect. Not run yet: the thd bench on the schematic
   with the new comparator at ss_cold, which would separate the two.
+- The CI of 81f547e read the same -78.06 dBc at ss_cold (thd, 114.6 kHz, 64
+  samples), and the model bench's own held tone of the full range at 104.2
+  kHz (32 samples) read -73.2 dBc there against -91.6 at tt and -99.9 at
+  ff_hot: the distortion grows with the slow corner and is not a trait of
+  one record.
+- The two are now separated: the thd bench on the schematic (the LVS
+  schematic's m = n groups, `signoff sim signoff/nakvel.toml thd --corner
+  ss_cold --schematic`, the tree of 81f547e with the comparator of 6647cb9
+  and the bootswitch's keepers) reads thd_full -110.33 and thd_low -114.26
+  dBc at ss_cold, against -78.06 and -110.32 on the extracted array. The
+  distortion comes with the drawn array's extracted netlist, in the full
+  range only, not with the comparator. Next suspects, not yet run: the
+  couplings from C8's bus, which follows the input in track, into the LSB
+  half's buses held at VMID by drivers down to 1/256 size, and the
+  extracted array's 1,224 separate units (their 55 mohm series resistors)
+  against the groups' single devices.
 
 ## Simulator settings, the step statistics (convert, offset, thd)
 
