@@ -438,3 +438,42 @@ array of layout/cdac_array.py, extracted, beside those schematics.
   held harmonics -109.8 dBc against -110.5 and the short bench's SNDR 60.73
   dB either way. The thd bench's own record stays 64 samples of 11 cycles
   (thd_full -96.44 dBc at tt, unchanged).
+
+## The top switch's kT/C noise (ip/topswitch.spice, row noise_ktc_check)
+
+- **Failed:** noise_ktc_check read 1.378 at every corner with the lv PMOS top
+  switches (noise, extracted array, CI of 81f547e). **Cause:** the kit's
+  sg13_lv_pmos makes 1.90 x 4kT*gds at Vds = 0; sg13_lv_nmos 1.03 x. The
+  sampled noise is what the model gives, so the figure is not wrong, but a
+  switch whose noise is physical reads the known answer. Four attempts, each
+  a lone switch on 5 pF at 85 C (`.noise`, integrated, over sqrt(kT/C)) unless
+  named otherwise, against R4's budget of 0.2 nA a plate at ff_hot with the
+  plate at 0 V and Ron*Ctot <= 20 ns at ss_cold:
+  1. Another lv PMOS geometry: L 0.13, 0.2 and 1 um, W 16 and 32 um, the well
+     at the source or at VDD: ratio 1.369-1.379. The excess does not follow
+     the geometry or the body bias.
+  2. A thick-oxide PMOS (sg13_hv_pmos, 8/0.4 um): ratio 1.003, but with its
+     gate at 0 V and VCM at 0.54 V (ss, 0 C) 16 um conduct 666 kohm: its
+     threshold is above VCM.
+  3. A boosted lv NMOS: ratio 1.01; off with Vgs = 0 at ff_hot it leaks
+     1.17 nA/um at L = 0.13 um and 6.7-9.3 nA/um at 0.3-1 um (the kit's
+     halo makes the short device the tight one), so 0.2 nA allows 0.17 um,
+     about 6 kohm with a 1.62 V gate at ss_cold (1.05 kohm*um): 30 ns on 5 pF.
+  4. A thick-oxide NMOS (sg13_hv_nmos, 0.45 um) with its gate doubled to
+     about 2*VDD: ratio 1.009 alone; 3.7 kohm*um at a 2.0 V gate (ss, 0 C),
+     so 2.5 um give 1.5 kohm; off at ff_hot it leaks 26 pA with the plate at
+     0 V (the PMOS's well junction leaked about 0.1 nA). **Adopted.** A
+     transmission gate was not tried: with the lv PMOS at 1.9 x its NMOS must
+     carry four fifths of the conductance for 1.1, which is attempt 3's
+     leakage.
+- The doubler: Cboot (0.39 pF) charged to VDD in hold, its bottom lifted to
+  VDD while tps = 1; a NOR of tps and its delayed copy joins the gate to the
+  doubled node only while it is doubled and discharges it only after it has
+  fallen back, so no device meets a race between the two. Only sg13_hv
+  devices (3.3 V oxide) see the doubled level (2.45 V at ff_hot); the lv
+  inverters see VDD. A transient of the block alone (5 pF plates starting at
+  0 and 0.7 V, tps 1 us of 4 us): the gate reaches 2.02 / 2.24 / 2.44 V at
+  ss_cold / tt / ff_hot, the plates settle to 0.1 mV of VCM within 58 ns
+  (tau about 7 ns), the gate falls 1.9 ns after tps.
+- After: ktc_check_ratio 1.0006, noise_low 0.186 mV (was 0.191; noise, tt,
+  85 C, extracted array).
