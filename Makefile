@@ -5,6 +5,7 @@
 #                   `signoff run` on every configuration in signoff/ (SIGNOFF FAIL fails)
 #   make bench B=x  one bench at typical while designing (signoff sim)
 #   make crossings  the blocks' shortest benches at the crossings of the ranges (outside CI)
+#   make release    `signoff run --release` on every configuration (outside CI): nothing may be open
 #
 # `signoff` is a tool this project needs; it is not part of the project.
 
@@ -13,7 +14,7 @@ PYTHON  ?= python3
 B       ?= convert
 CORNER  ?= tt
 
-.PHONY: all convert bench test test-py signoff-run crossings
+.PHONY: all convert bench test test-py signoff-run crossings release
 
 all: convert
 
@@ -45,6 +46,23 @@ signoff-run: logic
 	  last=$$(tail -n 1 build/signoff-$$name.log); \
 	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
 	    *) echo "signoff run $$cfg ended with: $$last"; bad=1;; esac; \
+	done; exit $$bad
+
+# the release bars on every configuration in signoff/, side by side, outside CI: only a
+# last line of SIGNOFF PASS on each is a release; the logs stay in build/release-NAME.log
+release: logic layout
+	@mkdir -p build
+	@cfgs=$$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); \
+	for cfg in $$cfgs; do \
+	  name=$$(basename $$cfg .toml); \
+	  echo "== signoff run $$cfg --release (started $$(date +%T))"; \
+	  ( $(SIGNOFF) run $$cfg --release > build/release-$$name.log 2>&1; echo $$? > build/release-$$name.rc ) & \
+	done; wait; \
+	bad=0; for cfg in $$cfgs; do \
+	  name=$$(basename $$cfg .toml); \
+	  last=$$(tail -n 1 build/release-$$name.log); \
+	  echo "== signoff run $$cfg --release (exit $$(cat build/release-$$name.rc)): $$last"; \
+	  case "$$last" in "SIGNOFF PASS"*) ;; *) bad=1;; esac; \
 	done; exit $$bad
 
 # the crossings of the specification's ranges, outside CI: run once, recorded in doc/crossings.md

@@ -145,6 +145,13 @@ planted faults were caught on their figures (doc/datasheet.md, section 6).
   DRC deck), Magic and Netgen (signoff's LVS and extraction). .ci/run installs the Python
   packages and Debian's make, and stops with an error if any other is missing.
 
+The sign-off's DRC runs the kit's maximal KLayout deck (sg13g2_maximal.drc)
+on the drawn array, and that deck holds the two rules the specification
+names beside the rest: LU.b (the space from N+ active in the p-well to a
+substrate tie) and the spacing beside wide lines (M1.e, M1.f, Mn.e, Mn.f).
+The project writes no copy of a check its sign-off makes, so no script of
+its own measures them.
+
 ## Layout of the repository
 
 ip/ blocks, rtl/ logic, layout/ the array's drawing script and its plot,

@@ -231,6 +231,14 @@ ip/refmid.spice and ip/topswitch.spice) set the macro's size.
   enable and RST_N; the flow's timing (OpenSTA) made no clock-gating check on
   a 3-input gate, so that check rests on the enable's half-cycle timing read
   from the slow corner's report (0.48 ns after CLK falls, against 125 ns).
+- **Two of the kit's rules are measured by the sign-off's DRC alone.** LU.b
+  (the space from N+ active in the p-well to a substrate tie) and the
+  spacing beside wide lines (M1.e, M1.f, Mn.e, Mn.f) are rules of the kit's
+  maximal KLayout deck (sg13g2_maximal.drc), which `signoff run
+  signoff/cdac_array.toml` runs on the drawn array; the project writes no
+  copy of a check its sign-off makes, so no script of its own measures them.
+  The drawn array holds no active area, so LU.b has nothing to measure in it
+  yet.
 - **The flow's density rules** (15 markers: fill of active, gate poly,
   Metal1-5 and TopMetal1-2 over the block's own die) are chip-level and are
   printed apart from the flow's violations; the chip's fill meets them.
