@@ -1,50 +1,8 @@
 `timescale 1ns / 1ps
-// sar_logic: conversion sequencer and successive-approximation register of
-// the Nakvel 10-bit SAR ADC.
-//
-// One conversion is 16 cycles of CLK (4 MHz, 250 ns). Cycle n runs from the
-// rising edge r(n) to r(n+1); f(n) is the falling edge in its middle.
-//
-//   r(0)        RNG registered (the only reader of the pin); drivers of the
-//               sampling groups off: C8 always, C7..C0 and CD in the low
-//               range only (full range: they stay at VMID all conversion);
-//               tps = 1 (top plates at VCM).
-//   f(0)        trk rises (trklo too in the low range): track until f(4).
-//   r(4)        tps falls: the sampling instant.
-//   f(4)        trk, trklo fall.
-//   r(5)        mid = 1 for every group: all bottom plates to VMID.
-//   r(6)..r(15) cclk = CLK for the high half of the cycle (cclk = CLK AND an
-//               enable registered on the falling edge, so it cannot glitch).
-//   f(6)..f(15) the decision D = cmp_n is latched (D9 at f(6) .. D0 at f(15));
-//               on the same falling edge the next cap moves: C8 leaves VMID
-//               at f(6) (up[8] = D9, dn[8] = !D9), C7 at f(7) with D8, ...,
-//               C0 at f(14) with D1. CD stays at VMID.
-//   f(15)       D0 latched; d[9:0] and eoc update. eoc is high for one clock
-//               period (until f(0) of the next conversion); d holds until
-//               the next f(15).
-//   r(16)       = r(0) of the next conversion: up = dn = 0, the sampling
-//               groups' mid = 0, the other groups' mid = 1.
-//
-// Index map: up[8]/dn[8]/mid[9] = C8, ..., up[0]/dn[0]/mid[1] = C0,
-// mid[0] = CD (dummy unit). Per group, up/dn/mid are one-hot, or all zero
-// while that group's segment tracks.
-//
-// Reset and clock rule:
-//   - rst_n low asserts asynchronously (no clock needed) and is the hold
-//     state: tps = 1, trk = trklo = 0, every mid = 1, up = dn = 0, cclk = 0,
-//     eoc = 0, d = 0. The segments are open, all bottom plates sit at VMID,
-//     the top plates at VCM, and the boosters precharge.
-//   - CLK may stop only while rst_n is low.
-//   - rst_n is released synchronously to CLK, at least a setup time before
-//     a rising edge (the benches release it at a falling edge). The first
-//     rising edge with rst_n high is r(0) of the first conversion, which is
-//     valid when rst_n was held low for at least 2 clock cycles.
-//   - rst_n also gates the outputs directly, so the hold state holds from
-//     the first instant of reset even before any flop has seen a reset edge.
-//
-// Decision polarity: D = cmp_n = 1 when TOPP < TOPN, i.e. the differential
-// input is above the threshold under test. cmp_p is the complement of cmp_n
-// and is not used by the sequence.
+// sar_logic: conversion sequencer and successive-approximation register of the
+// Nakvel 10-bit SAR ADC, 16 cycles of CLK a conversion; its timing and reset rule
+// are section 4 of doc/datasheet.md. Group index: up[8]/dn[8]/mid[9] = C8 ..
+// up[0]/dn[0]/mid[1] = C0, mid[0] = CD (one-hot per group, all zero while it tracks).
 
 module sar_logic (
     input  logic       clk,
@@ -53,7 +11,7 @@ module sar_logic (
     /* verilator lint_off UNUSEDSIGNAL */
     input  logic       cmp_p,   // latch outp, complement of cmp_n (not used)
     /* verilator lint_on UNUSEDSIGNAL */
-    input  logic       cmp_n,   // latch outn: the decision bit D
+    input  logic       cmp_n,   // latch outn: the decision D, 1 when TOPP < TOPN
     output logic       tps,     // 1: top plates to VCM
     output logic       trk,     // C8 segment tracks
     output logic       trklo,   // C7..C0, CD segments track (low range)
@@ -65,6 +23,7 @@ module sar_logic (
     output logic       eoc      // end of conversion
 );
 
+  // CLK may stop only while rst_n is low: reset acts without a clock and is the hold state.
   // ---------------- rising-edge state ----------------
   logic       active;   // 0 in reset until r(0) of the first conversion
   logic [3:0] cnt;      // cycle number n within the conversion
