@@ -83,6 +83,10 @@ RVCM vcms vcm 100
 VTPS tpss 0 {vdd}
 RTPS tpss tps 100
 Xts tp tn vcm tps vdda 0 topswitch
+* the top switch's doubled gate has no DC operating point: a DC-only fixture holds
+* it at its level in track (0.93 of 2 VDD, a transient of the block at each corner)
+VGD gds 0 {1.86*vdd}
+LGD gds xts.g 10m
 Xpd tp tn pdp pdn ckl vdda 0 preamp
 
 * ---- (d1) reference for the integration: the same plates, a plain 2 kohm
@@ -236,7 +240,6 @@ if $bad = 0
   echo ktc_noise_calc_mv = $ktccalc_s
   echo ktc_check_ratio = $ratio_s
   echo ktc_check_resistor_ratio = $&ratio_r
-  echo note: the kit's lv PMOS gives about 1.9x the equilibrium thermal noise power at Vds = 0, so the PMOS top switch reads high; the resistor reference shows the integration
   let ktc_use = $ktccalc_s
   if $ktcsim_s gt $ktccalc_s
     let ktc_use = $ktcsim_s

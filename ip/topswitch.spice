@@ -27,6 +27,10 @@ XMD g tb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.
 XMSP topp g vcm vss sg13_hv_nmos w=2.5u l=0.45u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u       $ 1.5 kohm at ss_cold (3.7 kohm*um), 22 pA off at ff_hot
 XMSN topn g vcm vss sg13_hv_nmos w=2.5u l=0.45u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u       $ same as XMSP: equal injection on both sides
 XMSH topp g topn vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u      $ equalises the plates; narrow, small junctions
+* Cboot is charged only while tps = 0, and reset holds tps = 1 from power-up: small lv PMOS
+* keepers (gate tpsb, well at VCM) hold the plates at VCM until the doubler has run once.
+XMKP topp tpsb vcm vcm sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ 0.5 um: a few % of the switch's conductance in track, so about 3 % more kT/C
+XMKN topn tpsb vcm vcm sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ same as XMKP
 * VCM decoupling on chip: 10 pF (2 Ctot) against the kick when the plates reconnect
 XCVCM1 vcm vss cap_cmim w=57.7u l=57.7u   $ 2 x 5 pF = 10 pF, two devices under MIM.g's 5,625 um^2
 XCVCM2 vcm vss cap_cmim w=57.7u l=57.7u

@@ -477,3 +477,18 @@ array of layout/cdac_array.py, extracted, beside those schematics.
   (tau about 7 ns), the gate falls 1.9 ns after tps.
 - After: ktc_check_ratio 1.0006, noise_low 0.186 mV (was 0.191; noise, tt,
   85 C, extracted array).
+- **Failed:** the first conversion out of reset read 529 for 700 at ff_hot
+  (convert, ff_hot, extracted array, the doubler alone). **Cause:** reset
+  holds tps = 1 from power-up, and the doubler's Cboot charges only while
+  tps = 0: in the first conversion's track the gate sat at VDD - |Vt| of the
+  charging PMOS and the plates were never joined to VCM. **Fix:** two 0.5 um
+  lv PMOS keepers (gate not tps, well at VCM) hold the plates at VCM while
+  tps = 1 whatever the doubler's state; once the doubler has run they carry a
+  few % of the conductance. The noise bench's kT/C check holds the doubled
+  gate at 0.93 x 2 VDD by a DC-only fixture (the transient's level): with
+  1 um keepers ktc_check_ratio read 1.061 at tt and 1.081 at ff_hot, with
+  0.5 um 1.049 at ff_hot (noise, extracted array). Off at ff_hot, plate at
+  0 V: 31 pA. A hazard that stays: from a plate at 0 V and an uncharged
+  doubler (a cold start) the keepers alone take 5.3 us at ss_cold to bring
+  the plate within 0.25 mV of VCM, so the datasheet asks for reset held
+  6 us after the supply is in range at power-up.
