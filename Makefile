@@ -21,7 +21,7 @@ include rtl/Makefile.inc
 
 convert: logic
 	$(SIGNOFF) sim signoff/nakvel.toml convert --corner tt | tee build/convert_tt.log
-	@grep -E '^conversion [0-9]+:' build/signoff/nakvel.sim.convert/spec/convert/tt/run.log
+	@grep -E '^(low|full): conversion [0-9]+:' build/signoff/nakvel.sim.convert/spec/convert/tt/command.log
 
 bench: logic
 	$(SIGNOFF) sim signoff/nakvel.toml $(B) --corner $(CORNER)

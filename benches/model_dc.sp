@@ -1,8 +1,9 @@
 Nakvel model bench, DC conversions: the convert bench's eight inputs of one range
-* The inputs of benches/convert.sp, conversions 1-8 (low) or 12-19 (full): the
-* centres of codes 1, 255, 256, 511, 512, 767, 768 and 1022, VIND = (code -
-* 511.5)*LSB. The range is set before reset and held, so every conversion uses
-* it. Run by model/bench.py, which sets rng; the same sources as convert.
+* The convert bench's inputs (benches/convert_low.sp, benches/convert_full.sp),
+* conversions 1-8 (low) or 12-19 (full): the centres of codes 1, 255, 256, 511,
+* 512, 767, 768 and 1022, VIND = (code - 511.5)*LSB. The range is set before reset
+* and held, so every conversion uses it. Run by model/bench.py, which sets rng; the
+* same sources as convert.
 .include $ROOT/ip/nakvel.spice
 .param rng=0
 .param lsb={(1+rng)/1024}

@@ -1,7 +1,7 @@
-Nakvel convert bench: whole converter, logic in d_cosim, DC inputs in both ranges
-* Each input is the centre of its code, VIND = (code - 511.5)*LSB (LSB = 1 V/1024
-* low, 2 V/1024 full), and changes 2 us before its conversion's r(0), while the
-* previous conversion's segments are open.
+Nakvel convert bench, low-range part: conversions 0-10 of the whole converter
+* Each input is the centre of its code, VIND = (code - 511.5)*LSB (LSB = 1 V/1024),
+* and changes 2 us before its conversion's r(0), while the previous conversion's
+* segments are open. benches/convert.py runs this deck beside benches/convert_full.sp.
 .include $ROOT/ip/nakvel.spice
 
 * supplies and references through real source impedances (architecture.md section 5)
@@ -12,16 +12,13 @@ RVREF vrefs vref 100
 VVCM vcms 0 {vdd/2}
 RVCM vcms vcm 100
 
-* clock: 332 cycles, then stopped low (RST_N is low then, the only time it may), restarted at 86 us
-VCK1 ck1 0 PULSE(0 {vdd} 0 0.5n 0.5n 124.5n 250n 332)
-VCK2 cks ck1 PULSE(0 {vdd} 86u 0.5n 0.5n 124.5n 250n)
-RCK cks clk 100
-* reset: released at 1.1875 us, between a falling and a rising edge; falls at 82.85 us
-* (mid conversion 20); released again at 86.6875 us, 3 cycles after the clock restarts
-VRST rsts 0 PWL(0 0 1.1875u 0 1.1880u {vdd} 82.85u {vdd} 82.8505u 0 86.6875u 0 86.688u {vdd})
+* clock from 0; reset released at 1.1875 us, between a falling and a rising edge;
+* the range pin held low
+VCK ck1 0 PULSE(0 {vdd} 0 0.5n 0.5n 124.5n 250n)
+RCK ck1 clk 100
+VRST rsts 0 PWL(0 0 1.1875u 0 1.1880u {vdd})
 RRST rsts rst_n 100
-* range pin: low range, rising in the track of conversion 11 (45.75 us)
-VRNG rngs 0 PWL(0 0 45.75u 0 45.7505u {vdd})
+VRNG rngs 0 0
 RRNG rngs rng 100
 
 * inputs: VCM +- VIND/2, each through 100 ohm with 1 pF to ground
@@ -36,17 +33,6 @@ RRNG rngs rng 100
 .param vi8=0.498535156   $ low 1022
 .param vi9=0.525000000   $ 5 % beyond the low range: 1023, top plate driven below 0 V (R4)
 .param vi10=-0.206542969   $ low 300: right after the overrange (R4)
-.param vi11=0.086425781   $ low 600: RNG rises in its track; converts in the range registered at r(0) (R3)
-.param vi12=-0.997070312   $ full 1
-.param vi13=-0.500976562   $ full 255
-.param vi14=-0.499023438   $ full 256
-.param vi15=-0.000976562   $ full 511
-.param vi16=0.000976562   $ full 512
-.param vi17=0.499023438   $ full 767
-.param vi18=0.500976562   $ full 768
-.param vi19=0.997070312   $ full 1022
-.param vi20=0.100000000   $ cut by RST_N mid-conversion: not judged
-.param vi21=-0.217773438   $ full 400: the first after the clock restarts (R6)
 
 VSIP sinp 0 PWL(
 + 0u {vdd/2+vi0/2} 3.25u {vdd/2+vi0/2} 3.26u {vdd/2+vi1/2} 7.25u {vdd/2+vi1/2}
@@ -54,24 +40,14 @@ VSIP sinp 0 PWL(
 + 15.26u {vdd/2+vi4/2} 19.25u {vdd/2+vi4/2} 19.26u {vdd/2+vi5/2} 23.25u {vdd/2+vi5/2}
 + 23.26u {vdd/2+vi6/2} 27.25u {vdd/2+vi6/2} 27.26u {vdd/2+vi7/2} 31.25u {vdd/2+vi7/2}
 + 31.26u {vdd/2+vi8/2} 35.25u {vdd/2+vi8/2} 35.26u {vdd/2+vi9/2} 39.25u {vdd/2+vi9/2}
-+ 39.26u {vdd/2+vi10/2} 43.25u {vdd/2+vi10/2} 43.26u {vdd/2+vi11/2} 47.25u {vdd/2+vi11/2}
-+ 47.26u {vdd/2+vi12/2} 51.25u {vdd/2+vi12/2} 51.26u {vdd/2+vi13/2} 55.25u {vdd/2+vi13/2}
-+ 55.26u {vdd/2+vi14/2} 59.25u {vdd/2+vi14/2} 59.26u {vdd/2+vi15/2} 63.25u {vdd/2+vi15/2}
-+ 63.26u {vdd/2+vi16/2} 67.25u {vdd/2+vi16/2} 67.26u {vdd/2+vi17/2} 71.25u {vdd/2+vi17/2}
-+ 71.26u {vdd/2+vi18/2} 75.25u {vdd/2+vi18/2} 75.26u {vdd/2+vi19/2} 79.25u {vdd/2+vi19/2}
-+ 79.26u {vdd/2+vi20/2} 84u {vdd/2+vi20/2} 84.01u {vdd/2+vi21/2})
++ 39.26u {vdd/2+vi10/2})
 VSIN sinn 0 PWL(
 + 0u {vdd/2-vi0/2} 3.25u {vdd/2-vi0/2} 3.26u {vdd/2-vi1/2} 7.25u {vdd/2-vi1/2}
 + 7.26u {vdd/2-vi2/2} 11.25u {vdd/2-vi2/2} 11.26u {vdd/2-vi3/2} 15.25u {vdd/2-vi3/2}
 + 15.26u {vdd/2-vi4/2} 19.25u {vdd/2-vi4/2} 19.26u {vdd/2-vi5/2} 23.25u {vdd/2-vi5/2}
 + 23.26u {vdd/2-vi6/2} 27.25u {vdd/2-vi6/2} 27.26u {vdd/2-vi7/2} 31.25u {vdd/2-vi7/2}
 + 31.26u {vdd/2-vi8/2} 35.25u {vdd/2-vi8/2} 35.26u {vdd/2-vi9/2} 39.25u {vdd/2-vi9/2}
-+ 39.26u {vdd/2-vi10/2} 43.25u {vdd/2-vi10/2} 43.26u {vdd/2-vi11/2} 47.25u {vdd/2-vi11/2}
-+ 47.26u {vdd/2-vi12/2} 51.25u {vdd/2-vi12/2} 51.26u {vdd/2-vi13/2} 55.25u {vdd/2-vi13/2}
-+ 55.26u {vdd/2-vi14/2} 59.25u {vdd/2-vi14/2} 59.26u {vdd/2-vi15/2} 63.25u {vdd/2-vi15/2}
-+ 63.26u {vdd/2-vi16/2} 67.25u {vdd/2-vi16/2} 67.26u {vdd/2-vi17/2} 71.25u {vdd/2-vi17/2}
-+ 71.26u {vdd/2-vi18/2} 75.25u {vdd/2-vi18/2} 75.26u {vdd/2-vi19/2} 79.25u {vdd/2-vi19/2}
-+ 79.26u {vdd/2-vi20/2} 84u {vdd/2-vi20/2} 84.01u {vdd/2-vi21/2})
++ 39.26u {vdd/2-vi10/2})
 RIP sinp vinp 100
 CIP vinp 0 1p
 RIN sinn vinn 100
@@ -87,24 +63,23 @@ XDUT vinp vinn vcm vref 0 vdd 0 clk rst_n rng d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 eoc 
 * steps): the same codes and residues as at 5 ns, 7 % fewer iterations (tt, schematic)
 * trtol 3 for this deck alone (xtrtol: d_cosim's A devices keep trtol 1 without it):
 * convert's 21 codes the same at tt, ss_cold and ff_hot and power within 0.2 % of
-* trtol 1, about 25 % fewer iterations; at 7 it stopped at ss_cold (doc/design-notes.md)
+* trtol 1, about 25 % fewer iterations; at 7 power read 0.44 % low at ss_cold
+* (doc/design-notes.md)
 option trtol=3
 set xtrtol=3
-tran 5n 90.8u 0 25n
+tran 5n 45.3u 0 25n
 rusage traniter tranpoints rejected
 let tend = time[length(time)-1]
-if tend < 90.79u
+if tend < 45.29u
   echo "ERROR: transient stopped at $&tend"
   quit 1
 end
-* read times: r(0) of the next conversion (d holds from f(15) to the next f(15));
-* ideal 2000 marks conversion 20, cut by reset and not judged (a negative
-* number would merge with the one before it in compose)
-compose tread values 5.25u 9.25u 13.25u 17.25u 21.25u 25.25u 29.25u 33.25u 37.25u 41.25u 45.25u 49.25u 53.25u 57.25u 61.25u 65.25u 69.25u 73.25u 77.25u 81.25u 0 90.75u
-compose cideal values 700 1 255 256 511 512 767 768 1022 1023 300 600 1 255 256 511 512 767 768 1022 2000 400
+* read times: r(0) of the next conversion (d holds from f(15) to the next f(15))
+compose tread values 5.25u 9.25u 13.25u 17.25u 21.25u 25.25u 29.25u 33.25u 37.25u 41.25u 45.25u
+compose cideal values 700 1 255 256 511 512 767 768 1022 1023 300
 let worst = 0
 let k = 0
-while k < 22
+while k < 11
   if cideal[k] lt 1500
     let t = tread[k]
     meas tran q9 find v(d9) at=$&t
@@ -127,6 +102,7 @@ while k < 22
   end
   let k = k + 1
 end
+echo "code_error_low_lsb = $&worst"
 * power over conversions 1-8: steady, low range, both boosters switching
 meas tran ivdd avg i(VVDD) from=5.25u to=37.25u
 meas tran ivref avg i(VVREF) from=5.25u to=37.25u
@@ -139,7 +115,19 @@ let pvref = -1e6*vrsup*ivref
 let pvcm = -1e6*vcsup*ivcm
 let ptot = pvdd + pvref + pvcm
 echo "power parts (uW): vdd $&pvdd, vref $&pvref, vcm $&pvcm"
-echo "code_error_lsb = $&worst"
 echo "power_uw = $&ptot"
+* VMID's mean deviation from VREF/2 of the source over conversions 1-8; a measure
+* that finds nothing keeps its sentinel and stops the deck
+let vmavg = -1e9
+let vravg = -1e9
+meas tran vmavg avg v(xdut.vmid) from=5.25u to=37.25u
+meas tran vravg avg v(vrefs) from=5.25u to=37.25u
+if vmavg lt -1e8 or vravg lt -1e8
+  echo "ERROR: the VMID or VREF average found no data"
+  quit 1
+end
+let dev = 1e3*(vmavg - vravg/2)
+echo "vmid_dev_low_mv = $&dev"
+
 .endc
 .end
