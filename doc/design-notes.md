@@ -438,3 +438,84 @@ array of layout/cdac_array.py, extracted, beside those schematics.
   held harmonics -109.8 dBc against -110.5 and the short bench's SNDR 60.73
   dB either way. The thd bench's own record stays 64 samples of 11 cycles
   (thd_full -96.44 dBc at tt, unchanged).
+
+## VMID pumped off VREF/2 while converting (ip/refmid.spice)
+
+- **Failed:** VMID's mean sat +35.0 mV above VREF/2 over the low range's
+  conversions 1-8 and +59.3 mV over the full range's 13-19 at tt (+37.0 and
+  +59.4 mV at ss_cold; the convert bench's two parts on the tree of ffa16ef,
+  extracted array), against +-25 mV (V2). **Cause:** at r(5) every bottom
+  plate goes from the input to VMID, and VMID jumps about +68 mV (low range)
+  on its 12 pF, then decays through the divider; in the full range the LSB
+  half also sits on VMID under the top plates as they swing between the
+  conversion and VCM (+47 mV at r(0), +31 mV at r(5)). The pump is not a
+  fixed charge: from two divider values the mean fits a pull of about
+  84 mV (low) and 122 mV (full) above VREF/2 through an equivalent 310 and
+  230 kohm at tt, so the shift falls less than in proportion to the source.
+- **Failed:** halves of 110 kohm rhigh (w = 1 um, l = 77.6 um; VMID source
+  57 kohm at tt): +13.3 / +24.3 mV at tt, +14.9 / +26.4 mV at ss_cold
+  (convert, extracted array), power 2.563 uW at tt. **Cause:** rhigh spreads
+  -25 / +25 % in sheet and has tc1 -2300 ppm/K, so its source at ss_cold is
+  1.33 times tt's and at ff_hot 0.66 times: a source low enough for about
+  20 mV at ss_cold (53 kohm) draws 4.8 uA at ff_hot, whose drop in VREF's
+  100 ohm source (0.48 mV) expands the transfer by 0.49 LSB at the end codes
+  (the first failure of this file).
+  **Fix:** rppd halves of 89 kohm (w = 0.5 um, l = 175 um): sheet +-10 %,
+  tc1 170 ppm/K; VMID source 44.5 / 48.7 / 40.5 kohm and divider current
+  2.81 / 2.56 / 3.09 uA at tt / ss_cold / ff_hot (op of the divider alone),
+  0.31 mV drop at ff_hot (0.32 LSB at the end codes).
+- After (convert, extracted array, signoff sim, one corner a run): VMID
+  +10.79 / +19.75 mV (low / full) at tt, +10.41 / +18.66 mV at ss_cold,
+  +11.35 / +20.25 mV at ff_hot; every judged code exact at the three corners
+  (the end codes 1 and 1022 too); power 2.879 uW at tt (was 1.761), 2.587 at
+  ss_cold, 3.640 at ff_hot.
+
+## The whole converter's run time (benches/convert.py)
+
+- **Profile** (convert, one run, the sequence of 90.8 us as one deck,
+  extracted array, trtol 3): 758 s at tt and 769 s at ss_cold (signoff sim,
+  a lightly loaded machine), 76,841 / 77,418 timepoints of which 17,600 /
+  18,476 rejected, 269,986 / 273,113 iterations. The first 12 us at tt
+  (plain ngspice on the run deck, `rusage everything`): 90.6 s of analysis,
+  of which device loading 80.3 s (89 %), LU factor 4.9 s, solve 1.6 s,
+  truncation 1.9 s. A decision cycle takes about 233 timepoints: about 40
+  in the 1.2 ns after each clock edge (steps of 1-10 ps restarting at each
+  breakpoint of the clock's and the bridges' 0.5 ns edges while the drivers'
+  inverters switch), 40 through the latch's decision, 60 while the array
+  settles after the falling edge, about 5 at the 25 ns maximum step. Half of
+  all steps are under 100 ps. The cost is the PSP devices' evaluation at
+  every iteration, not the matrix.
+- **Tried, not taken** (the first 12 us at tt, against 9,649 timepoints,
+  33,730 iterations, 92 s): KLU (`option klu`): the operating point failed
+  (gmin and source stepping) and the transient operating point had not
+  ended after 13 minutes; it could at best cut the 7 % the matrix takes.
+  The bridges' output edges at 1 ns in place of 0.5 ns: 9,974 timepoints and
+  35,624 iterations (+6 %). A maximum step of 100 ns: 9,514 and 33,400
+  (-1 %).
+- **Tried, not taken:** trtol 7 (with xtrtol 7) at ss_cold on the tree of
+  ffa16ef no longer stops (the stop at 77.03 us was on an earlier tree):
+  the 21 codes the same, 219,118 iterations (-20 %), 544 s of analysis, but
+  power 1.5138 uW against 1.5204 at trtol 3 (-0.44 %, outside the 0.2 %
+  the power row's figure is held to).
+- **Fix:** the sequence runs as two decks side by side, one ngspice each,
+  from a command bench (benches/convert.py, the same way as the model's
+  block runs): benches/convert_low.sp, conversions 0-10 (45.3 us: out of
+  reset, both ends and the major transitions, the over-range and the one
+  after it, power over 1-8), and benches/convert_full.sp, conversions 10-21
+  shifted 40 us earlier (50.8 us: conversion 10 again straight out of
+  reset, RNG rising in 11's track, the full range, the reset cut in
+  conversion 20, the stopped and restarted clock, 21). With the old divider
+  (plain ngspice on the composed decks, extracted array): every code the
+  same as the single deck's, all exact, at tt, ss_cold and ff_hot; power
+  1.76141 / 1.52042 / 2.53306 uW at tt / ss_cold / ff_hot against 1.7614 /
+  1.5204 / 2.5331; 345 and 356 s at tt (the single deck 758 s), 420 and
+  495 s at ss_cold, 532 and 556 s at ff_hot, on a machine shared with other
+  runs (the longer part sets the bench's wall time). With the new divider
+  (signoff sim convert, both parts side by side): 582 s at tt, 466 s at
+  ss_cold, 478 s at ff_hot, each beside four to six other ngspice runs; at
+  tt the parts took 39,695 and 40,938 timepoints and 140,203 and 142,891
+  iterations against the single deck's 76,841 and 269,986, so each part is
+  about 53 % of the single run's work.
+- The model's DC deck (benches/model_dc.sp) stays one run a range: 33.3 us,
+  714-737 s under the CI's load, already under the limit, and the model
+  bench's wall time is set by its six block runs four at a time.
