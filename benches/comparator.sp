@@ -35,9 +35,93 @@ XCLP outp 0 cparasitic c=5f
 XCLN outn 0 cparasitic c=5f
 
 .ic v(topp)={vcmi+vdi/2} v(topn)={vcmi-vdi/2} v(outp)={opi} v(outn)={vdd-opi}
-.save v(topp) v(topn) v(pop) v(pon) v(outp) v(outn) v(clk) v(xlat.xn) v(xlat.xp) i(VDD) v(vdda) i(VBP) i(VBN)
+.save v(topp) v(topn) v(pop) v(pon) v(outp) v(outn) v(clk) i(VDD) v(vdda) i(VBP) i(VBN)
+* every inner node of preamp and latch, for the stress check
+.save v(xlat.ck) v(xlat.ckb) v(xlat.na) v(xlat.nb) v(xlat.p1) v(xlat.p2) v(xlat.s1a) v(xlat.s1b)
+.save v(xlat.s1c) v(xlat.s1d) v(xlat.s1e) v(xlat.s2a) v(xlat.s2b) v(xlat.s2c) v(xlat.s2d) v(xlat.s2e)
+.save v(xlat.sn) v(xlat.sp) v(xlat.tl) v(xlat.xn) v(xlat.xp) v(xpre.clkb) v(xpre.clkd) v(xpre.cs)
+.save v(xpre.nd3) v(xpre.nd4) v(xpre.nr) v(xpre.stop) v(xpre.t1) v(xpre.t2) v(xpre.tail) v(xpre.ycm)
 
 .control
+* stress: every MOS of preamp and latch as name, drain, gate, source, bulk
+* (the subcircuits' lines, their ports as wired here); a device added to
+* either block is added here. cmp_stress_max_v is the largest |V| of any
+* pair among drain, gate, source and bulk over every run of this bench.
+set dev = ( )
+set dev = ( $dev xpre.xmi1 v(xpre.clkb) v(clk) vzero vzero )
+set dev = ( $dev xpre.xmi2 v(xpre.clkb) v(clk) v(vdda) v(vdda) )
+set dev = ( $dev xpre.xmi3 v(xpre.clkd) v(xpre.clkb) vzero vzero )
+set dev = ( $dev xpre.xmi4 v(xpre.clkd) v(xpre.clkb) v(vdda) v(vdda) )
+set dev = ( $dev xpre.xmt1 v(xpre.t1) v(xpre.clkb) v(vdda) v(vdda) )
+set dev = ( $dev xpre.xmt3 v(xpre.t2) v(xpre.stop) v(xpre.t1) v(vdda) )
+set dev = ( $dev xpre.xmt2 v(xpre.tail) vzero v(xpre.t2) v(vdda) )
+set dev = ( $dev xpre.xm1 v(pop) v(topn) v(xpre.tail) v(vdda) )
+set dev = ( $dev xpre.xm2 v(pon) v(topp) v(xpre.tail) v(vdda) )
+set dev = ( $dev xpre.xmr1 v(pop) v(xpre.clkb) vzero vzero )
+set dev = ( $dev xpre.xmr2 v(pon) v(xpre.clkb) vzero vzero )
+set dev = ( $dev xpre.xmd0 v(xpre.nr) v(xpre.clkd) v(vdda) v(vdda) )
+set dev = ( $dev xpre.xmd3 v(xpre.nr) v(pop) v(xpre.nd3) vzero )
+set dev = ( $dev xpre.xmd3b v(xpre.nd3) v(pop) vzero vzero )
+set dev = ( $dev xpre.xmd4 v(xpre.nr) v(pon) v(xpre.nd4) vzero )
+set dev = ( $dev xpre.xmd4b v(xpre.nd4) v(pon) vzero vzero )
+set dev = ( $dev xpre.xmd5 v(xpre.stop) v(xpre.nr) vzero vzero )
+set dev = ( $dev xpre.xmd6 v(xpre.stop) v(xpre.nr) v(vdda) v(vdda) )
+set dev = ( $dev xpre.xs1 v(xpre.cs) v(topp) v(xpre.tail) v(vdda) )
+set dev = ( $dev xpre.xs2 v(xpre.cs) v(topn) v(xpre.tail) v(vdda) )
+set dev = ( $dev xpre.xn1 v(xpre.cs) v(xpre.cs) vzero vzero )
+set dev = ( $dev xpre.xn2 v(xpre.ycm) v(xpre.cs) vzero vzero )
+set dev = ( $dev xpre.xnr v(xpre.cs) v(xpre.clkb) vzero vzero )
+set dev = ( $dev xpre.xmy v(xpre.ycm) v(xpre.clkd) v(vdda) v(vdda) )
+set dev = ( $dev xlat.xmi1 v(xlat.ckb) v(clk) vzero vzero )
+set dev = ( $dev xlat.xmi2 v(xlat.ckb) v(clk) v(vdda) v(vdda) )
+set dev = ( $dev xlat.xmi3 v(xlat.ck) v(xlat.ckb) vzero vzero )
+set dev = ( $dev xlat.xmi4 v(xlat.ck) v(xlat.ckb) v(vdda) v(vdda) )
+set dev = ( $dev xlat.xmt v(xlat.tl) v(xlat.ck) vzero vzero )
+set dev = ( $dev xlat.xm1a v(xlat.p1) v(pop) v(xlat.s1a) vzero )
+set dev = ( $dev xlat.xm1b v(xlat.s1a) v(pop) v(xlat.s1b) vzero )
+set dev = ( $dev xlat.xm1c v(xlat.s1b) v(pop) v(xlat.s1c) vzero )
+set dev = ( $dev xlat.xm1d v(xlat.s1c) v(pop) v(xlat.s1d) vzero )
+set dev = ( $dev xlat.xm1e v(xlat.s1d) v(pop) v(xlat.s1e) vzero )
+set dev = ( $dev xlat.xm1f v(xlat.s1e) v(pop) v(xlat.tl) vzero )
+set dev = ( $dev xlat.xm2a v(xlat.p2) v(pon) v(xlat.s2a) vzero )
+set dev = ( $dev xlat.xm2b v(xlat.s2a) v(pon) v(xlat.s2b) vzero )
+set dev = ( $dev xlat.xm2c v(xlat.s2b) v(pon) v(xlat.s2c) vzero )
+set dev = ( $dev xlat.xm2d v(xlat.s2c) v(pon) v(xlat.s2d) vzero )
+set dev = ( $dev xlat.xm2e v(xlat.s2d) v(pon) v(xlat.s2e) vzero )
+set dev = ( $dev xlat.xm2f v(xlat.s2e) v(pon) v(xlat.tl) vzero )
+set dev = ( $dev xlat.xmz1a v(xlat.s1a) v(xlat.ckb) vzero vzero )
+set dev = ( $dev xlat.xmz1b v(xlat.s1b) v(xlat.ckb) vzero vzero )
+set dev = ( $dev xlat.xmz1c v(xlat.s1c) v(xlat.ckb) vzero vzero )
+set dev = ( $dev xlat.xmz1d v(xlat.s1d) v(xlat.ckb) vzero vzero )
+set dev = ( $dev xlat.xmz1e v(xlat.s1e) v(xlat.ckb) vzero vzero )
+set dev = ( $dev xlat.xmz2a v(xlat.s2a) v(xlat.ckb) vzero vzero )
+set dev = ( $dev xlat.xmz2b v(xlat.s2b) v(xlat.ckb) vzero vzero )
+set dev = ( $dev xlat.xmz2c v(xlat.s2c) v(xlat.ckb) vzero vzero )
+set dev = ( $dev xlat.xmz2d v(xlat.s2d) v(xlat.ckb) vzero vzero )
+set dev = ( $dev xlat.xmz2e v(xlat.s2e) v(xlat.ckb) vzero vzero )
+set dev = ( $dev xlat.xm3 v(xlat.xn) v(xlat.xp) v(xlat.p1) vzero )
+set dev = ( $dev xlat.xm4 v(xlat.xp) v(xlat.xn) v(xlat.p2) vzero )
+set dev = ( $dev xlat.xm5 v(xlat.xn) v(xlat.xp) v(vdda) v(vdda) )
+set dev = ( $dev xlat.xm6 v(xlat.xp) v(xlat.xn) v(vdda) v(vdda) )
+set dev = ( $dev xlat.xmp1 v(xlat.xn) v(xlat.ck) v(vdda) v(vdda) )
+set dev = ( $dev xlat.xmp2 v(xlat.xp) v(xlat.ck) v(vdda) v(vdda) )
+set dev = ( $dev xlat.xmp3 v(xlat.p1) v(xlat.ck) v(vdda) v(vdda) )
+set dev = ( $dev xlat.xmp4 v(xlat.p2) v(xlat.ck) v(vdda) v(vdda) )
+set dev = ( $dev xlat.xmn1 v(xlat.sn) v(xlat.xn) vzero vzero )
+set dev = ( $dev xlat.xmn2 v(xlat.sn) v(xlat.xn) v(vdda) v(vdda) )
+set dev = ( $dev xlat.xmn3 v(xlat.sp) v(xlat.xp) vzero vzero )
+set dev = ( $dev xlat.xmn4 v(xlat.sp) v(xlat.xp) v(vdda) v(vdda) )
+set dev = ( $dev xlat.xma1 v(outn) v(xlat.sn) vzero vzero )
+set dev = ( $dev xlat.xma2 v(outn) v(outp) vzero vzero )
+set dev = ( $dev xlat.xma3 v(xlat.na) v(outp) v(vdda) v(vdda) )
+set dev = ( $dev xlat.xma4 v(outn) v(xlat.sn) v(xlat.na) v(vdda) )
+set dev = ( $dev xlat.xmb1 v(outp) v(xlat.sp) vzero vzero )
+set dev = ( $dev xlat.xmb2 v(outp) v(outn) vzero vzero )
+set dev = ( $dev xlat.xmb3 v(xlat.nb) v(outn) v(vdda) v(vdda) )
+set dev = ( $dev xlat.xmb4 v(outp) v(xlat.sp) v(xlat.nb) v(vdda) )
+set pairs = ( dg ds db gs gb sb )
+set stmax = 0
+set stwhere = none
 set nwrong = 0
 set kick = 0
 set kickpk = 0
@@ -145,6 +229,37 @@ foreach cm 0.25 0.43
         end
       end
     end
+    * stress over this run (see the device list above)
+    let vzero = 0*v(vdda)
+    let k = 1
+    let nd = $#dev
+    while k le nd
+      let k1 = k + 1
+      let k2 = k + 2
+      let k3 = k + 3
+      let k4 = k + 4
+      set sname = $dev[$&k]
+      set td = $dev[$&k1]
+      set tg = $dev[$&k2]
+      set ts = $dev[$&k3]
+      set tb = $dev[$&k4]
+      let pv = vector(6)
+      let pv[0] = vecmax(abs($td - $tg))
+      let pv[1] = vecmax(abs($td - $ts))
+      let pv[2] = vecmax(abs($td - $tb))
+      let pv[3] = vecmax(abs($tg - $ts))
+      let pv[4] = vecmax(abs($tg - $tb))
+      let pv[5] = vecmax(abs($ts - $tb))
+      foreach j 1 2 3 4 5 6
+        let jj = $j - 1
+        let pvj = pv[jj]
+        if pvj gt $stmax
+          set stmax = $&pvj
+          set stwhere = "$sname $pairs[$j] cm=$cm vd=$vd"
+        end
+      end
+      let k = k + 5
+    end
     destroy all
   end
 end
@@ -244,6 +359,37 @@ foreach cm 0.25 0.43
         set memmax = $smallok
       end
     end
+    * stress over this run (see the device list above)
+    let vzero = 0*v(vdda)
+    let k = 1
+    let nd = $#dev
+    while k le nd
+      let k1 = k + 1
+      let k2 = k + 2
+      let k3 = k + 3
+      let k4 = k + 4
+      set sname = $dev[$&k]
+      set td = $dev[$&k1]
+      set tg = $dev[$&k2]
+      set ts = $dev[$&k3]
+      set tb = $dev[$&k4]
+      let pv = vector(6)
+      let pv[0] = vecmax(abs($td - $tg))
+      let pv[1] = vecmax(abs($td - $ts))
+      let pv[2] = vecmax(abs($td - $tb))
+      let pv[3] = vecmax(abs($tg - $ts))
+      let pv[4] = vecmax(abs($tg - $tb))
+      let pv[5] = vecmax(abs($ts - $tb))
+      foreach j 1 2 3 4 5 6
+        let jj = $j - 1
+        let pvj = pv[jj]
+        if pvj gt $stmax
+          set stmax = $&pvj
+          set stwhere = "$sname $pairs[$j] memory cm=$cm large=$vd1s"
+        end
+      end
+      let k = k + 5
+    end
     destroy all
   end
 end
@@ -261,6 +407,8 @@ if $bad = 0
   echo cm_charge_fc = $cmq
 end
 echo wrong_decisions = $nwrong
+echo stress: largest terminal-pair voltage at $stwhere
+echo cmp_stress_max_v = $stmax
 if $kickres gt $kick
   set kick = $kickres
 end

@@ -67,6 +67,11 @@ XMB1 outp sp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.2
 XMB2 outp outn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u    $
 XMB3 nb outn vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u      $
 XMB4 outp sp nb vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u       $
+* the pair's drains: floating at vdd while the preamp integrates, they were
+* lifted above vdd by the stacks' gate-drain charge (to 1.47 V across XM2A at
+* ff_hot); a load on each holds them and makes the latch integrate longer
+XCP1 p1 vss cap_cmim w=3u l=3u   $ 14 fF: 5x the node's own C; latch noise 0.058 mV against 0.125 at the top plates (ff_hot, 85 C)
+XCP2 p2 vss cap_cmim w=3u l=3u   $ same as XCP1
 * estimated wire loads
 XCW1 xn vss cparasitic c=2f            $ latch internal nets
 XCW2 xp vss cparasitic c=2f
