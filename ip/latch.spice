@@ -15,34 +15,34 @@ XMT tl ck vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 * preamp integrates that long, and its gain at the decision is (gm/Id) x that
 * level (G >= 8 at ff_hot needs it). Six separate segments average their
 * threshold mismatch like one device of their total area:
-* sigma(dVt) = sqrt2 x 3.9 mV*um / sqrt(6 x 0.13 um2) = 6.2 mV (<= 8 mV).
-XM1A p1 inp s1a vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ segment of the inp side, see above
-XM1B s1a inp s1b vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ segment
-XM1C s1b inp s1c vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ segment
-XM1D s1c inp s1d vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ segment
-XM1E s1d inp s1e vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ segment
-XM1F s1e inp tl vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ segment
-XM2A p2 inn s2a vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ same as the inp side
-XM2B s2a inn s2b vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ segment
-XM2C s2b inn s2c vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ segment
-XM2D s2c inn s2d vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ segment
-XM2E s2d inn s2e vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ segment
-XM2F s2e inn tl vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ segment
+* sigma(dVt) = sqrt2 x 3.9 mV*um / sqrt(6 x 0.26 um2) = 4.4 mV (<= 8 mV).
+XM1A p1 inp s1a vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ segment of the inp side, see above
+XM1B s1a inp s1b vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ segment
+XM1C s1b inp s1c vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ segment
+XM1D s1c inp s1d vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ segment
+XM1E s1d inp s1e vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ segment
+XM1F s1e inp tl vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ segment
+XM2A p2 inn s2a vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ same as the inp side
+XM2B s2a inn s2b vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ segment
+XM2C s2b inn s2c vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ segment
+XM2D s2c inn s2d vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ segment
+XM2E s2d inn s2e vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ segment
+XM2F s2e inn tl vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ segment
 * stack reset: while clk is low the stacks are off (the preamp outputs sit at
 * vss) and their inner nodes would float and keep the last decision (the
 * winner's stack discharged and pulled below vss by its falling gates, the
 * loser's not): a bias toward the last decision at the next one. Each inner
 * node is tied to vss while clk is low, so every decision starts alike.
-XMZ1A s1a ckb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ minimum: clears ~2 fF in < 1 ns, adds ~0.2 fF
-XMZ1B s1b ckb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ minimum: clears ~2 fF in < 1 ns, adds ~0.2 fF
-XMZ1C s1c ckb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ minimum: clears ~2 fF in < 1 ns, adds ~0.2 fF
-XMZ1D s1d ckb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ minimum: clears ~2 fF in < 1 ns, adds ~0.2 fF
-XMZ1E s1e ckb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ minimum: clears ~2 fF in < 1 ns, adds ~0.2 fF
-XMZ2A s2a ckb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ minimum: clears ~2 fF in < 1 ns, adds ~0.2 fF
-XMZ2B s2b ckb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ minimum: clears ~2 fF in < 1 ns, adds ~0.2 fF
-XMZ2C s2c ckb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ minimum: clears ~2 fF in < 1 ns, adds ~0.2 fF
-XMZ2D s2d ckb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ minimum: clears ~2 fF in < 1 ns, adds ~0.2 fF
-XMZ2E s2e ckb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ minimum: clears ~2 fF in < 1 ns, adds ~0.2 fF
+XMZ1A s1a ckb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ minimum: clears ~4 fF in < 1 ns, adds ~0.2 fF
+XMZ1B s1b ckb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ minimum: clears ~4 fF in < 1 ns, adds ~0.2 fF
+XMZ1C s1c ckb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ minimum: clears ~4 fF in < 1 ns, adds ~0.2 fF
+XMZ1D s1d ckb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ minimum: clears ~4 fF in < 1 ns, adds ~0.2 fF
+XMZ1E s1e ckb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ minimum: clears ~4 fF in < 1 ns, adds ~0.2 fF
+XMZ2A s2a ckb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ minimum: clears ~4 fF in < 1 ns, adds ~0.2 fF
+XMZ2B s2b ckb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ minimum: clears ~4 fF in < 1 ns, adds ~0.2 fF
+XMZ2C s2c ckb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ minimum: clears ~4 fF in < 1 ns, adds ~0.2 fF
+XMZ2D s2d ckb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ minimum: clears ~4 fF in < 1 ns, adds ~0.2 fF
+XMZ2E s2e ckb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ minimum: clears ~4 fF in < 1 ns, adds ~0.2 fF
 * cross-coupled inverters: xn falls when inp > inn
 XM3 xn xp p1 vss sg13_lv_nmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u               $ regeneration; L=0.2u for matching at small area
 XM4 xp xn p2 vss sg13_lv_nmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u               $ same as XM3
@@ -70,8 +70,8 @@ XMB4 outp sp nb vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88
 * the pair's drains: floating at vdd while the preamp integrates, they were
 * lifted above vdd by the stacks' gate-drain charge (to 1.47 V across XM2A at
 * ff_hot); a load on each holds them and makes the latch integrate longer
-XCP1 p1 vss cap_cmim w=3u l=3u   $ 14 fF: 5x the node's own C; latch noise 0.058 mV against 0.125 at the top plates (ff_hot, 85 C)
-XCP2 p2 vss cap_cmim w=3u l=3u   $ same as XCP1
+XCP1 p1 vss cap_cmim w=4.4u l=4.4u   $ 30 fF with the stacks at 2 um: the latch integrates 2x the charge; its noise 0.040 mV against 0.125 at the top plates (ff_hot, 85 C)
+XCP2 p2 vss cap_cmim w=4.4u l=4.4u   $ same as XCP1
 * estimated wire loads
 XCW1 xn vss cparasitic c=2f            $ latch internal nets
 XCW2 xp vss cparasitic c=2f

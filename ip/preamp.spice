@@ -12,15 +12,15 @@ XMI2 clkb clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.
 XMI3 clkd clkb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ drives the two precharge gates
 XMI4 clkd clkb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   $
 * tail: clock switch, stop switch, then a long PMOS that limits the current
-XMT1 t1 clkb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u       $ clock switch, drops a few mV at twice the current
+XMT1 t1 clkb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u       $ clock switch, drops a few mV at the larger current
 XMT3 t2 stop t1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ stop switch, opened by the detector
-XMT2 tail vss t2 vdd sg13_lv_pmos w=0.7u l=0.8u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u       $ always on, triode: sets the current, twice the former for twice the load: window 30 ns at ss_cold, 10 ns at ff_hot
+XMT2 tail vss t2 vdd sg13_lv_pmos w=0.8u l=0.8u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u       $ always on, triode: sets the current, 2.3x the former for 2.4x the load: window 31 ns at ss_cold, 11 ns at ff_hot
 * input pair: inn drives outp, inp drives outn (a lower gate takes more current)
-XM1 outp inn tail vdd sg13_lv_pmos w=40u l=0.36u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u   $ W*L=14.4 um2: sigma(dVt)=sqrt2*2.2mV*um/3.8um=0.82 mV; weak inversion; 10 um fingers: a single lv PMOS finger wider than ~16 um loses its current in the kit's model (32 um: 1/90 of 16 x 2 um at ss_cold); W=40 um, not 48: less gate-drain C (kickback, CM charge) at G >= 9.3 at ff_hot
-XM2 outn inp tail vdd sg13_lv_pmos w=40u l=0.36u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u   $ same as XM1; drains on the shared inner diffusions; n-well at vdd
-* integrating loads: MIM caps, linear and matched (1%*um/sqrt(A) -> 0.09%)
-XCL1 outp vss cap_cmim w=11u l=11u   $ 183 fF; C_out = 201 fF at ff_hot with junctions, latch gates and wire (AC, noise bench): preamp noise 0.102 mV at the top plates, 85 C, ff_hot (~ 1/sqrt(C_out x Vo x gm/Id)); twice the former 103 fF, half its noise power
-XCL2 outn vss cap_cmim w=11u l=11u   $ same as XCL1
+XM1 outp inn tail vdd sg13_lv_pmos w=48u l=0.36u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u   $ W*L=17.3 um2: sigma(dVt)=sqrt2*2.2mV*um/4.16um=0.75 mV; weak inversion; 12 um fingers: a single lv PMOS finger wider than ~16 um loses its current in the kit's model (32 um: 1/90 of 16 x 2 um at ss_cold); W=48 um, not 40: at the doubled current it keeps gm/Id, G >= 8.4 at ff_hot
+XM2 outn inp tail vdd sg13_lv_pmos w=48u l=0.36u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u   $ same as XM1; drains on the shared inner diffusions; n-well at vdd
+* integrating loads: MIM caps, linear and matched (1%*um/sqrt(A) -> 0.08%)
+XCL1 outp vss cap_cmim w=12u l=12u   $ 218 fF; C_out = 244 fF at ff_hot with junctions, latch gates and wire (AC, noise bench): preamp noise 0.094 mV at the top plates, 85 C, ff_hot (~ 1/sqrt(C_out x Vo x gm/Id)); 2.4x the former 103 fF
+XCL2 outn vss cap_cmim w=12u l=12u   $ same as XCL1
 * reset switches: outputs to vss while clk is low
 XMR1 outp clkb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ resets 103 fF in < 1 ns, small injection
 XMR2 outn clkb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ same as XMR1
