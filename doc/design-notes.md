@@ -438,3 +438,72 @@ array of layout/cdac_array.py, extracted, beside those schematics.
   held harmonics -109.8 dBc against -110.5 and the short bench's SNDR 60.73
   dB either way. The thd bench's own record stays 64 samples of 11 cycles
   (thd_full -96.44 dBc at tt, unchanged).
+
+## The latch's stress (ip/latch.spice, benches/comparator.sp)
+
+- The comparator bench now takes, after each of its transients, the largest
+  |V| between any two terminals (drain, gate, source, bulk) of every MOS of
+  preamp and latch from the blocks' node voltages, and prints the largest
+  over the whole run as cmp_stress_max_v with the device and pair on an echo
+  line (row latch_stress, at most 1.45 V, every corner). The device list in
+  the deck is the two subcircuits' MOS lines with their ports as wired there.
+- **Failed:** 1.469 V across XM2A, drain to source, at ff_hot (the input
+  stack's top segment; CM 0.43 V, 100 mV input; comparator, ff_hot,
+  schematic blocks, the tree of ffa16ef with the bench's new check).
+  **Cause:** the stacks' drains p1/p2 are precharged to VDD and float while
+  the preamp integrates; the rising stack gates lift them through the
+  gate-drain capacitance of a node with only a few fF of its own, until a
+  junction clamps them (1.33 V at VDD 1.08 V at ss_cold, offset bench,
+  sample 2). **Fix:** a cap_cmim of 30 fF from each drain to vss (XCP1,
+  XCP2), which the noise change below needed anyway. After: 1.422 V at
+  ff_hot (XMA4 of the SR stage, drain to source), 1.347 V at tt, 1.313 V at
+  ss_cold (the preamp's detector XMD3, drain to source); p1/p2 stay within
+  about 20 mV of VDD before the latch fires (comparator, three corners,
+  schematic blocks).
+
+## Noise for SNDR with margin (ip/preamp.spice, ip/latch.spice)
+
+The model read sndr_low 58.60 and sndr_full 58.72 dB at ff_hot with
+noise_low 0.220 mV (preamp 0.147, latch 0.125, load reset 0.033, sampled
+kT/C 0.060 mV at the top plates; noise, ff_hot, 85 C, extracted array).
+About 59.5 dB needs the total input-referred noise near 0.156 mV once the
+0.3 dB that mismatch and distortion take is counted. The preamp's
+input-referred noise power goes as kT/(C_out G); G = (gm/Id) x the output
+level at the decision. The latch's part, referred through G, goes down as
+its input stacks integrate more charge onto their drains before the
+cross-coupled pair turns.
+Every decision keeps the same comparator; the power allows it (below).
+
+- Attempt 1: 14 fF on each stack drain, the preamp's load 7 um -> 11 um
+  square (C_out 103 -> 201 fF) and its tail 0.35 -> 0.7 um: noise_low 0.144
+  mV, G 8.47 at ff_hot (noise, ff_hot, 85 C, extracted array); latch 0.058
+  mV. G fell from 9.30: at twice the current the 40 um pair leaves weak
+  inversion (G over the output level 19.1 -> 17.1 /V). Comparator at
+  ff_hot: gain_low 8.47, kickback 0.044 LSB, stress 1.420 V; ss_cold:
+  resolve 39.7 ns. Predicted SNDR about 59.7 dB: thin.
+- Attempt 2 (rejected): the load 16 um square and the tail 1.4 um with the
+  stacks at 2 um and 30 fF: noise_low 0.123 mV but G 7.38 at ff_hot; the pair
+  at 56 um brought G to 7.90 (0.117 mV), a third series device in the
+  detector 8.15 (0.118 mV). **Cause:** G is set by the pair's gm/Id at the
+  current and by the level where the latch fires; the detector's trip level
+  barely moves it. Under the gain row's limit or at its edge, so not kept.
+- Kept: the pair 48 um (12 um fingers), its load 12 um square (C_out 244 fF
+  at ff_hot) with the tail at 0.8 um; the latch's stack segments 2 um wide
+  (their drains' charge doubled, latch sigma(dVt) 4.4 mV from 6.2) with 30 fF
+  on each drain. noise_low 0.1298 / 0.1170 / 0.1074 mV at ff_hot / tt /
+  ss_cold (85 C; at ff_hot preamp 0.094, latch 0.040, reset 0.024, kT/C
+  0.060 mV at the top plates), G 8.41 at ff_hot (noise, three corners,
+  extracted array). Comparator (schematic blocks): gain_low 11.50 / 8.41 /
+  13.89, gain_full 12.70 / 8.95 / 16.50, resolve 24.1 / 16.3 / 40.0 ns,
+  kickback 0.058 / 0.054 / 0.065 LSB, wrong decisions 0, energy 0.624 /
+  0.697 / 0.617 pJ a decision at tt / ff_hot / ss_cold (the first design read
+  0.382 pJ at ff_hot). offset at ff_hot, three samples: -0.81, 0.44, 1.81 mV
+  low range against -1.06, 0.44, 2.56 before.
+- The model with the kept design: sndr_low 59.90 dB and sndr_full 59.90 dB
+  worst of 30 draws (58.60 and 58.72 before), dnl_low 0.137, dnl_full 0.135,
+  inl_low 0.170, inl_full 0.175 LSB, agreement 0 LSB (model, ff_hot,
+  extracted array). 60 dB is not reached: about 0.114 mV of total noise
+  would be needed, the comparator's part at the top plates near 0.087 mV
+  against 0.105 mV now. Left open: a larger load only for the last
+  decisions (the logic's signal, each decision's own noise in the model),
+  where an early decision's noise costs little.
