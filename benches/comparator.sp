@@ -122,6 +122,7 @@ set dev = ( $dev xlat.xmb4 v(outp) v(xlat.sp) v(xlat.nb) v(vdda) )
 set pairs = ( dg ds db gs gb sb )
 set stmax = 0
 set stwhere = none
+set nstress = 0
 set nwrong = 0
 set kick = 0
 set kickpk = 0
@@ -260,6 +261,8 @@ foreach cm 0.25 0.43
       end
       let k = k + 5
     end
+    let ns = $nstress + 1
+    set nstress = $&ns
     destroy all
   end
 end
@@ -390,6 +393,8 @@ foreach cm 0.25 0.43
       end
       let k = k + 5
     end
+    let ns = $nstress + 1
+    set nstress = $&ns
     destroy all
   end
 end
@@ -407,8 +412,13 @@ if $bad = 0
   echo cm_charge_fc = $cmq
 end
 echo wrong_decisions = $nwrong
-echo stress: largest terminal-pair voltage at $stwhere
-echo cmp_stress_max_v = $stmax
+* a run with no stress taken, or none above 0 V, prints no figure
+if ($nstress gt 0) and ($stmax gt 0)
+  echo stress: largest terminal-pair voltage at $stwhere over $nstress runs
+  echo cmp_stress_max_v = $stmax
+else
+  echo measurement failed: no stress taken
+end
 if $kickres gt $kick
   set kick = $kickres
 end
