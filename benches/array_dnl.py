@@ -16,6 +16,10 @@ LSB = (T(1022) - T(0))/1022; the figure is the worst |DNL|.
 
 The unit counts come from the extracted netlist ($SIGNOFF_NETLIST): separate
 cap_cmim instances from top to each group's net, and dummies (both plates on vss).
+From its wiring capacitors it also prints the largest coupling from C8's bus, and
+from the top plate, into a bus that the full range holds at VMID (b7..b0, bd):
+C8's bus follows the input in the full range's track, and such a coupling puts a
+dv/dt term on the held buses whose size follows their switches' resistance.
 """
 
 import os
@@ -28,6 +32,7 @@ GROUPS = ["C8", "C7", "C6", "C5", "C4", "C3", "C2", "C1", "C0", "CD"]
 UNITS = {"C8": 256, "C7": 128, "C6": 64, "C5": 32, "C4": 16,
          "C3": 8, "C2": 4, "C1": 2, "C0": 1, "CD": 1}
 BITS = 10
+HELD_AT_VMID = ["b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0", "bd"]   # in the full range
 HEADER = re.compile(r"^\*\s*nakvel array record:\s*steps\s+(.*?)\s+vstep\s+(\S+)\s+cref\s+(\S+)\s*$")
 
 
@@ -146,6 +151,35 @@ def read_units(path):
     return units, dummies, stray
 
 
+def read_coupling(path):
+    """{frozenset({net, net}): F} of the extracted cdac_array's two-terminal capacitors."""
+    try:
+        with open(path, encoding="utf-8", errors="replace") as handle:
+            text = handle.read()
+    except OSError as err:
+        raise RecordError(f"{path}: unreadable ({err})") from None
+    body = re.search(r"^\.subckt\s+cdac_array\s+.*?$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not body:
+        raise RecordError(f"{path}: no .subckt cdac_array in it")
+    pairs = {}
+    for line in body.group(1).splitlines():
+        words = line.split()
+        if not words or not words[0][:1].upper() == "C":
+            continue
+        if len(words) != 4:
+            raise RecordError(f"{path}: a capacitor line that is not 'name net net value': {line.strip()!r}")
+        value = number(words[3], f"{path}: {words[0]}")
+        key = frozenset(words[1:3])
+        pairs[key] = pairs.get(key, 0.0) + value
+    return pairs
+
+
+def largest_coupling(pairs, source):
+    """(bus, F): the largest capacitance from `source` to a bus held at VMID in the full range."""
+    bus = max(HELD_AT_VMID, key=lambda b: pairs.get(frozenset({source, b}), 0.0))
+    return bus, pairs.get(frozenset({source, bus}), 0.0)
+
+
 def main(argv):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     record = argv[1] if len(argv) > 1 else os.path.join(folder, "array_steps.txt")
@@ -171,6 +205,15 @@ def main(argv):
         for line in stray:
             print(f"array: a cap_cmim that is neither a unit nor a dummy: {line.strip()}")
         print(f"unit_count_errors = {wrong}")
+        pairs = read_coupling(netlist)
+        if not any(len(k) == 2 for k in pairs):
+            print("array: the netlist has no wiring capacitors (a schematic): no coupling figures")
+        else:
+            for source, name in (("b8", "c8"), ("top", "top")):
+                bus, value = largest_coupling(pairs, source)
+                print(f"array: largest coupling from {source} into a bus at VMID in the full range: "
+                      f"{value * 1e15:.2f} fF into {bus}")
+                print(f"couple_{name}_vmid_ff = {value * 1e15:.2f}")
     except RecordError as err:
         print(f"array_dnl: {err}", file=sys.stderr)
         return 1

@@ -193,3 +193,26 @@ def test_a_netlist_without_the_cell_fails(tmp_path):
     netlist.write_text(".subckt other a b\n.ends\n")
     result = run(write_record(tmp_path / "r.txt", IDEAL), netlist)
     assert result.returncode != 0 and "no .subckt cdac_array" in result.stderr
+
+
+# --- the coupling into the buses that the full range holds at VMID ------------------
+def test_coupling_reads_the_largest_into_a_held_bus(tmp_path):
+    rec = write_record(tmp_path / "r.txt", IDEAL)
+    net = write_netlist(tmp_path / "n.spice", extra=[
+        "Cw1 b7 b8 60e-15", "Cw2 b8 b7 20e-15",      # two pieces of one pair add up
+        "Cw3 b6 b8 50e-15", "Cw4 b8 vss 2e-12",      # vss and the top plate are not held buses
+        "Cw5 b8 top 1e-13", "Cw6 bd top 7e-15", "Cw7 top b6 3e-15"])
+    found = figures(run(rec, net))
+    assert found["couple_c8_vmid_ff"] == pytest.approx(80.0)
+    assert found["couple_top_vmid_ff"] == pytest.approx(7.0)
+
+
+def test_coupling_reads_zero_when_no_capacitor_reaches_a_held_bus(tmp_path):
+    found = figures(run(write_record(tmp_path / "r.txt", IDEAL), write_netlist(tmp_path / "n.spice")))
+    assert found["couple_c8_vmid_ff"] == 0 and found["couple_top_vmid_ff"] == 0
+
+
+def test_a_garbled_capacitor_line_fails(tmp_path):
+    net = write_netlist(tmp_path / "n.spice", extra=["Cw1 b7 b8 6x0e-15"])
+    result = run(write_record(tmp_path / "r.txt", IDEAL), net)
+    assert result.returncode != 0 and "couple_c8_vmid_ff" not in result.stdout

@@ -56,9 +56,34 @@ def test_the_map_needs_no_klayout():
     assert "pya" not in vars(cdac), "layout/cdac_array.py imports KLayout at load time"
 
 
-def test_every_row_fits_its_bus_slots():
+def test_every_row_fits_its_buses_in_the_pitch():
     grid = cdac.placement()
-    assert max(len(cdac.row_slots(grid, j)) for j in range(1, len(grid) - 1)) <= 6
+    for j in range(1, len(grid) - 1):
+        ys = sorted(y for _, y in cdac.row_tracks(grid, j))
+        assert all(b - a >= cdac.TRACK_W + 0.21 - 1e-9 for a, b in zip(ys, ys[1:])), f"row {j}: Metal3 space"
+        # a row's tracks and the next row's stay apart by the Metal3 space too
+        assert ys[-1] - ys[0] <= cdac.PITCH - cdac.TRACK_W - 0.21, f"row {j}: tracks span {ys[0]}..{ys[-1]}"
+
+
+def test_c8_bus_runs_between_two_vss_tracks_in_every_row():
+    grid = cdac.placement()
+    for j in range(1, len(grid) - 1):
+        tracks = sorted(cdac.row_tracks(grid, j), key=lambda t: t[1])
+        names = [name for name, _ in tracks]
+        k = names.index("C8")
+        assert names[k - 1] == names[k + 1] == cdac.VSS, f"row {j}: {names}"
+        # no other group's stub crosses C8's bus: every other track lies above the
+        # Via4 (its stub runs upwards) and C8's stub (Via4 down to C8) ends below them
+        c8_stub_top = cdac.MIM / 2 + cdac.V4 / 2 + 0.05
+        others = [y for name, y in tracks if name not in ("C8", cdac.VSS)]
+        assert all(y - cdac.TRACK_W / 2 > c8_stub_top for y in others), f"row {j}: {tracks}"
+
+
+def test_c8_collector_lies_between_two_vss_collectors():
+    k = cdac.LEFT.index("C8")
+    assert cdac.LEFT.count("C8") == 1 and "C8" not in cdac.RIGHT
+    assert cdac.LEFT[k - 1] == cdac.LEFT[k + 1] == cdac.VSS
+    assert sorted(g for g in cdac.LEFT + cdac.RIGHT if g != cdac.VSS) == sorted(UNITS)
 
 
 def test_a_unit_moved_from_c8_to_c7_fails():
