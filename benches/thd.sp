@@ -1,16 +1,25 @@
 Nakvel thd bench: THD of the sampled-and-held signal, both sides' sampling path
-* A held sample every 1.5 us (six cycles, the shorter period architecture
-* section 5 allows): track from f(0) to f(4), the sampling instant at r(4),
-* mid on at r(5), read at r(6) - 20 ns; r(6) is the next sample's r(0).
+* A held sample every 4 us, the converter's own 16 cycles of 250 ns: track
+* from f(0) to f(4), the sampling instant at r(4), mid on at r(5), read at
+* r(16) - 20 ns; r(16) is the next sample's r(0). The record starts after
+* nlead samples that are not recorded, once VMID has settled; the deck prints
+* VMID at every sample's read instant and its drift over the record.
 * The preamp's input, its clock held low, is the top plates' load.
 
 .param rng=1                 $ 1: full range (C8 samples, LSB half at VMID); 0: low range
-.param per=1.5u t0=0.5u
-* 11 cycles in 64 samples: 114.58 kHz, coherent (the model bench's copies: 5 in 32, 104.17 kHz)
-.param nsam=64 ncyc=11
+.param per=4u t0=0.5u
+* 30 cycles in 64 samples: 117.19 kHz; each half is a coherent record of its own
+* (15 cycles in 32 samples, harmonics 2..9 on bins 2, 13, 4, 11, 6, 9, 8, 7), so a
+* start-up effect shows as a difference between the halves (the model's copies: one half)
+.param nsam=64 ncyc=30
+* VMID's divider (200 kohm, 12 pF) settles with tau 2.4 us: 8 samples are 13 tau
+.param nlead=8
 .param fin={ncyc/(nsam*per)}
 .csparam nsam={nsam}
 .csparam ncyc={ncyc}
+.csparam nlead={nlead}
+.csparam per={per}
+.csparam t0={t0}
 .param amp={0.5*pwr(10, -1/20)*(1+rng)/2}   $ -1 dBFS a side around VCM
 
 * supplies through their source impedances (architecture section 5)
@@ -83,7 +92,7 @@ XDDN nbd lo lo midl vref vmid 0 vdd 0 refdrv size=0.00390625
 XPA topp topn pao pan lo vdd 0 preamp
 
 * only what the record and the stress need
-.save v(topp) v(topn) v(vdd) v(trk) v(trklo)
+.save v(topp) v(topn) v(vmid) v(vdd) v(trk) v(trklo)
 + v(pvin) v(pb8) v(pb7) v(pb6) v(pb5) v(pb4) v(pb3) v(pb2) v(pb1) v(pb0) v(pbd)
 + v(nvin) v(nb8) v(nb7) v(nb6) v(nb5) v(nb4) v(nb3) v(nb2) v(nb1) v(nb0) v(nbd)
 + v(xbp.ckb8) v(xbp.ck8) v(xbp.bp8) v(xbp.bn8) v(xbp.g8) v(xbp.x8) v(xbp.m8) v(xbp.d8) v(xbp.ckd8)
@@ -93,11 +102,12 @@ XPA topp topn pao pan lo vdd 0 preamp
 
 .control
 * stress maxima are kept in variables, which outlive each run's plot
-let tstop = 0.5u + nsam*1.5u
+let tstop = t0 + (nlead + nsam)*per
 set vgsmax = 0
 set vgdmax = 0
 set vdsmax = 0
-* the ranges to run: both here; the model bench runs one range a copy (model/blocks.py)
+* the ranges to run: both here; benches/thd_run.py and the model bench run one range
+* a copy (model/blocks.py)
 set ranges = ( 1 0 )
 foreach r $ranges
   if $r = 1
@@ -150,17 +160,24 @@ foreach r $ranges
     set lsbgate = $&x
   end
 
-  * held samples: r(6) - 20 ns of each sample, on the 20 ns grid
-  linearize v(topp) v(topn)
+  * held samples and VMID: r(16) - 20 ns of each sample, on the 20 ns grid;
+  * the lead-in's samples are read for VMID alone
+  linearize v(topp) v(topn) v(vmid)
   set lin = $curplot
   setplot new
   let idx = vector(nsam)
   let held = vector(nsam)
+  let vm = vector(nsam)
   setscale idx
   let k = 0
-  while k < nsam
-    let it = floor((0.5u + (k+1)*1.5u - 20n)/20n + 0.5)
-    let held[k] = {$lin}.v(topp)[it] - {$lin}.v(topn)[it]
+  while k < nlead + nsam
+    let it = floor((t0 + (k+1)*per - 20n)/20n + 0.5)
+    let vmk = {$lin}.v(vmid)[it]
+    echo "thd: $range range, sample $&k, VMID $&vmk V"
+    if k >= nlead
+      let held[k-nlead] = {$lin}.v(topp)[it] - {$lin}.v(topn)[it]
+      let vm[k-nlead] = vmk
+    end
     let k = k + 1
   end
   * the record that benches/thd_fft.py reads from the run folder
@@ -171,16 +188,27 @@ foreach r $ranges
   set wr_singlescale
   wrdata thd_{$range}.txt held
   unset appendwrite
+  * VMID over the record: its mean, its change from the first half's mean to the
+  * second's (a record that starts too early drifts), its ripple with the signal
+  let half = floor(nsam/2)
+  let m1 = mean(vm[0,half-1])
+  let m2 = mean(vm[half,nsam-1])
+  let drift = 1e3*abs(m2 - m1)
+  let ripple = 1e3*(vecmax(vm) - vecmin(vm))
+  let vmean = mean(vm)
+  echo "vmid_{$range}_v = $&vmean"
+  echo "vmid_drift_{$range}_mv = $&drift"
+  echo "vmid_ripple_{$range}_mv = $&ripple"
   let swing = vecmax(held) - vecmin(held)
   echo "thd: $range range, held differential swing $&swing V peak to peak"
   setplot $run
 end
-if $#ranges < 2
-  quit 0
-end
+* over the ranges run; benches/thd_run.py runs one range a run and takes the larger
 echo "boot_vgs_max_v = $vgsmax"
 echo "boot_vgd_max_v = $vgdmax"
 echo "boot_vds_max_v = $vdsmax"
-echo "boot_lsbgate_full_max_v = $lsbgate"
+if $?lsbgate
+  echo "boot_lsbgate_full_max_v = $lsbgate"
+end
 .endc
 .end

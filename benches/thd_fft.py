@@ -1,8 +1,13 @@
 #!/usr/bin/env python3
 """THD of the sampled-and-held signal, from the records that benches/thd.sp writes.
 
-The harmonics 2..9 fold about N/2 onto the bins of the coherent record; a record
-whose header, row count or values disagree is an error, never a figure. With no
+A record is coherent (gcd(cycles, samples) = 1), or two coherent halves in a row
+(gcd 2: each half holds cycles/2 in samples/2). The harmonics 2..9 fold about
+N/2 onto bins of their own, none on DC or the fundamental. For a record of two
+halves it prints the THD of the whole and of each half, and thd_halves_db, the
+largest |half 1 - half 2| of the records read: a record that settles while it
+runs reads differently in its two halves, a steady one does not. A record whose
+header, row count or values disagree is an error, never a figure. With no
 argument it reads thd_full.txt (and thd_low.txt) in $SIGNOFF_DIR.
 """
 
@@ -42,8 +47,14 @@ def read_record(path):
     figure, n, m = match.group(1), int(match.group(2)), int(match.group(3))
     if n < 16 or n % 2:
         raise RecordError(f"{path}: announced {n} samples; need an even count >= 16")
-    if not 0 < m < n / 2 or math.gcd(m, n) != 1:
-        raise RecordError(f"{path}: {m} cycles in {n} samples is not coherent (need 0 < M < N/2, gcd 1)")
+    if not 0 < m < n / 2 or math.gcd(m, n) not in (1, 2):
+        raise RecordError(f"{path}: {m} cycles in {n} samples is not coherent "
+                          "(need 0 < M < N/2, gcd 1, or gcd 2 for two coherent halves)")
+    g = math.gcd(m, n)
+    bins = [harmonic_bin(h, m // g, n // g) for h in HARMONICS]
+    if n // g < 16 or len(set(bins)) != len(bins) or set(bins) & {0, m // g}:
+        raise RecordError(f"{path}: with {m // g} cycles in {n // g} samples the harmonics 2..9 "
+                          f"land on bins {bins}: not each on a bin of its own")
     body = lines[1:]
     if len(body) != n:
         raise RecordError(f"{path}: announced {n} samples, found {len(body)} rows")
@@ -85,6 +96,14 @@ def thd_dbc(values, cycles):
     return 10.0 * math.log10(harmonics / fundamental)
 
 
+def halves(values, cycles):
+    """(THD of the first half, of the second half) of a record of two coherent halves."""
+    n = len(values)
+    if n % 2 or cycles % 2 or math.gcd(cycles // 2, n // 2) != 1:
+        raise RecordError(f"{cycles} cycles in {n} samples: the halves are not coherent records")
+    return thd_dbc(values[: n // 2], cycles // 2), thd_dbc(values[n // 2:], cycles // 2)
+
+
 def default_records():
     folder = os.environ.get("SIGNOFF_DIR") or os.getcwd()
     records = [os.path.join(folder, "thd_full.txt")]
@@ -97,15 +116,23 @@ def default_records():
 def main(argv):
     records = argv[1:] or default_records()
     status = 0
+    spread = []
     for path in records:
         try:
             figure, cycles, values = read_record(path)
             thd = thd_dbc(values, cycles)
+            first, second = halves(values, cycles)
         except RecordError as err:
             print(f"thd_fft: {err}", file=sys.stderr)
             status = 1
             continue
+        stem = figure[:-4] if figure.endswith("_dbc") else figure
         print(f"{figure} = {thd:.2f}")
+        print(f"{stem}_half1_dbc = {first:.2f}")
+        print(f"{stem}_half2_dbc = {second:.2f}")
+        spread.append(abs(first - second))
+    if status == 0:
+        print(f"thd_halves_db = {max(spread):.2f}")
     return status
 
 

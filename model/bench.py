@@ -17,8 +17,9 @@ $SIGNOFF_DIR set. What comes from where:
 - the comparator's threshold per range: the offset deck (benches/offset.sp),
   no mismatch sample: the input that flips D9;
 - each range's sampling harmonics 2..9: the thd deck (benches/thd.sp) run in
-  that range alone on 32 held samples of 5 cycles (104.17 kHz), the held
-  record's harmonics relative to its fundamental;
+  that range alone, at its 4 us a sample after its lead-in, on 32 held samples
+  of 15 cycles (117.19 kHz, one half of the bench's record), the held record's
+  harmonics relative to its fundamental;
 - VREF at the pin (its drop through the source), VMID and VCM: averages over
   the DC deck's conversions (benches/model_dc.sp), one run a range, whose eight
   codes a range are the transistors' side of agreement_lsb.
@@ -49,9 +50,9 @@ SNDR_N, SNDR_CYCLES = 4096, 1801   # coherent: 1801 / 4096 x 250 kHz = 109.9 kHz
 SNDR_DBFS = -1.0
 CODES = (1, 255, 256, 511, 512, 767, 768, 1022)   # the convert bench's inputs, per range
 HARMONICS = range(2, 10)
-# the held tone: 5 cycles in 32 samples (104.17 kHz), half the thd bench's record;
-# harmonics 2..9 still land on bins of their own (10, 15, 12, 7, 2, 3, 8, 13)
-HELD_RECORD = (".param nsam=64 ncyc=11", ".param nsam=32 ncyc=5")
+# the held tone: 15 cycles in 32 samples (117.19 kHz), one coherent half of the thd
+# bench's record after the same lead-in; harmonics 2..9 land on bins 2, 13, 4, 11, 6, 9, 8, 7
+HELD_RECORD = (".param nsam=64 ncyc=30", ".param nsam=32 ncyc=15")
 WORKERS = 4
 NOISE_TEMP = 85   # the noise deck runs at the range's hottest, as the noise row does
 

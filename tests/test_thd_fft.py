@@ -15,7 +15,7 @@ _spec = importlib.util.spec_from_file_location("thd_fft", SCRIPT)
 thd_fft = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(thd_fft)
 
-N, M = 64, 11  # the bench's record: 64 samples, 11 cycles
+N, M = 64, 30  # the bench's record: 64 samples, 30 cycles (two coherent halves of 15 in 32)
 
 
 def tone(harmonics=(), n=N, m=M, amplitude=0.4, phase=0.3, offset=0.05):
@@ -40,10 +40,17 @@ def run(*paths):
                           capture_output=True, text=True, check=False)
 
 
-def figure_of(result):
+def figures(result):
     assert result.returncode == 0, result.stderr
-    name, value = result.stdout.strip().split(" = ")
-    return name, float(value)
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in result.stdout.strip().splitlines())}
+
+
+def figure_of(result):
+    """(name, value) of the record's own THD, the first figure printed."""
+    found = figures(result)
+    name = next(iter(found))
+    return name, found[name]
 
 
 def test_pure_sine_reads_below_minus_120(tmp_path):
@@ -64,10 +71,65 @@ def test_hd2_and_hd3_power_sum(tmp_path):
 
 
 def test_aliased_harmonic_is_folded(tmp_path):
-    # HD9 of 11 cycles in 64 samples lands in bin 99 mod 64 = 35, folded to 29
-    assert thd_fft.harmonic_bin(9, M, N) == 29
-    rec = write_record(tmp_path / "r.txt", tone([(9, -66, 0.7)]))
-    assert figure_of(run(rec))[1] == pytest.approx(-66, abs=0.05)
+    # HD2 of 30 cycles in 64 samples lands in bin 60, folded to 4; HD9 in 270 mod 64 = 14
+    assert thd_fft.harmonic_bin(2, M, N) == 4
+    assert thd_fft.harmonic_bin(9, M, N) == 14
+    for order in (2, 9):
+        rec = write_record(tmp_path / f"r{order}.txt", tone([(order, -66, 0.7)]))
+        assert figure_of(run(rec))[1] == pytest.approx(-66, abs=0.05)
+
+
+def test_steady_record_reads_the_same_in_both_halves(tmp_path):
+    rec = write_record(tmp_path / "r.txt", tone([(2, -80, 0.4), (3, -75, 1.0)]))
+    found = figures(run(rec))
+    expected = 10 * math.log10(10 ** -8 + 10 ** -7.5)
+    for name in ("thd_full_dbc", "thd_full_half1_dbc", "thd_full_half2_dbc"):
+        assert found[name] == pytest.approx(expected, abs=0.02)
+    assert found["thd_halves_db"] == pytest.approx(0, abs=0.02)
+
+
+def test_a_record_whose_second_half_differs_reads_the_difference(tmp_path):
+    # HD3 at -60 dBc in the first 32 samples, -70 dBc in the last 32: each half
+    # is a coherent record of 15 cycles, so each reads its own level exactly
+    x = np.concatenate([tone([(3, -60, 1.1)])[:N // 2], tone([(3, -70, 1.1)])[N // 2:]])
+    found = figures(run(write_record(tmp_path / "r.txt", x)))
+    assert found["thd_full_half1_dbc"] == pytest.approx(-60, abs=0.01)
+    assert found["thd_full_half2_dbc"] == pytest.approx(-70, abs=0.01)
+    assert found["thd_halves_db"] == pytest.approx(10, abs=0.02)
+
+
+def test_halves_figure_is_the_largest_of_the_ranges(tmp_path):
+    steady = write_record(tmp_path / "f.txt", tone([(3, -70, 0.0)]))
+    x = np.concatenate([tone([(2, -80, 0.3)])[:N // 2], tone([(2, -84, 0.3)])[N // 2:]])
+    settling = write_record(tmp_path / "l.txt", x, figure="thd_low_dbc")
+    found = figures(run(steady, settling))
+    assert found["thd_low_half1_dbc"] == pytest.approx(-80, abs=0.01)
+    assert found["thd_low_half2_dbc"] == pytest.approx(-84, abs=0.01)
+    assert found["thd_halves_db"] == pytest.approx(4, abs=0.02)
+
+
+def test_a_record_whose_halves_are_not_coherent_fails(tmp_path):
+    # 11 cycles in 64 samples is coherent as a whole (the model may read it), but
+    # its halves hold 5.5 cycles each: the bench's figures can't be made
+    assert thd_fft.read_record(write_record(tmp_path / "r.txt", tone(m=11), cycles=11))[1] == 11
+    result = run(tmp_path / "r.txt")
+    assert result.returncode != 0 and "halves" in result.stderr
+    assert "thd_halves_db" not in result.stdout
+
+
+def test_the_model_half_record_reads(tmp_path):
+    # one coherent half, 15 cycles in 32 samples: the model's held tone
+    rec = write_record(tmp_path / "r.txt", tone([(3, -60, 0.5)], n=32, m=15), cycles=15)
+    figure, cycles, values = thd_fft.read_record(rec)
+    assert cycles == 15 and len(values) == 32
+    assert thd_fft.thd_dbc(values, cycles) == pytest.approx(-60, abs=0.01)
+
+
+def test_colliding_harmonics_fail(tmp_path):
+    # 3 cycles in 16 samples: HD7 and HD9 both land in bin 5 (21 mod 16, and 27 mod 16 folded)
+    rec = write_record(tmp_path / "r.txt", tone(n=16, m=3), cycles=3)
+    result = run(rec)
+    assert result.returncode != 0 and "bin of its own" in result.stderr
 
 
 def test_amplitude_scale_and_sign_do_not_matter(tmp_path):
@@ -108,7 +170,7 @@ def test_truncated_record_fails(tmp_path):
 
 
 def test_record_longer_than_announced_fails(tmp_path):
-    rec = write_record(tmp_path / "r.txt", tone(n=128, m=22), announced=N)
+    rec = write_record(tmp_path / "r.txt", tone(n=128, m=60), announced=N)
     assert run(rec).returncode != 0
 
 
