@@ -19,7 +19,9 @@ XMO1P no tps vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 XMO2P tb td no vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * doubler: Cboot charged to VDD while tps = 0; while tps = 1 its bottom rises to VDD
 * and its top bp (about 2*VDD) drives the switches' gate g
-XCB bp td cap_cmim w=16u l=16u                                                                 $ 0.39 pF, about 13x the gate node: g reaches 0.93 of bp
+* The MIM's first terminal (the model's 55 mohm) is on the driven td: on bp it left a two-node
+* island with nothing but pA paths, and the operating point failed with tps = 1.
+XCB td bp cap_cmim w=16u l=16u                                                                 $ 0.39 pF, about 13x the gate node: g reaches 0.93 of bp
 XMC vdd g bp bp sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                $ recharges Cboot in the 3 us hold; off once g follows bp
 XMG g tb bp bp sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                 $ bp to g while tb = 0: 30 fF in about 1 ns
 XMD g tb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u              $ discharges g once bp is back at VDD: the sampling edge
