@@ -9,7 +9,7 @@ Nakvel offset bench: front end, binary search of the input that flips D9, per ra
 .param vind=0 rngsel=0
 .csparam vhalf={vdd/2}
 * one conversion up to D9, compressed: a DC input needs no long track
-.param ton=20n      $ trk rises: the boosters start from their precharged operating point
+.param ton=130n     $ trk rises: the boosters start from their precharged operating point
 .param ttrk=200n    $ track: the top switch's Ron*Ctot <= 20 ns at ss_cold, so 10 tau for the plates' kick
 .param tset=125n    $ array settling after mid: refdrv tau <= 15 ns at ss_cold, 8 tau
 .param tsam={ton+ttrk}        $ tps falls: the sampling instant
@@ -32,7 +32,9 @@ VSIN sinn 0 {vdd/2-vind/2}
 RIN sinn vinn 100
 CIN vinn 0 1p
 * logic-level controls through 100 ohm, 0.5 ns edges
-VTPS tpss 0 PWL(0 {vdd} {tsam} {vdd} {tsam+0.5n} 0)
+* The top switch's gate doubler charges only while tps is low, so tps is low from 5 ns
+* to ton, as in the logic's first conversion after reset (r(0) to f(0)).
+VTPS tpss 0 PWL(0 {vdd} 5n {vdd} 5.5n 0 {ton} 0 {ton+0.5n} {vdd} {tsam} {vdd} {tsam+0.5n} 0)
 RTPS tpss tps 100
 VTRK trks 0 PWL(0 0 {ton} 0 {ton+0.5n} {vdd} {tsam+62.5n} {vdd} {tsam+63n} 0)
 RTRK trks trk 100

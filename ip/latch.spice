@@ -67,11 +67,10 @@ XMB1 outp sp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.2
 XMB2 outp outn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u    $
 XMB3 nb outn vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u      $
 XMB4 outp sp nb vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u       $
-* the pair's drains: floating at vdd while the preamp integrates, they were
-* lifted above vdd by the stacks' gate-drain charge (to 1.47 V across XM2A at
-* ff_hot); a load on each holds them and makes the latch integrate longer
-XCP1 p1 vss cap_cmim w=4.4u l=4.4u   $ 30 fF with the stacks at 2 um: the latch integrates 2x the charge; its noise 0.040 mV against 0.125 at the top plates (ff_hot, 85 C)
-XCP2 p2 vss cap_cmim w=4.4u l=4.4u   $ same as XCP1
+* Floating at vdd while the preamp integrates, the pair's drains were lifted above vdd by the stacks' gate-drain charge (1.47 V across XM2A at ff_hot), so each carries a load.
+* The MIM's first terminal (the model's 55 mohm) is on vss: on p1 the regeneration stopped with "timestep too small" (offset, ss_cold, sample 3).
+XCP1 vss p1 cap_cmim w=4.4u l=4.4u   $ 30 fF: holds p1, latch noise 0.040 mV at the top plates
+XCP2 vss p2 cap_cmim w=4.4u l=4.4u   $ same as XCP1
 * estimated wire loads
 XCW1 xn vss cparasitic c=2f            $ latch internal nets
 XCW2 xp vss cparasitic c=2f

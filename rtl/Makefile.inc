@@ -72,7 +72,7 @@ test-logic-cosim: $(LOGIC_SO)
 	  || { echo "cosim smoke: codes wrong or missing (expected 666, 341, 512)"; exit 1; }
 	@grep -q '^hold_t0 = 1$$' $(LOGIC_SMOKE)/run.log \
 	  || { echo "cosim smoke: no hold state at the operating point"; exit 1; }
-	@awk 'BEGIN { e["trk_rise1"] = 1375; e["tps_fall1"] = 2250; \
+	@awk 'BEGIN { e["trk_rise1"] = 1375; e["tps_fall1"] = 1250; e["tps_rise1"] = 1375; e["tps_fall2"] = 2250; \
 	  e["mid9_fall2"] = 2875; e["up8_rise1"] = 2875; e["dn8_rise1"] = 6875; \
 	  e["cclk_rise1"] = 2750; e["eoc_rise1"] = 5125; e["eoc_rise3"] = 13125 } \
 	  $$2 == "=" && ($$1 in e) { t = $$3 - e[$$1]; if (t < 0 || t > 2) bad = bad " " $$1; seen[$$1] = 1 } \

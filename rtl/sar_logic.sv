@@ -52,6 +52,7 @@ module sar_logic (
 
   // ---------------- falling-edge state ----------------
   logic       trk_q;    // 1 from f(0) to f(4)
+  logic       first_q;  // 1 from reset to f(0) of the first conversion
   logic       trklo_q;  // trk_q in the low range
   logic       cen_q;    // comparator clock enable, 1 from f(5) to f(15)
   logic [9:1] sar_q;    // decisions D9..D1 (D0 goes straight into d)
@@ -64,6 +65,7 @@ module sar_logic (
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      first_q <= 1'b1;
       trk_q   <= 1'b0;
       trklo_q <= 1'b0;
       cen_q   <= 1'b0;
@@ -72,6 +74,7 @@ module sar_logic (
       d_q     <= '0;
       eoc_q   <= 1'b0;
     end else begin
+      first_q <= !active;
       trk_q   <= active && (cnt < 4'd4);
       trklo_q <= active && (cnt < 4'd4) && !rng_q;
       cen_q   <= active && (cnt >= 4'd5) && (cnt <= 4'd14);
@@ -104,7 +107,10 @@ module sar_logic (
   logic [8:0] idle_mid;  // mid of C8..C0 in cycles 0..4: off if the group samples
   assign idle_mid = {1'b0, {8{rng_q}}};
 
-  assign tps      = tps_q | !run;
+  // The top switch's gate doubler charges only while tps is low, and after power-up or a
+  // long reset it has not: the first conversion after reset opens the top plates from
+  // r(0) to f(0), before its track, so that the doubler is charged when tracking starts.
+  assign tps      = (tps_q & !(run & first_q)) | !run;
   assign trk      = trk_q & rst_n;
   assign trklo    = trklo_q & rst_n;
   assign cclk     = clk & cen_q & rst_n;

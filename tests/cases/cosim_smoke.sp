@@ -5,7 +5,7 @@ Smoke test of the conversion logic in d_cosim (plain ngspice, no kit models)
 * as the latch would, and held through f(n) where the logic latches it.
 * The code is read from d9..d0 when eoc falls (f(0) of the next conversion;
 * d holds until the next f(15)). Prints code1..code3, the times (ns) of the
-* first edges of trk, tps, mid9, up8, dn8, cclk and eoc, and hold_t0 (1 when
+* first edges of trk, tps (three), mid9, up8, dn8, cclk and eoc, and hold_t0 (1 when
 * the outputs hold the hold state at the operating point); a measure that
 * finds no event prints nothing for its figure.
 *
@@ -84,9 +84,17 @@ end
 meas tran ttrk when v(trk)=vth rise=1
 let ttrk_ns = ttrk * 1e9
 echo trk_rise1 = $&ttrk_ns
+* tps falls at r(0) of the first conversion after reset (the top switch's
+* doubler charges until f(0)), rises at f(0) and falls at r(4), the sampling instant
 meas tran ttps when v(tps)=vth fall=1
 let ttps_ns = ttps * 1e9
 echo tps_fall1 = $&ttps_ns
+meas tran ttpsr when v(tps)=vth rise=1
+let ttpsr_ns = ttpsr * 1e9
+echo tps_rise1 = $&ttpsr_ns
+meas tran ttps2 when v(tps)=vth fall=2
+let ttps2_ns = ttps2 * 1e9
+echo tps_fall2 = $&ttps2_ns
 meas tran tmid9 when v(mid9)=vth fall=2
 let tmid9_ns = tmid9 * 1e9
 echo mid9_fall2 = $&tmid9_ns

@@ -166,6 +166,7 @@ module tb_sar_logic;
   bit  eoc_pending = 1'b0;
   int  conv_count = 0;  // conversions completed since the start
   bit  checking = 1'b0; // set once the first reset has been applied
+  bit  first = 1'b1;    // the first conversion after reset: tps low from r(0) to f(0)
 
   // the ideal quantizer: clamp(floor(VIND/LSB) + 512), LSB = 1 V/1024 in the
   // low range, 2 V/1024 in the full range
@@ -231,7 +232,7 @@ module tb_sar_logic;
       check_hold($sformatf("in reset / before r(0), half %0d", h));
       return;
     end
-    e_tps   = (n <= 3);
+    e_tps   = (n <= 3) && !(n == 0 && !h && first);
     e_trk   = (n == 0 && h) || (n >= 1 && n <= 3) || (n == 4 && !h);
     e_trklo = e_trk && !rng_conv;
     e_cclk  = (n >= 6) && !h;
@@ -267,6 +268,7 @@ module tb_sar_logic;
     h = 1'b0;
     if (rst_n !== 1'b1) n = -1;
     else if (n < 0 || n == 15) begin
+      first = (n < 0);
       n = 0;
       rng_conv = rng;
     end else n = n + 1;

@@ -70,7 +70,7 @@ n, f(n) = r(n) + 125 ns.
 
 | edge | what happens |
 |---|---|
-| r(0) | RNG registered; drivers of the sampling groups off; top plates to VCM |
+| r(0) | RNG registered; drivers of the sampling groups off; top plates to VCM (in the first conversion after reset, at f(0): until then the top switch's gate doubler charges) |
 | f(0) | track starts (C8's segment; the LSB half's too in the low range), 0.875 us |
 | r(4) | top plates open: the sampling instant |
 | f(4) | segments open |
@@ -82,8 +82,11 @@ n, f(n) = r(n) + 125 ns.
 Reset and a stopped clock are the hold state: segments open, bottom plates at
 VMID, top plates at VCM, the boosters precharging. Hold rst_n low for at least
 2 clock cycles after the clock (re)starts: the first conversion after release
-is valid (convert bench, every corner). A change of RNG takes effect on the
-next conversion.
+is valid (convert bench, every corner). The top switch's gate is doubled by a
+capacitor that charges only while the top plates are open; after power-up it
+is empty, so the first conversion after reset opens the top plates from r(0)
+to f(0) to charge it (until then lv PMOS keepers hold the plates near VCM). A
+change of RNG takes effect on the next conversion.
 
 ## 5. The two ranges
 

@@ -493,6 +493,43 @@ array of layout/cdac_array.py, extracted, beside those schematics.
   the plate within 0.25 mV of VCM, so the datasheet asks for reset held
   6 us after the supply is in range at power-up.
 
+## The top switch's cold start (ip/topswitch.spice, rtl/sar_logic.sv, benches/offset.sp)
+
+- **Failed:** the operating point with tps = 1 (gmin and source stepping),
+  offset, ss_cold, sample 2 (offset_full 6.875 mV from the repeat). **Cause:**
+  the kit's cap_cmim puts its 55 mohm series resistor on its first terminal;
+  on the doubled node bp it left a two-node island joined to the rest only by
+  pA paths. **Fix:** the doubler's MIM with its first terminal on the driven
+  td (a standalone operating point of the block then converges).
+- **Failed:** "timestep too small" in the latch's regeneration, offset,
+  ss_cold, sample 3, one of 24 transients (the deck's repeat at reltol 1e-5
+  passed, but the message stays in the run). **Cause:** the same 55 mohm, now
+  on p1/p2 with the new 30 fF loads. **Fix:** XCP1/XCP2 with the series
+  resistor on vss: the single transient (6 s alone) then runs to its end, and
+  so does the whole sample.
+- **Failed:** with the doubler and its keepers, the first conversion after
+  reset read 698 for 700 (low) and 303 for 300 (full, its deck starting out
+  of reset) at ss_cold (convert, ss_cold, extracted array), and the offset
+  search read -11.8 to +3.2 mV over eight mismatch samples at ss_cold
+  (offset, extracted array; sigma 1.26 mV worst at ff_hot before). **Cause:**
+  after power-up (the operating point) the doubler has never run: Cboot
+  charges only while tps = 0, so through the first track the switches' gate
+  sat at 1.053 V (VDD less the charging PMOS's threshold) and only the 0.5 um
+  keepers, barely on at ss_cold, held the plates: 2.3 mV apart at the
+  sampling instant. The offset bench had a single falling edge of tps, so each
+  of its transients sampled that way, and the keepers' mismatch set the
+  offset. **Fix:** the first conversion after reset opens the top plates from
+  r(0) to f(0) (flop first_q in rtl/sar_logic.sv; the logic bench checks it,
+  the d_cosim smoke deck reads tps falling at 1250 ns, rising at 1375 ns and
+  falling at 2250 ns): Cboot charges from the operating point in 42 ns at
+  ss_cold, and the gate is doubled when tracking starts at f(0). The offset
+  bench does the same before its track (tps low from 5 ns to ton = 130 ns).
+  After: conversions 0 (low) and 10 (full, straight out of reset) exact, all
+  21 codes exact, power 3.241 uW, VMID +15.2 / +16.8 mV (convert, ss_cold,
+  extracted array); offset sigma 0.80 / 1.56 mV low / full, 0 repeat misses
+  (offset, ss_cold, three samples, extracted array). The keepers stay: they
+  hold the plates near VCM in reset before the first conversion.
+
 ## VMID pumped off VREF/2 while converting (ip/refmid.spice)
 
 - **Failed:** VMID's mean sat +35.0 mV above VREF/2 over the low range's
