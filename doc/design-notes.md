@@ -633,6 +633,20 @@ array of layout/cdac_array.py, extracted, beside those schematics.
   about 20 mV of VDD before the latch fires (comparator, three corners,
   schematic blocks).
 
+- **Failed** at the crossing ff_cold (1.32 V, 0 C): latch_stress 1.466 V
+  across XMA4, drain to source (comparator, crossings, schematic blocks).
+  **Cause:** the middle node na of the SR stage's PMOS stack floats at vdd
+  once both of its PMOS are off, and their rising gates (outp, then sn) lift
+  it 0.146 V above vdd while outn sits at 0. Putting the set input's PMOS at
+  the top of the stack moved the failure to the repeated decision (1.456 V,
+  sn alone lifting the node). **Fix:** a 0.5 x 0.5 um NMOS gate capacitor
+  (about 4 fF) on na and on nb, the stack's order unchanged: 1.373 V (a single
+  transient of the bench, ff_cold, cm 0.25 V, vd 0.1 V). The whole bench at
+  ff_cold: 1.443 V, now the preamp's detector XMD3 (drain to source, the
+  middle node of its NMOS pair pulled below vss), gain_low 10.97, resolve
+  15.5 ns, kickback 0.068 LSB; at ss_cold 1.313 V, resolve 40.0 ns, kickback
+  0.065 LSB (comparator, schematic blocks).
+
 ## Noise for SNDR with margin (ip/preamp.spice, ip/latch.spice)
 
 The model read sndr_low 58.60 and sndr_full 58.72 dB at ff_hot with
