@@ -4,7 +4,13 @@ Nakvel thd bench: THD of the sampled-and-held signal, both sides' sampling path
 * r(16) - 20 ns; r(16) is the next sample's r(0). The record starts after
 * nlead samples that are not recorded, once VMID has settled; the deck prints
 * VMID at every sample's read instant and its drift over the record.
-* The preamp's input, its clock held low, is the top plates' load.
+* The preamp's input is the top plates' load. Its tail floats while its clock
+* is low and drifts by leakage with tau about 36 us (tt), which moved the held
+* signal's gain by 13 ppm from the first half of the record to the second. As
+* in the converter, the preamp runs a window each sample, on a residue near
+* zero: r(1)..f(1), while the top switch holds both plates at VCM, so its state
+* at the sampling instant repeats. (A window at r(15) on the held signal itself
+* left a state that followed the signal into the next sample: -97 dBc at tt.)
 
 .param rng=1                 $ 1: full range (C8 samples, LSB half at VMID); 0: low range
 .param per=4u t0=0.5u
@@ -54,7 +60,7 @@ RMD8 md8s mid8 100
 * mid of the LSB half's drivers: as C8's in the low range, on in the full range
 VMDL mdls 0 pulse({vdd} {vdd*rng} {t0} 0.5n 0.5n 1249.5n {per})
 RMDL mdls midl 100
-* up, dn of every driver and the preamp's clock: held low
+* up, dn of every driver: held low
 VLO los 0 0
 RLO los lo 100
 
@@ -88,8 +94,10 @@ XD2N nb2 lo lo midl vref vmid 0 vdd 0 refdrv size=0.015625
 XD1N nb1 lo lo midl vref vmid 0 vdd 0 refdrv size=0.0078125
 XD0N nb0 lo lo midl vref vmid 0 vdd 0 refdrv size=0.00390625
 XDDN nbd lo lo midl vref vmid 0 vdd 0 refdrv size=0.00390625
-* the preamp's input on the top plates, its clock held low (reset)
-XPA topp topn pao pan lo vdd 0 preamp
+* the preamp's input on the top plates; its clock high from r(1) to f(1)
+VPCK pcks 0 pulse(0 {vdd} {t0+250n} 0.5n 0.5n 124.5n {per})
+RPCK pcks pck 100
+XPA topp topn pao pan pck vdd 0 preamp
 
 * only what the record and the stress need
 .save v(topp) v(topn) v(vmid) v(vdd) v(trk) v(trklo)

@@ -1,10 +1,11 @@
 """The thd bench: benches/thd.sp once a range, the two runs side by side, then
 benches/thd_fft.py on both records.
 
-At the converter's 4 us a sample, with the lead-in and the 64 recorded samples,
-one range takes about 450 s of one core at ss_cold (57,000-59,000 timepoints,
-three quarters of them on the clock edges); both ranges in one ngspice run came
-to 897 s. Each run is the deck as it stands with its list of ranges cut to one;
+At the converter's 4 us a sample, with the lead-in, the 64 recorded samples
+and the preamp's window each sample, one range takes about 83,000 timepoints
+(57,000-59,000 without the window, three quarters of them on the clock edges);
+the two runs side by side took 532-674 s at tt and ss_cold on a loaded machine,
+where both ranges in one ngspice run came to 897 s before the window. Each run is the deck as it stands with its list of ranges cut to one;
 the bootswitch's stress figures are the larger of the two runs, the LSB half's
 gate level comes from the full range. Run by signoff once per corner with
 $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR set; exits non-zero when a
