@@ -5,12 +5,14 @@ Nakvel thd bench: THD of the sampled-and-held signal, both sides' sampling path
 * nlead samples that are not recorded, once VMID has settled; the deck prints
 * VMID at every sample's read instant and its drift over the record.
 * The preamp's input is the top plates' load. Its tail floats while its clock
-* is low and drifts by leakage with tau about 36 us (tt), which moved the held
-* signal's gain by 13 ppm from the first half of the record to the second. As
+* is low and drifts by leakage with tau about 36 us (tt): the halves read
+* -108.9 and -111.4 dBc at tt (full range, extracted array). As
 * in the converter, the preamp runs a window each sample, on a residue near
 * zero: r(1)..f(1), while the top switch holds both plates at VCM, so its state
 * at the sampling instant repeats. (A window at r(15) on the held signal itself
 * left a state that followed the signal into the next sample: -97 dBc at tt.)
+* The window costs a third harmonic: -94 dBc at tt in both ranges and on both
+* netlists, against -110 with the clock held low (doc/design-notes.md).
 
 .param rng=1                 $ 1: full range (C8 samples, LSB half at VMID); 0: low range
 .param per=4u t0=0.5u

@@ -2,7 +2,8 @@ Nakvel design review: cases and what answers them
 =================================================
 
 The plan's review (R1-R8), a second reading (S1-S3) and a third on the drawn
-array and the model (T1-T3) were made by reading. One row a case: where it
+array and the model (T1-T3) were made by reading; V1 came from the thd
+bench's figures on the drawn array. One row a case: where it
 lies, the failing case, its severity, the fix (or why none), the test or run
 that covers it, and its latest result with the run that made it. Figures at
 tt come from ``signoff sim signoff/nakvel.toml BENCH --corner tt``; figures at
@@ -127,3 +128,10 @@ signoff/pending.
      - the cause, the VREF pin's drop through its source, was cut (the VMID divider at 0.63 uA) and the model takes the pin's level from its own DC run, with the comparator's threshold from the offset deck and Cp from the netlist and the noise deck's AC
      - row model_agreement: eight DC conversions a range in the model bench, noise off, every corner
      - model_agreement 0 LSB at tt, ss_cold and ff_hot (CI of 81f547e): every DC conversion the same in model and transistors; the VREF drop the model carries is +0.08 to +0.12 LSB at the end codes
+   * - V1
+     - benches/thd.sp, layout/cdac_array.py, ip/refmid.spice
+     - full range, ss_cold: thd_full -78.1 dBc on the extracted array against -110.3 dBc on the LVS schematic; a record that starts while VMID still settles reads the settling as distortion
+     - lesser
+     - the bench samples at the converter's 4 us after 8 samples of lead-in, two coherent halves (row thd_halves); C8's bus between vss tracks (160 fF into the buses held at VMID, was 900 fF); VMID from rppd halves of 89 kohm (tau 0.55 us); the preamp runs a window each sample, so its state repeats
+     - thd bench at every corner on the extracted array and on the LVS schematic (``--schematic``); rows thd_full and thd_halves
+     - thd, signoff sim, one corner a run, extracted array: thd_full -94.17 / -96.20 / -91.97 dBc, thd_low -94.05 / -96.15 / -92.21 dBc, thd_halves 0.11 / 0.11 / 0.04 dB at tt / ss_cold / ff_hot; LVS schematic: thd_full -93.20 / -95.31 / -90.99 dBc (the low range stopped at ff_hot, doc/design-notes.md); a third harmonic that comes with the bench's preamp window is open there

@@ -208,13 +208,14 @@ ip/refmid.spice and ip/topswitch.spice) set the macro's size.
   the kit's sg13_lv_pmos gives about 1.9 times a resistor's thermal noise
   power at Vds = 0, so the PMOS top switch's sampled noise reads high; the
   noise figures use that larger simulated value.
-- **The full range's held-signal THD is -78 dBc at ss_cold** (thd bench,
-  114.6 kHz; row met at -70 dBc; -96 to -101 dBc at tt and ff_hot), lower
-  than on the schematic groups before the array was drawn (about -105 dBc);
-  the model's own held tone at 104.2 kHz reads -73.2 dBc there (harmonics
-  2-9). It comes with the drawn array: on the LVS schematic's groups the
-  same bench reads -110.3 dBc at ss_cold. The mechanism is not yet found
-  (doc/design-notes.md).
+- **The full range's held-signal THD** read -78 dBc at ss_cold in the CI of
+  81f547e (the results table), from a bench that recorded VMID's start-up.
+  At the converter's 4 us a sample after a lead-in, both ranges read -92 to
+  -96 dBc at tt, ss_cold and ff_hot, on the extracted array and on the LVS
+  schematic alike (thd, signoff sim, one corner a run; doc/design-notes.md,
+  "The full range's THD on the extracted array"): a third harmonic that
+  comes with the preamp's state after the bench's window each sample, far
+  inside the -70 dBc row.
 - **Stretch rows.** The full range's SNDR reads 58.72 dB at ff_hot against
   the 59 dB stretch row (model, worst of 30 draws; 59.14 at tt, 59.21 at
   ss_cold): an ideal 10-bit converter reads 60.96 dB at -1 dBFS, and the

@@ -261,35 +261,104 @@ array of layout/cdac_array.py, extracted, beside those schematics.
   and 1,271). Plain ngspice on signoff's run deck of convert at tt, the first
   6 us; klu or pivrel 1e-2 with abstol 1e-13 did not help.
 
-## Open observation: thd_full on the extracted array
+## The full range's THD on the extracted array (benches/thd.sp, layout/cdac_array.py)
 
-- thd_full read -96.4 / -78.1 / -100.7 dBc at tt / ss_cold / ff_hot in the
-  last CI (thd, extracted array, commit 6647cb9), against -107.1 / about
-  -105 / -104.3 dBc on the schematic groups (CI of 87c01c3); thd_low stayed
-  at -98 to -111 dBc. The row (-70 dBc) is met with 8 dB to spare at
-  ss_cold. The crossings on the extracted array before the comparator change
-  read -86.7 (ss_lowv_hot) and -90.4 dBc (ss_cold_bcs). Not understood yet:
-  the full range samples on C8 alone while the LSB half sits at VMID through
-  its small drivers, and the extracted array couples the group buses to each
-  other (tens of fF between neighbouring buses); that coupling at slow
-  corners is the first suspect. Not run yet: the thd bench on the schematic
-  with the new comparator at ss_cold, which would separate the two.
-- The CI of 81f547e read the same -78.06 dBc at ss_cold (thd, 114.6 kHz, 64
-  samples), and the model bench's own held tone of the full range at 104.2
-  kHz (32 samples) read -73.2 dBc there against -91.6 at tt and -99.9 at
-  ff_hot: the distortion grows with the slow corner and is not a trait of
-  one record.
-- The two are now separated: the thd bench on the schematic (the LVS
-  schematic's m = n groups, `signoff sim signoff/nakvel.toml thd --corner
-  ss_cold --schematic`, the tree of 81f547e with the comparator of 6647cb9
-  and the bootswitch's keepers) reads thd_full -110.33 and thd_low -114.26
-  dBc at ss_cold, against -78.06 and -110.32 on the extracted array. The
-  distortion comes with the drawn array's extracted netlist, in the full
-  range only, not with the comparator. Next suspects, not yet run: the
-  couplings from C8's bus, which follows the input in track, into the LSB
-  half's buses held at VMID by drivers down to 1/256 size, and the
-  extracted array's 1,224 separate units (their 55 mohm series resistors)
-  against the groups' single devices.
+- **Failed:** thd_full read -96.4 / -78.1 / -100.7 dBc at tt / ss_cold /
+  ff_hot (thd, extracted array, CI of 6647cb9; -78.06 at ss_cold again in the
+  CI of 81f547e), against -110.33 dBc on the LVS schematic at ss_cold (the
+  tree of 81f547e, `--schematic`) and -107.1 / about -105 / -104.3 dBc on the
+  schematic groups before the array was drawn (CI of 87c01c3); the model's own
+  held tone read -73.2 dBc at ss_cold. That bench held a sample every 1.5 us
+  and recorded from the first sample on. **Cause:** VMID pumped during
+  start-up, and recorded. In the full range's track C8's bus follows the
+  input; at r(5) C8's driver returns it to VMID, and with it the charge of
+  every capacitance the bus swings against a fixed node: its wiring to vss
+  and its coupling into the LSB half's buses, which drivers of 1/2 to 1/256
+  size hold at VMID. On the schematic that bus is a 10 fF estimate; the drawn
+  array of ffa16ef gave it 823 fF to vss and 900 fF into the buses held at
+  VMID (432 fF into b7, 381 fF into b6; extracted, Magic). Through the
+  200 kohm rhigh divider of that tree (about 266 kohm at ss_cold) VMID climbed
+  from 0.250 V to 0.289 / 0.307 / 0.314 / 0.316 V at the ends of the first
+  four samples and sat at +67.3 mV with a ripple of 4.1 mV over the record
+  (thd with its lead-in printed, ss_cold, full range, the cells of ffa16ef,
+  extracted array; see below). The old record began inside that climb: the
+  FFT read the start-up as harmonics.
+- **Fix:** the thd bench samples at the converter's own 4 us after 8
+  samples of lead-in and records 30 cycles in 64 samples as two coherent
+  halves; the row thd_halves (at most 3 dB) fails a record that still settles.
+  The divider is now rppd halves of 89 kohm (48.7 kohm at ss_cold, tau
+  0.55 us; "VMID pumped off VREF/2 while converting"). The array draws C8's
+  bus between vss tracks and vss collectors with Metal5 vss strips between
+  rows: 160 fF into the buses held at VMID (79.6 fF into b7) and 1,362 fF to
+  vss (array bench, extracted). The bus's total load moved little (1.9 to
+  1.7 pF with the top plate and substrate), so the pump's charge is about the
+  same; the divider's lower source took the pump from +67 mV to +3 mV.
+- **Which change mattered** (thd, ss_cold, full range alone, plain ngspice
+  on signoff's run deck with its cells swapped, extracted arrays): the new
+  bench on every cell of ffa16ef (old array, old divider, old comparator and
+  top switch) reads -102.42 dBc, halves 0.01 dB, where the old bench read
+  -78.06: recorded in steady state, the old tree was not distorted. The new
+  bench with ffa16ef's array and every other cell as now reads -96.11 dBc
+  (halves 0.06 dB) against -96.20 with the new array: the coupling into the
+  held buses adds no distortion in steady state. The old bench (1.5 us a
+  sample, no lead-in, the preamp's clock low) on the cells as now reads
+  -116.26 dBc: with the rppd divider the start-up is over within the first
+  sample.
+- **Not steady:** with the preamp's clock held low (the bench as committed
+  before the window below) the halves read -108.89 and -111.39 dBc, thd_halves
+  2.50 dB, inside its 3 dB by little, thd_full -110.09 dBc (thd, tt, full range alone,
+  plain ngspice on signoff's run deck, extracted array). **Cause:** the
+  preamp's input is the top plates' load; with its clock low its tail floats
+  and drifts by leakage (tau about 36 us at tt), so the record was not in
+  steady state. **Fix:** as in the converter, the preamp runs a window each
+  sample, r(1)..f(1), while the top switch holds both plates at VCM, so its
+  state repeats: halves -94.11 and -94.22 dBc, thd_halves 0.11 dB, the held
+  amplitude the same in both halves to 0.2 ppm (3.2 ppm with the clock low).
+  **Cost:** thd_full -94.17 dBc at tt against -110.09: a third harmonic that
+  the window brings (below).
+- After (thd, both ranges side by side, signoff sim, one corner a run):
+
+  | corner | netlist | thd_full | thd_low | thd_halves | VMID, full range | run |
+  |---|---|---|---|---|---|---|
+  | tt | extracted array | -94.17 | -94.05 | 0.11 | +2.27 mV, ripple 0.27 mV | 612 s |
+  | tt | LVS schematic | -93.20 | -93.15 | 0.00 | -0.07 mV, ripple 0.02 mV | 587 s |
+  | ss_cold | extracted array | -96.20 | -96.15 | 0.11 | +3.22 mV, ripple 0.33 mV | 674 s |
+  | ss_cold | LVS schematic | -95.31 | -95.16 | 0.01 | +0.09 mV, ripple 0.04 mV | 532 s |
+  | ff_hot | extracted array | -91.97 | -92.21 | 0.04 | +1.19 mV, ripple 0.09 mV | 624 s |
+  | ff_hot | LVS schematic | -90.99 | stopped | (0.00 full) | -0.36 mV, ripple 0.005 mV | about 600 s |
+
+  dBc, dB; VMID as its mean over the record less 0.25 V (VREF/2 of the
+  source); run is the bench's wall time, its two ngspice runs side by side
+  beside other runs on the machine (about 83,000 timepoints a range, the
+  preamp's window included; no ngspice run passed 15 minutes).
+  The extracted array reads within 1 dB of the LVS schematic at every corner.
+  The model's held tone (one half of the record, the window included):
+  held_thd_low_dbc -92.19, sndr_held_low_db 60.583 (model_held, ff_hot,
+  extracted array; not run at tt or ss_cold).
+- **Failed:** the LVS schematic's run at ff_hot stopped in the low range
+  with "Timestep too small" at 244.5 us (node vcm#branch, the r(0) of
+  sample 61, as tps rises); its full range ran to the end (thd --schematic,
+  ff_hot). **Cause:** not found; the schematic's m = n groups are the
+  numerically harder netlist ("Simulator settings, with the units of the
+  array"). **Not fixed:** the sign-off's netlist, the extracted array, ran
+  both ranges at every corner.
+- **Observed, not acted on:** with the window every record carries a third
+  harmonic of -92 to -96 dBc, the same in both ranges and on both netlists
+  (tt: HD3 -94.2 dBc full, -94.1 low, HD5 -113 dBc, the rest below -120;
+  extracted array), where the clock held low read HD3 -110.1 dBc. It is not
+  made in the hold: read at r(6) - 20 ns, where the converter's first
+  decision reads the held signal, 230 ns after r(5), the record reads
+  -95.17 dBc (halves 0.13 dB; thd, tt, full range alone, plain ngspice on
+  signoff's run deck with the read instant moved, extracted array) against
+  -94.17 at r(16) - 20 ns. The likely cause, not isolated: the window leaves
+  the pair's tail high and the pair conducting at the sampling instant, so its
+  gate charge bends with the plates' voltage as they move at r(5); with the
+  clock long low the tail has sunk and the pair is off. The preamp's inputs
+  also take 4.2 / 11.5 / 25.4 pA at 0.35 / 0.60 / 0.85 V with the clock low
+  (tt, an operating point of the preamp alone). In the converter the last
+  window before a sample is the previous conversion's r(15), 1.25 us before
+  r(4); not run with the bench's window there. The row (-70 dBc) is met
+  with at least 21 dB to spare.
 
 ## Simulator settings, the step statistics (convert, offset, thd)
 
