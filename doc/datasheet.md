@@ -207,24 +207,24 @@ ip/refmid.spice and ip/topswitch.spice) set the macro's size.
   latch over G, the load's reset kT/C and the sampled kT/C, all referred
   through a (benches/noise.sp). The model takes the same parts at 85 C at
   every corner and the low range's common mode for both ranges.
-- **The kT/C check reads 1.38** against 0.9-1.1 (row noise_ktc_check, pending):
-  the kit's sg13_lv_pmos gives about 1.9 times a resistor's thermal noise
-  power at Vds = 0, so the PMOS top switch's sampled noise reads high; the
-  noise figures use that larger simulated value.
+- **The top switch's gate is doubled.** Its thick-oxide NMOS switches take
+  their gate from a capacitor doubler that charges only while the top plates
+  are open; the first conversion after reset opens them from r(0) to f(0) for
+  it (section 4). Until then two small lv PMOS keepers hold the plates near
+  VCM; they add about 5 % to the sampled kT/C noise power (noise_ktc_check
+  1.049 at ff_hot, noise bench, extracted array).
 - **The full range's held-signal THD** read -78 dBc at ss_cold in the CI of
   81f547e (the results table), from a bench that recorded VMID's start-up.
   At the converter's 4 us a sample after a lead-in, both ranges read -92 to
   -96 dBc at tt, ss_cold and ff_hot, on the extracted array and on the LVS
   schematic alike (thd, signoff sim, one corner a run; doc/design-notes.md,
-  "The full range's THD on the extracted array"): a third harmonic that
-  comes with the preamp's state after the bench's window each sample, far
-  inside the -70 dBc row.
-- **Stretch rows.** The full range's SNDR reads 58.72 dB at ff_hot against
-  the 59 dB stretch row (model, worst of 30 draws; 59.14 at tt, 59.21 at
-  ss_cold): an ideal 10-bit converter reads 60.96 dB at -1 dBFS, and the
-  comparator's and the sampled noise at 85 C, referred to the input through
-  a*k = 0.47, take 2.2 dB of it at the hot corner, 0.28 dB more than the
-  stretch leaves. The DNL stretch rows (0.3 LSB) are met: 0.135 LSB worst.
+  "The full range's THD on the extracted array"): a third harmonic, far
+  inside the -70 dBc row, whose cause is not yet shown (the notes' guess is
+  the preamp's state after the bench's window each sample).
+- **Stretch rows.** Met: the full range's SNDR 59.93 dB and the low range's
+  59.84 dB at ff_hot against the 59 dB stretch (model, ff_hot, worst of 30
+  draws, extracted array; an ideal 10-bit converter reads 60.96 dB at
+  -1 dBFS); the DNL stretch rows (0.3 LSB) read 0.186 LSB worst there.
 - **The model leaves out** settling, kickback (at most 0.07 LSB), top-plate
   leakage and any change of the comparator's threshold with the residue
   within a conversion; model/bench.py says why for each. Its DNL and INL are
