@@ -2,8 +2,8 @@ Nakvel design review: cases and what answers them
 =================================================
 
 The plan's review (R1-R8), a second reading (S1-S3) and a third on the drawn
-array and the model (T1-T3) were made by reading; V1 came from the thd
-bench's figures on the drawn array. One row a case: where it
+array and the model (T1-T3) were made by reading; a fourth, of the built
+converter (V1-V3), read the benches' figures on the drawn array. One row a case: where it
 lies, the failing case, its severity, the fix (or why none), the test or run
 that covers it, and its latest result with the run that made it. Figures at
 tt come from ``signoff sim signoff/nakvel.toml BENCH --corner tt``; figures at
@@ -135,3 +135,17 @@ signoff/pending.
      - the bench samples at the converter's 4 us after 8 samples of lead-in, two coherent halves (row thd_halves); C8's bus between vss tracks (160 fF into the buses held at VMID, was 900 fF); VMID from rppd halves of 89 kohm (tau 0.55 us); the preamp runs a window each sample, so its state repeats
      - thd bench at every corner on the extracted array and on the LVS schematic (``--schematic``); rows thd_full and thd_halves
      - thd, signoff sim, one corner a run, extracted array: thd_full -94.17 / -96.20 / -91.97 dBc, thd_low -94.05 / -96.15 / -92.21 dBc, thd_halves 0.11 / 0.11 / 0.04 dB at tt / ss_cold / ff_hot; LVS schematic: thd_full -93.20 / -95.31 / -90.99 dBc (the low range stopped at ff_hot, doc/design-notes.md); a third harmonic that comes with the bench's preamp window is open there
+   * - V2
+     - ip/refmid.spice, benches/convert.py
+     - full range, ss_cold: VMID pumped from 0.25 V to about 0.37 V while converting (the divider's 200 kohm source on 12 pF), against the +-25 mV budget
+     - serious
+     - rppd halves of 89 kohm (VMID source 41-49 kohm, sheet +-10 %, tc1 170 ppm/K; 2.6-3.1 uA, 0.31 mV drop in VREF's 100 ohm at ff_hot); the convert bench prints VMID's mean deviation over steady conversions in each range
+     - row vmid_dev (at most 25 mV), convert at every corner; the model takes VREF, VMID and VCM from its own DC run of the whole converter
+     - convert, extracted array: vmid_dev 16.76 mV at ss_cold (signoff sim), 12.7-22.6 mV at the five crossings (doc/crossings.md); every code exact
+   * - V3
+     - ip/latch.spice, benches/comparator.sp
+     - ss_cold: the latch's pair drains p1/p2 at 1.33 V with VDD 1.08 V, lifted through the stacks' gate-drain capacitance while they float; 1.469 V across XM2A at ff_hot
+     - serious
+     - 30 fF MIM on each pair drain (p1/p2 within about 20 mV of VDD before the latch fires); 4 fF gate capacitors on the SR stage's stack nodes (1.466 V across XMA4 at the crossing ff_cold before)
+     - row latch_stress (at most 1.45 V): the comparator bench takes the largest terminal-pair voltage of every MOS of preamp and latch over all its runs, every corner
+     - comparator, schematic blocks: 1.313 V at ss_cold, 1.443 V at the crossing ff_cold (the preamp's detector XMD3); ff_hot before the gate capacitors 1.422 V
