@@ -67,9 +67,6 @@ XMB1 outp sp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.2
 XMB2 outp outn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u    $
 XMB3 nb outn vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u      $
 XMB4 outp sp nb vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u       $
-* A stack's middle node (na, nb) floats at vdd once both of its PMOS are off, and their rising gates lifted it to 1.466 V over outn at ff_cold (1.32 V, 0 C): a gate capacitor holds it.
-XMCA vss na vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u         $ about 4 fF in inversion: the lift 0.05 V, not 0.15 V
-XMCB vss nb vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u         $ same as XMCA
 * Floating at vdd while the preamp integrates, the pair's drains were lifted above vdd by the stacks' gate-drain charge (1.47 V across XM2A at ff_hot), so each carries a load.
 * The MIM's first terminal (the model's 55 mohm) is on vss: on p1 the regeneration stopped with "timestep too small" (offset, ss_cold, sample 3).
 XCP1 vss p1 cap_cmim w=4.4u l=4.4u   $ 30 fF: holds p1, latch noise 0.040 mV at the top plates

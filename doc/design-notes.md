@@ -703,18 +703,28 @@ array of layout/cdac_array.py, extracted, beside those schematics.
   schematic blocks).
 
 - **Failed** at the crossing ff_cold (1.32 V, 0 C): latch_stress 1.466 V
-  across XMA4, drain to source (comparator, crossings, schematic blocks).
-  **Cause:** the middle node na of the SR stage's PMOS stack floats at vdd
-  once both of its PMOS are off, and their rising gates (outp, then sn) lift
-  it 0.146 V above vdd while outn sits at 0. Putting the set input's PMOS at
-  the top of the stack moved the failure to the repeated decision (1.456 V,
-  sn alone lifting the node). **Fix:** a 0.5 x 0.5 um NMOS gate capacitor
-  (about 4 fF) on na and on nb, the stack's order unchanged: 1.373 V (a single
-  transient of the bench, ff_cold, cm 0.25 V, vd 0.1 V). The whole bench at
-  ff_cold: 1.443 V, now the preamp's detector XMD3 (drain to source, the
-  middle node of its NMOS pair pulled below vss), gain_low 10.97, resolve
-  15.5 ns, kickback 0.068 LSB; at ss_cold 1.313 V, resolve 40.0 ns, kickback
-  0.065 LSB (comparator, schematic blocks).
+  across XMA4, drain to source (comparator, crossings, schematic blocks);
+  1.422 V at ff_hot, so the CI corners meet the row. **Cause:** the middle
+  node na of the SR stage's PMOS stack floats at vdd once both of its PMOS
+  are off, and their rising gates (outp, then sn) lift it 0.146 V above vdd
+  while outn sits at 0. Three attempts, none kept:
+  1. The set input's PMOS at the top of the stack: the failure moved to the
+     repeated decision, 1.456 V (sn alone lifting the node; a single
+     transient of the bench at ff_cold, cm 0.25 V, vd 0.1 V).
+  2. A 0.5 x 0.5 um NMOS gate capacitor (about 4 fF) on na and nb: 1.373 V
+     in that transient, 1.443 V over the whole bench at ff_cold (then the
+     preamp's detector XMD3), 1.387 V at ff_hot. But the two d_cosim decks
+     stopped with "timestep too small" at ss_cold in the full range, at a
+     fixed instant (convert at 32.5443 us, the model's DC deck at 24.5443 us;
+     CI of 45f2a5f), with a 0.6 um capacitor too; without the capacitors the
+     same deck runs through (plain ngspice on the CI's deck and cells).
+  3. A 1.6 um square MIM (series resistor on vss) in its place: 1.372 V in
+     the transient, and the same stop at 24.5443 us.
+  The stop goes away at trtol 1 in those decks (the same deck ran through),
+  which costs about a quarter more iterations in the two longest runs of CI.
+  Left open at the crossing ff_cold (signoff/pending, a finding at a
+  crossing); a set-reset stage with no stacked node (cross-coupled inverters
+  with ratioed set and reset pull-downs) is the way to mend it.
 
 ## Noise for SNDR with margin (ip/preamp.spice, ip/latch.spice)
 
