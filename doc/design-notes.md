@@ -382,6 +382,18 @@ array of layout/cdac_array.py, extracted, beside those schematics.
   schematic); d_cosim prints "XSPICE time is behind vtime" once or twice a
   convert run, with the codes unaffected.
 
+- **Failed:** offset at ss_cold, samples 3 and 13 of 90, "timestep too small
+  ... trouble with node vdd" during a full-range decision (0.62-0.63 us; CI
+  of 45f2a5f): the run is void although the deck's repeat at reltol 1e-5
+  gave its figure. A single transient of sample 13 (vinp 0.5385, vinn
+  0.5415 V, full range) stops alone in 6 s; swapping any MIM's terminals, a
+  VDD decap, gminsteps 0 or chgtol 1e-16 let it through, and maxord 2 or
+  itl4 50 did not: a chaotic numerical corner, not a circuit fault.
+  **Fix:** the deck's maximum step 2 ns (was 25 ns), so the latch no longer
+  fires inside one of the long steps of the preamp's integration: samples 13
+  and 3 (the latter with the CI's cells) run through with no repeat and the
+  same thresholds (-1.5625 / -3.125 mV and 0.1875 / 0.125 mV); 13 % more
+  iterations in a passing transient (plain ngspice on signoff's run decks).
 ## Noise referred to the input (benches/noise.sp)
 
 - **Failed:** noise_low added the comparator's three parts at the top plates
