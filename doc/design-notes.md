@@ -394,6 +394,7 @@ array of layout/cdac_array.py, extracted, beside those schematics.
   and 3 (the latter with the CI's cells) run through with no repeat and the
   same thresholds (-1.5625 / -3.125 mV and 0.1875 / 0.125 mV); 13 % more
   iterations in a passing transient (plain ngspice on signoff's run decks).
+
 ## Noise referred to the input (benches/noise.sp)
 
 - **Failed:** noise_low added the comparator's three parts at the top plates
