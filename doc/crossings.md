@@ -8,6 +8,10 @@ includes signoff/nakvel.toml and adds them; `make crossings` runs
     signoff sim crossings/nakvel_crossings.toml comparator noise thd convert \
       --corner ff_lowv_hot,ss_lowv_hot,ss_cold_bcs,ff_hot_wcs,ff_cold --out build/crossings
 
+This time the same command ran in two parts (thd apart, with --out
+build/crossings_thd), each with -j so that its runs shared the machine's
+eight cores; the trees are named below.
+
 | corner | process | VDD | temp | passives (res, cap, hbt) | what it stresses |
 |---|---|---|---|---|---|
 | ff_lowv_hot | ff | 1.08 V | 85 C | bcs | fast and hot at low supply |
@@ -21,73 +25,71 @@ the cell's layout key: 612 cap_cmim units a side in each run's cells.spice);
 signoff's own table names such runs "on the schematic", since the other
 blocks are schematics. Every figure is recorded, failures too.
 
-## thd (both ranges, with the bootswitch stress)
+## convert, comparator and noise
 
-Run: `signoff sim crossings/nakvel_crossings.toml thd --corner <the five> -j 3`,
-on the tree of commit 40c5bc7 with the [spice] abstol at ngspice's default (as
-adopted since), i.e. before the comparator change of 6647cb9 (the thd bench
-loads the plates with the preamp's input, its clock held low). 670-690 s a run.
+Run: `signoff sim crossings/nakvel_crossings.toml comparator noise convert
+--corner <the five> -j 4 --out build/crossings`, on the tree of commit
+963327d: the top switch with its doubled gate and keepers, the first
+conversion after reset charging the doubler, the comparator with the
+preamp's 48 um pair and 218 fF loads, the latch's 2 um stacks with 30 fF on
+each drain, the VMID divider of rppd 89 kohm halves. Those blocks are the
+same in the tree this record goes with (the latch's SR-stage capacitors of
+9b2dacc were taken out again in d0ef8c0). convert ran in 7-8 minutes a
+corner, both parts side by side.
 
-| corner | thd_full_dbc | thd_low_dbc | boot \|Vgs\| max (V) | \|Vgd\| max (V) | \|Vds\| max (V) | LSB-half gate, full range (V) | status |
-|---|---|---|---|---|---|---|---|
-| ff_lowv_hot | -104.23 | -105.27 | 1.182 | 1.182 | 1.179 | 0.008 | met |
-| ss_lowv_hot | -86.72 | -106.89 | 1.182 | 1.182 | 1.211 | 0.009 | met |
-| ss_cold_bcs | -90.38 | -109.09 | 1.178 | 1.178 | 1.240 | 0.010 | met |
-| ff_hot_wcs | -103.89 | -103.16 | 1.431 | 1.398 | 1.431 | 0.007 | met |
-| ff_cold | -104.31 | -109.24 | 1.435 | 1.392 | **1.462** | 0.007 | **stress over the 1.45 V budget** |
-
-thd_full is met everywhere (limit -70 dBc; worst -86.7 dBc, slow and hot at
-low supply). The bootswitch's stress budget (architecture section 3: 1.45 V on
-every device) is missed at ff_cold by 12 mV (|Vds|); at the CI corner ff_hot
-(1.32 V, 85 C) it is 1.43 V. Mended since (doc/design-notes.md, "Bootswitch
-stress at the crossing ff, 1.32 V, 0 C"): keepers hold the middle node of each
-gate-discharge pair at vss through track. Rerun at ff_cold only, after the
-change (`signoff sim crossings/nakvel_crossings.toml thd --corner ff_cold`,
-extracted array, the comparator of 6647cb9 and after):
-
-| corner | thd_full_dbc | thd_low_dbc | boot \|Vgs\| max (V) | \|Vgd\| max (V) | \|Vds\| max (V) | LSB-half gate, full range (V) | status |
-|---|---|---|---|---|---|---|---|
-| ff_cold | -105.19 | -112.19 | 1.430 | 1.389 | 1.430 | 0.007 | met |
-
-The other four crossings were not rerun after the keepers.
-
-## convert
-
-Run: `signoff sim crossings/nakvel_crossings.toml convert --corner <the five> -j 5`,
-on the same tree as thd above (the comparator before 6647cb9's change).
-1070-1170 s a run.
-
-| corner | code_error_lsb (21 judged conversions) | power_uw | status |
-|---|---|---|---|
-| ff_lowv_hot | 0 | 1.741 | met |
-| ss_lowv_hot | 0 | 1.435 | met |
-| ss_cold_bcs | 0 | 1.378 | met |
-| ff_hot_wcs | 0 | 2.359 | met |
-| ff_cold | 0 | 1.914 | met |
+| corner | code_error_lsb (21 judged conversions) | power_uw | vmid_dev low / full (mV) | status |
+|---|---|---|---|---|
+| ff_lowv_hot | 0 | 3.413 | 12.11 / 12.74 | met |
+| ss_lowv_hot | 0 | 3.221 | 15.36 / 16.91 | met |
+| ss_cold_bcs | 0 | 3.267 | 13.09 / 13.17 | met |
+| ff_hot_wcs | 0 | 4.388 | 19.40 / 22.61 | met (vmid_dev 2.4 mV inside its 25 mV) |
+| ff_cold | 0 | 3.937 | 16.00 / 17.57 | met |
 
 Every judged conversion is exact at every crossing, both ranges, including
+the first conversion after reset (the doubler charged from r(0) to f(0)),
 the end codes, the over-range case, the range change in track and the
 conversion after a stopped clock.
 
-## comparator and noise
+| corner | gain_low | gain_full | resolve_ns | resolve_full_ns | kickback_lsb | wrong_decisions | memory_mv | energy_pj | latch_stress (V) | noise_low_mv (85 C) | ktc_check_ratio |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ff_lowv_hot | 8.30 | 8.74 | 24.9 | 29.6 | 0.049 | 0 | 0.045 | 0.47 | 1.174 | 0.122 | 1.041 |
+| ss_lowv_hot | 9.78 | 12.10 | 40.2 | 48.9 | 0.048 | 0 | 0.032 | 0.58 | 1.218 | 0.100 | 1.022 |
+| ss_cold_bcs | 13.59 | 16.30 | 34.4 | 45.2 | 0.078 | 0 | 0.031 | 0.53 | 1.320 | 0.110 | 1.022 |
+| ff_hot_wcs | 8.42 | 8.92 | 19.4 | 21.5 | 0.042 | 0 | 0.044 | 0.80 | 1.416 | 0.113 | 1.049 |
+| ff_cold | 10.97 | 11.78 | 15.5 | 17.6 | 0.068 | 0 | 0.039 | 0.67 | **1.466** | 0.124 | 1.049 |
 
-Run: `signoff sim crossings/nakvel_crossings.toml comparator noise --corner <the five> -j 5`,
-on the tree of commit 6647cb9 (the comparator with its common-mode charge
-compensation). The noise bench runs at 85 C at every corner (its row's
-`at`), so its ff_cold run is the same as ff_hot's and ss_cold_bcs differs from
-ss_lowv_hot only in the passives.
+The noise bench runs at 85 C at every corner (its row's `at`), so its
+ff_cold run is the same as ff_hot's. One figure misses: **latch_stress
+1.466 V at ff_cold** (limit 1.45 V), across the latch's XMA4, drain to
+source: the SR stage's stack node floats at vdd and its rising gates lift
+it. Three attempts to mend it are in doc/design-notes.md ("The latch's
+stress"); it stands in signoff/pending as crossing_latch_stress_ff_cold. At
+the CI corner ff_hot the same device reads 1.422 V. The figures closest to
+their rows otherwise: gain_low 8.30 at ff_lowv_hot (row 8), resolve 40.2 ns
+at ss_lowv_hot (row 50 ns; the full range's 48.9 ns is not a row),
+kickback 0.078 LSB at ss_cold_bcs (row 0.1).
 
-| corner | gain_low | gain_full | resolve_ns | resolve_full_ns | kickback_lsb | wrong_decisions | memory_mv | energy_pj | noise_low_mv (85 C) |
-|---|---|---|---|---|---|---|---|---|---|
-| ff_lowv_hot | 8.99 | 9.26 | 19.4 | 22.4 | 0.051 | 0 | 0.043 | 0.25 | 0.210 |
-| ss_lowv_hot | 11.06 | 12.19 | 32.3 | 38.3 | 0.052 | 0 | 0.030 | 0.28 | 0.161 |
-| ss_cold_bcs | 14.69 | 16.23 | 29.0 | 36.9 | 0.088 | 0 | 0.032 | 0.25 | 0.173 |
-| ff_hot_wcs | 9.34 | 9.70 | 14.4 | 15.6 | 0.044 | 0 | 0.040 | 0.42 | 0.194 |
-| ff_cold | 12.22 | 12.95 | 12.2 | 13.6 | 0.075 | 0 | 0.038 | 0.34 | 0.207 |
+## thd (both ranges, with the bootswitch stress)
 
-Every row is met at every crossing (gain >= 8, resolve <= 50 ns, 0 wrong
-decisions, kickback <= 0.1 LSB, noise_low <= 0.30 mV). Two figures sit closer
-to their rows than at the CI corners: gain_low 8.99 at ff_lowv_hot (fast and
-hot at low supply), and kickback 0.088 LSB at ss_cold_bcs, above the 0.08 LSB
-(20 % margin) held at the CI corners but within the row's 0.1 LSB.
-noise_ktc_check reads 1.377-1.379 everywhere (its known open item).
+Run: `signoff sim crossings/nakvel_crossings.toml thd --corner <the five>
+-j 5 --out build/crossings_thd`, on the tree of commit 45f2a5f (the thd
+bench at 4 us a sample, 8 samples of lead-in, the preamp's window each
+sample; the thd bench holds no latch). About 17 minutes for the five, ten
+ngspice runs at once on eight cores.
+
+| corner | thd_full_dbc | thd_low_dbc | thd_halves_db | boot \|Vgs\| max (V) | \|Vgd\| max (V) | \|Vds\| max (V) | LSB-half gate, full range (V) | status |
+|---|---|---|---|---|---|---|---|---|
+| ff_lowv_hot | -92.35 | -92.43 | 0.03 | 1.179 | 1.179 | 1.178 | 0.012 | met |
+| ss_lowv_hot | -96.67 | -96.35 | 0.09 | 1.181 | 1.181 | 1.181 | 0.013 | met |
+| ss_cold_bcs | -94.76 | -94.66 | 0.08 | 1.176 | 1.176 | 1.176 | 0.012 | met |
+| ff_hot_wcs | stopped | - | - | - | - | - | - | **no figure** |
+| ff_cold | -92.00 | -91.91 | 0.06 | 1.430 | 1.388 | 1.430 | 0.011 | met |
+
+At ff_hot_wcs the full range's run stopped with "timestep too small ...
+trouble with node vcm#branch" at 156.5 us, the instant tps rises (r(0) of
+sample 39) and the top switch's doubled gate turns its switches on; the low
+range's run was cut with it. The same kind of stop met the LVS schematic's
+low range at ff_hot at 244.5 us, also as tps rises (doc/design-notes.md,
+"The full range's THD on the extracted array"). Not mended: it stands in
+signoff/pending as crossing_thd_ff_hot_wcs. The CI corners' thd runs went
+through (CI of 45f2a5f).
