@@ -68,12 +68,8 @@ XDUT vinp vinn vcm vref 0 vdd 0 clk rst_n rng d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 eoc 
 .control
 * a maximum step of 25 ns acts only between events (every edge sets its own
 * steps): the same codes and residues as at 5 ns, 7 % fewer iterations (tt, schematic)
-* trtol 3 for this deck alone (xtrtol: d_cosim's A devices keep trtol 1 without it):
-* convert's 21 codes the same at tt, ss_cold and ff_hot and power within 0.2 % of
-* trtol 1, about 25 % fewer iterations; at 7 power read 0.44 % low at ss_cold
-* (doc/design-notes.md)
-option trtol=3
-set xtrtol=3
+* The latch's regeneration stopped this deck at ss_cold at trtol 3 ("timestep too small"
+* during a decision), so it keeps the [spice] options' trtol 1 (doc/design-notes.md).
 tran 5n 50.8u 0 25n
 rusage traniter tranpoints rejected
 let tend = time[length(time)-1]

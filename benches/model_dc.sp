@@ -45,11 +45,8 @@ XDUT vinp vinn vcm vref 0 vdd 0 clk rst_n rng d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 eoc 
 .save v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(vref) v(vcm) v(xdut.vmid)
 
 .control
-* trtol 3 for this deck alone (xtrtol: d_cosim's A devices keep trtol 1 without it):
-* convert's 21 codes the same at tt, ss_cold and ff_hot and power within 0.2 % of
-* trtol 1, about 25 % fewer iterations; at 7 it stopped at ss_cold (doc/design-notes.md)
-option trtol=3
-set xtrtol=3
+* The latch's regeneration stopped this deck at ss_cold at trtol 3 ("timestep too small"
+* during a decision), so it keeps the [spice] options' trtol 1 (doc/design-notes.md).
 tran 5n 33.3u 0 25n
 rusage traniter tranpoints rejected
 let tend = time[length(time)-1]

@@ -126,6 +126,7 @@ planted faults were caught on their figures (doc/datasheet.md, section 6).
     make test     # everything CI checks (.ci/run calls it)
     make layout   # draw the array: build/layout/cdac_array.gds (never committed)
     make crossings  # the blocks' shortest benches at the crossings of the ranges (outside CI; doc/crossings.md)
+    make release  # signoff run --release on every configuration (outside CI): only SIGNOFF PASS on each is a release
     make flow     # the logic through the stock OpenROAD flow, timed at slow and fast (signoff sim)
     python3 -m model.code_density FILE   # the code-density test of a record of codes, one integer a line
 

@@ -395,6 +395,17 @@ array of layout/cdac_array.py, extracted, beside those schematics.
   same thresholds (-1.5625 / -3.125 mV and 0.1875 / 0.125 mV); 13 % more
   iterations in a passing transient (plain ngspice on signoff's run decks).
 
+- **Failed:** the d_cosim decks at trtol 3 stopped with "timestep too small"
+  at ss_cold during a decision: convert's full-range deck at 32.5443 us and
+  the model's full-range DC deck at 24.5443 us (CI of 45f2a5f, with gate
+  capacitors on the latch's SR stage), then, without them, the model's
+  low-range DC deck at 29.0387 us (the CI run of 1c38b84, stopped there), 39
+  ns after cclk rose for D0, where the latch fires at ss_cold. The same
+  model deck with those capacitors ran through at trtol 1 (plain ngspice on
+  the CI's deck and cells). **Fix:** the three d_cosim decks keep the [spice]
+  options' trtol 1, as every other bench; the cut of trtol 3 (about a
+  quarter of their iterations) is given back.
+
 ## Noise referred to the input (benches/noise.sp)
 
 - **Failed:** noise_low added the comparator's three parts at the top plates
