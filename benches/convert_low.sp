@@ -59,11 +59,13 @@ XDUT vinp vinn vcm vref 0 vdd 0 clk rst_n rng d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 eoc 
 .save i(VVDD) i(VVREF) i(VVCM) v(xdut.topp) v(xdut.topn) v(xdut.vmid) v(clk)
 
 .control
-* a maximum step of 25 ns acts only between events (every edge sets its own
-* steps): the same codes and residues as at 5 ns, 7 % fewer iterations (tt, schematic)
-* The latch's regeneration stopped this deck at ss_cold at trtol 3 ("timestep too small"
-* during a decision), so it keeps the [spice] options' trtol 1 (doc/design-notes.md).
-tran 5n 45.3u 0 25n
+* trtol 3 for this deck alone (xtrtol: d_cosim's A devices keep trtol 1 without it),
+* about 25 % fewer iterations than trtol 1. The latch fired inside a long step of the
+* preamp's integration and Newton stopped at ss_cold (at trtol 1 too): the step is held
+* to 2 ns (doc/design-notes.md).
+option trtol=3
+set xtrtol=3
+tran 5n 45.3u 0 2n
 rusage traniter tranpoints rejected
 let tend = time[length(time)-1]
 if tend < 45.29u

@@ -395,16 +395,17 @@ array of layout/cdac_array.py, extracted, beside those schematics.
   same thresholds (-1.5625 / -3.125 mV and 0.1875 / 0.125 mV); 13 % more
   iterations in a passing transient (plain ngspice on signoff's run decks).
 
-- **Failed:** the d_cosim decks at trtol 3 stopped with "timestep too small"
-  at ss_cold during a decision: convert's full-range deck at 32.5443 us and
-  the model's full-range DC deck at 24.5443 us (CI of 45f2a5f, with gate
-  capacitors on the latch's SR stage), then, without them, the model's
-  low-range DC deck at 29.0387 us (the CI run of 1c38b84, stopped there), 39
-  ns after cclk rose for D0, where the latch fires at ss_cold. The same
-  model deck with those capacitors ran through at trtol 1 (plain ngspice on
-  the CI's deck and cells). **Fix:** the three d_cosim decks keep the [spice]
-  options' trtol 1, as every other bench; the cut of trtol 3 (about a
-  quarter of their iterations) is given back.
+- **Failed:** the d_cosim decks stopped with "timestep too small ... cause
+  unrecorded" at ss_cold during a decision, where the latch fires about 40
+  ns after cclk: at trtol 3, convert's full-range deck at 32.5443 us and the
+  model's full-range DC deck at 24.5443 us (CI of 45f2a5f, with gate
+  capacitors on the latch's SR stage), then without them the model's
+  low-range DC deck at 29.0387 us (CI run of 1c38b84, stopped); at trtol 1,
+  convert's full-range deck at 16.7973 us (CI run of 2f4f550, stopped).
+  **Cause:** as in the offset bench, the steps grow to several ns while the
+  preamp integrates and the latch fires inside one. **Fix, not yet shown in
+  a whole run at the time of writing:** the three d_cosim decks hold the
+  maximum step to 2 ns, at trtol 3 again.
 
 ## Noise referred to the input (benches/noise.sp)
 
