@@ -119,6 +119,8 @@ set dev = ( $dev xlat.xmb1 v(outp) v(xlat.sp) vzero vzero )
 set dev = ( $dev xlat.xmb2 v(outp) v(outn) vzero vzero )
 set dev = ( $dev xlat.xmb3 v(xlat.nb) v(outn) v(vdda) v(vdda) )
 set dev = ( $dev xlat.xmb4 v(outp) v(xlat.sp) v(xlat.nb) v(vdda) )
+set dev = ( $dev xlat.xcp1 vzero v(xlat.p1) vzero vzero )
+set dev = ( $dev xlat.xcp2 vzero v(xlat.p2) vzero vzero )
 set pairs = ( dg ds db gs gb sb )
 set stmax = 0
 set stwhere = none

@@ -67,12 +67,10 @@ XDUT vinp vinn vcm vref 0 vdd 0 clk rst_n rng d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 eoc 
 
 .control
 * trtol 3 for this deck alone (xtrtol: d_cosim's A devices keep trtol 1 without it),
-* about 25 % fewer iterations than trtol 1. The latch fired inside a long step of the
-* preamp's integration and Newton stopped at ss_cold (at trtol 1 too): the step is held
-* to 2 ns (doc/design-notes.md).
+* about 25 % fewer iterations than trtol 1 (doc/design-notes.md).
 option trtol=3
 set xtrtol=3
-tran 5n 50.8u 0 2n
+tran 5n 50.8u 0 25n
 rusage traniter tranpoints rejected
 let tend = time[length(time)-1]
 if tend < 50.79u

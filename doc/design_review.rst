@@ -146,6 +146,6 @@ signoff/pending.
      - ip/latch.spice, benches/comparator.sp
      - ss_cold: the latch's pair drains p1/p2 at 1.33 V with VDD 1.08 V, lifted through the stacks' gate-drain capacitance while they float; 1.469 V across XM2A at ff_hot
      - serious
-     - 30 fF MIM on each pair drain (p1/p2 within about 20 mV of VDD before the latch fires); the SR stage's stack node still lifts XMA4 to 1.466 V at the crossing ff_cold (three attempts in doc/design-notes.md; open, signoff/pending crossing_latch_stress_ff_cold)
+     - 30 fF on each pair drain (p1/p2 within about 20 mV of VDD before the latch fires; an NMOS gate capacitor, since the MIM's series node stopped the simulator); the SR stage's stack node still lifts XMA4 to 1.466 V at the crossing ff_cold (three attempts in doc/design-notes.md; open, signoff/pending crossing_latch_stress_ff_cold)
      - row latch_stress (at most 1.45 V): the comparator bench takes the largest terminal-pair voltage of every MOS of preamp and latch over all its runs, every corner
      - comparator, schematic blocks (signoff sim, one corner a run): 1.313 V at ss_cold, 1.422 V at ff_hot (XMA4); 1.466 V at the crossing ff_cold (doc/crossings.md)

@@ -68,9 +68,9 @@ XMB2 outp outn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1
 XMB3 nb outn vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u      $
 XMB4 outp sp nb vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u       $
 * Floating at vdd while the preamp integrates, the pair's drains were lifted above vdd by the stacks' gate-drain charge (1.47 V across XM2A at ff_hot), so each carries a load.
-* The MIM's first terminal (the model's 55 mohm) is on vss: on p1 the regeneration stopped with "timestep too small" (offset, ss_cold, sample 3).
-XCP1 vss p1 cap_cmim w=4.4u l=4.4u   $ 30 fF: holds p1, latch noise 0.040 mV at the top plates
-XCP2 vss p2 cap_cmim w=4.4u l=4.4u   $ same as XCP1
+* NMOS gate capacitors, not MIMs: the MIM model's 55 mohm series node on p1/p2 stopped the simulator during regeneration at ss_cold.
+XCP1 vss p1 vss vss sg13_lv_nmos w=1.5u l=1.5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u   $ about 30 fF in inversion: holds p1, latch noise at the top plates
+XCP2 vss p2 vss vss sg13_lv_nmos w=1.5u l=1.5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u   $ same as XCP1
 * estimated wire loads
 XCW1 xn vss cparasitic c=2f            $ latch internal nets
 XCW2 xp vss cparasitic c=2f

@@ -398,14 +398,19 @@ array of layout/cdac_array.py, extracted, beside those schematics.
 - **Failed:** the d_cosim decks stopped with "timestep too small ... cause
   unrecorded" at ss_cold during a decision, where the latch fires about 40
   ns after cclk: at trtol 3, convert's full-range deck at 32.5443 us and the
-  model's full-range DC deck at 24.5443 us (CI of 45f2a5f, with gate
-  capacitors on the latch's SR stage), then without them the model's
+  model's full-range DC deck at 24.5443 us (CI of 45f2a5f), then the model's
   low-range DC deck at 29.0387 us (CI run of 1c38b84, stopped); at trtol 1,
-  convert's full-range deck at 16.7973 us (CI run of 2f4f550, stopped).
-  **Cause:** as in the offset bench, the steps grow to several ns while the
-  preamp integrates and the latch fires inside one. **Fix, not yet shown in
-  a whole run at the time of writing:** the three d_cosim decks hold the
-  maximum step to 2 ns, at trtol 3 again.
+  convert's full-range deck at 16.7973 us (CI run of 2f4f550, stopped); with
+  the maximum step held to 2 ns, convert's low-range deck at 13.0389 us (CI
+  run of 322b68a, stopped). **Cause:** the 30 fF MIMs on the latch's pair
+  drains p1/p2: the kit's cap_cmim has a 55 mohm series resistor, a node
+  with a time constant of about 2 fs on the node that regenerates fastest.
+  The convert deck of 322b68a at ss_cold ran through its stopping point with
+  those MIMs replaced by NMOS gate capacitors or by ideal 30 fF, and so did
+  the model's DC deck of 1c38b84 (plain ngspice on the CI's decks and cells).
+  **Fix:** XCP1/XCP2 are 1.5 x 1.5 um NMOS gate capacitors (about 30 fF in
+  inversion, where p1/p2 sit while the preamp integrates); the d_cosim decks
+  keep trtol 3 and their 25 ns maximum step.
 
 ## Noise referred to the input (benches/noise.sp)
 
