@@ -726,7 +726,8 @@ array of layout/cdac_array.py, extracted, beside those schematics.
   gate-drain capacitance of a node with only a few fF of its own, until a
   junction clamps them (1.33 V at VDD 1.08 V at ss_cold, offset bench,
   sample 2). **Fix:** a cap_cmim of 30 fF from each drain to vss (XCP1,
-  XCP2), which the noise change below needed anyway. After: 1.422 V at
+  XCP2; NMOS gate capacitors of the same value since, see "Simulator
+  settings, the step statistics"), which the noise change below needed anyway. After: 1.422 V at
   ff_hot (XMA4 of the SR stage, drain to source), 1.347 V at tt, 1.313 V at
   ss_cold (the preamp's detector XMD3, drain to source); p1/p2 stay within
   about 20 mV of VDD before the latch fires (comparator, three corners,
