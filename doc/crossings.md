@@ -31,10 +31,11 @@ Run: `signoff sim crossings/nakvel_crossings.toml comparator noise convert
 --corner <the five> -j 4 --out build/crossings`, on the tree of commit
 963327d: the top switch with its doubled gate and keepers, the first
 conversion after reset charging the doubler, the comparator with the
-preamp's 48 um pair and 218 fF loads, the latch's 2 um stacks with 30 fF on
-each drain, the VMID divider of rppd 89 kohm halves. Those blocks are the
-same in the tree this record goes with (the latch's SR-stage capacitors of
-9b2dacc were taken out again in d0ef8c0). convert ran in 7-8 minutes a
+preamp's 48 um pair and 218 fF loads, the latch's 2 um stacks with 30 fF
+MIMs on each drain, the VMID divider of rppd 89 kohm halves. After this run
+the latch's drain capacitors became NMOS gate capacitors of about the same
+value (aecc33b: the MIM's series node stopped the simulator at ss_cold); the
+crossings were not rerun for that change. convert ran in 7-8 minutes a
 corner, both parts side by side.
 
 | corner | code_error_lsb (21 judged conversions) | power_uw | vmid_dev low / full (mV) | status |
