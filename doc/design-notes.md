@@ -395,22 +395,29 @@ array of layout/cdac_array.py, extracted, beside those schematics.
   same thresholds (-1.5625 / -3.125 mV and 0.1875 / 0.125 mV); 13 % more
   iterations in a passing transient (plain ngspice on signoff's run decks).
 
-- **Failed:** the d_cosim decks stopped with "timestep too small ... cause
-  unrecorded" at ss_cold during a decision, where the latch fires about 40
-  ns after cclk: at trtol 3, convert's full-range deck at 32.5443 us and the
-  model's full-range DC deck at 24.5443 us (CI of 45f2a5f), then the model's
-  low-range DC deck at 29.0387 us (CI run of 1c38b84, stopped); at trtol 1,
-  convert's full-range deck at 16.7973 us (CI run of 2f4f550, stopped); with
-  the maximum step held to 2 ns, convert's low-range deck at 13.0389 us (CI
-  run of 322b68a, stopped). **Cause:** the 30 fF MIMs on the latch's pair
-  drains p1/p2: the kit's cap_cmim has a 55 mohm series resistor, a node
-  with a time constant of about 2 fs on the node that regenerates fastest.
-  The convert deck of 322b68a at ss_cold ran through its stopping point with
-  those MIMs replaced by NMOS gate capacitors or by ideal 30 fF, and so did
-  the model's DC deck of 1c38b84 (plain ngspice on the CI's decks and cells).
-  **Fix:** XCP1/XCP2 are 1.5 x 1.5 um NMOS gate capacitors (about 30 fF in
-  inversion, where p1/p2 sit while the preamp integrates); the d_cosim decks
-  keep trtol 3 and their 25 ns maximum step.
+- **Failed, open:** the d_cosim decks stop with "timestep too small ...
+  cause unrecorded" during a decision, 25-47 ns after cclk rises, where the
+  latch fires: at trtol 3, convert's full-range deck at ss_cold at 32.5443 us
+  and the model's full-range DC deck at ss_cold at 24.5443 us (CI of
+  45f2a5f, with gate capacitors on the latch's SR stage), then the model's
+  low-range DC deck at ss_cold at 29.0387 us (CI run of 1c38b84, stopped); at
+  trtol 1, convert's full-range deck at ss_cold at 16.7973 us (CI run of
+  2f4f550, stopped); with the maximum step held to 2 ns, convert's low-range
+  deck at ss_cold at 13.0389 us (CI run of 322b68a, stopped); with the
+  latch's 30 fF drain MIMs replaced by NMOS gate capacitors, the model's
+  full-range DC deck at tt at 4.776 us (CI run of aecc33b). Each change moved
+  the stop to another decision rather than removing it: that deck of 322b68a
+  and the model's DC deck of 1c38b84 ran through their stopping points with
+  NMOS gate capacitors or an ideal 30 fF in place of the MIMs (plain ngspice
+  on the CI's decks and cells), and the next whole run stopped elsewhere.
+  The offset bench, with no d_cosim, stopped the same way in two of 90
+  samples at ss_cold ("trouble with node vdd") until its maximum step was
+  held to 2 ns. The whole-converter runs of the earlier comparator (CI of
+  81f547e) went through; the new comparator decides later at ss_cold
+  (resolve 40 ns, was 32 ns) and its latch's drains carry 30 fF. Not found
+  yet: which element's Newton step fails ("cause unrecorded" names none).
+  The kept state: NMOS gate capacitors on p1/p2, trtol 3 and a 25 ns maximum
+  step in the d_cosim decks, as before this search.
 
 ## Noise referred to the input (benches/noise.sp)
 
