@@ -247,7 +247,13 @@ ip/refmid.spice and ip/topswitch.spice) set the macro's size.
   Metal1-5 and TopMetal1-2 over the block's own die) are chip-level and are
   printed apart from the flow's violations; the chip's fill meets them.
 - **No trim.** Offset is before trim: sigma 1.26 mV (low range) and 2.49 mV (full range) at ff_hot, 30 samples.
-- **CI time.** `.ci/run` took 2215 s (37 min) on 8 cores in the run above,
-  against about 30 min asked, and about 330 core-minutes; the convert bench's
-  single run took 19 min at its slowest, against 15 min asked
-  (doc/ci-times.md).
+- **The whole-converter decks stop at some decisions.** The d_cosim decks
+  (convert and the model's DC deck) stop with "timestep too small" at one
+  decision or another, 25-47 ns after cclk rises, where the latch fires:
+  every change tried moved the stop to another decision (doc/design-notes.md,
+  "Simulator settings, the step statistics"), so the CI runs of this tree
+  did not end green, and the results table below is not of this tree.
+- **CI time.** A whole CI run of this tree takes about 65 minutes on 8 cores
+  (CI of 45f2a5f: 3932 s, against about 30 minutes asked), about 330
+  core-minutes of simulation, and its whole-converter runs take 21-23
+  minutes each, against 15 (doc/ci-times.md).

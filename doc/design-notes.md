@@ -416,6 +416,12 @@ array of layout/cdac_array.py, extracted, beside those schematics.
   81f547e) went through; the new comparator decides later at ss_cold
   (resolve 40 ns, was 32 ns) and its latch's drains carry 30 fF. Not found
   yet: which element's Newton step fails ("cause unrecorded" names none).
+  In the model's DC deck of aecc33b at tt (stop at 4.776 us) the latch is
+  regenerating when the step collapses (xn 0.93 V and falling about 2 V/ns,
+  both cross-coupled nodes lifted to 1.25 V over VDD 1.2 V before it), while
+  its outputs and the logic's inputs have not moved; tying the logic's unused
+  cmp_p bridge to ground stopped it at the same instant, so the bridges are
+  not the cause (plain ngspice on the CI's deck, 5.2 us).
   The kept state: NMOS gate capacitors on p1/p2, trtol 3 and a 25 ns maximum
   step in the d_cosim decks, as before this search.
 
