@@ -71,7 +71,7 @@ signoff/pending.
      - serious
      - mismatch drawn inside the model; offset search on the front end; CI prints each bench's time
      - tools/bench_times.py in .ci/run; doc/ci-times.md keeps the last
-     - groups are drawn units (T1); the model draws unit mismatch itself, 30 draws a corner; the offset search runs on the front end in 11-12 transients a sample; CI of 81f547e: 37 min, about 336 core-minutes (doc/ci-times.md): over the 30 min asked
+     - CI of 45f2a5f: 3932 s (65 min) wall on 8 cores, about 330 core-minutes; convert 21-23 min and the model bench 21-22 min a run (about 20 ngspice at once: signoff gives a run one core, convert, thd and the model run two to four each); doc/ci-times.md has the profile. No CI run of the final tree ended green: the whole-converter d_cosim decks stop during a decision (doc/design-notes.md). Over the 30 min asked
    * - R8
      - ip/preamp.spice, ip/latch.spice
      - offset_low 2.4-3.2 mV against 3 mV with a small latch pair and G = 6-10
@@ -120,7 +120,7 @@ signoff/pending.
      - serious
      - see doc/ci-times.md: the profile of the whole-converter run, cut at the cause; configurations side by side
      - .ci/run prints each bench's wall and core time
-     - CI of 81f547e: 2215 s (37 min) wall on 8 cores, about 336 core-minutes; the longest run convert at 19 min (target 15), the model bench 13 min a corner; the profile and the cuts (default abstol, offset search, trtol 3 in the d_cosim decks, the model's 32-sample held tone) in doc/ci-times.md and doc/design-notes.md: still over the 30 min asked
+     - CI of 45f2a5f: 3932 s (65 min) wall on 8 cores, about 330 core-minutes; convert 21-23 min and the model bench 21-22 min a run (about 20 ngspice at once: signoff gives a run one core, convert, thd and the model run two to four each); doc/ci-times.md has the profile. No CI run of the final tree ended green: the whole-converter d_cosim decks stop during a decision (doc/design-notes.md). Over the 30 min asked
    * - T3, lesser
      - model/bench.py
      - model_agreement reads the 1 LSB of the ff_hot end codes unless their cause (a gain expansion of 0.1 % or more) is removed or modelled
