@@ -246,13 +246,13 @@ ip/refmid.spice and ip/topswitch.spice) set the macro's size.
 - **The flow's density rules** (15 markers: fill of active, gate poly,
   Metal1-5 and TopMetal1-2 over the block's own die) are chip-level and are
   printed apart from the flow's violations; the chip's fill meets them.
-- **No trim.** Offset is before trim: sigma 1.26 mV (low range) and 2.49 mV (full range) at ff_hot, 30 samples.
+- **No trim.** Offset is before trim: section 6 gives its sigma of 30 samples a corner.
 - **The whole-converter decks stop at some decisions.** The d_cosim decks
   (convert and the model's DC deck) stop with "timestep too small" at one
   decision or another, 25-47 ns after cclk rises, where the latch fires:
   every change tried moved the stop to another decision (doc/design-notes.md,
   "Simulator settings, the step statistics"), so the CI runs of this tree
-  did not end green, and the results table below is not of this tree.
+  did not end green; section 6 says which rows have no figure.
 - **CI time.** A whole CI run of this tree takes about 65 minutes on 8 cores
   (CI of 45f2a5f: 3932 s, against about 30 minutes asked), about 330
   core-minutes of simulation, and its whole-converter runs take 21-23
