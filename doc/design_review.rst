@@ -57,7 +57,7 @@ signoff/pending.
      - serious
      - preamp held at its mid-window point by a DC-only fixture, PSD weighted by the window's sinc^2; parts printed; an estimate
      - noise bench, every corner at 85 C; its kT/C part checked against sqrt(kT/C) (row noise_ktc_check)
-     - noise_low 0.191 mV at tt, 0.220 mV worst (ff_hot), 85 C (noise, extracted array, CI of 81f547e), every part now referred through a (doc/design-notes.md); ktc_check_ratio 1.378: open, signoff/pending nakvel:spec:noise_ktc_check (the kit's PMOS noise at Vds = 0)
+     - noise_low 0.112 / 0.102 / 0.124 mV at tt / ss_cold / ff_hot, 85 C; ktc_check_ratio 1.036 / 1.022 / 1.049 (noise, extracted array, CI of aecc33b): met since the top switch is a thick-oxide NMOS with a doubled gate (doc/design-notes.md)
    * - R6
      - rtl/sar_logic.sv
      - the first conversion after reset or power-up is anything from 0 to 1023
@@ -78,7 +78,7 @@ signoff/pending.
      - serious
      - preamp <= 1.2 mV, latch <= 8 mV, G >= 8
      - offset bench, 30 samples at every corner; comparator bench prints G at both range common modes
-     - offset sigma 1.26 mV (low) and 2.49 mV (full) worst, ff_hot (offset, 30 samples, every corner, extracted array, CI of 81f547e); preamp gain >= 9.30 at the CI corners, >= 8.99 at the crossings (comparator bench)
+     - offset sigma no figure / no figure / no figure mV (low) and no figure / no figure / no figure mV (full) at tt / ss_cold / ff_hot (offset, 30 samples a corner, extracted array, CI of aecc33b); comparator gain_low 11.51 / 14.10 / 8.40 at tt / ss_cold / ff_hot (comparator bench)
    * - S1
      - benches/offset.sp
      - a search whose comparator is drawn anew at each reset reads a 4 mV sigma as 2.7 mV
@@ -134,18 +134,18 @@ signoff/pending.
      - lesser
      - the bench samples at the converter's 4 us after 8 samples of lead-in, two coherent halves (row thd_halves); C8's bus between vss tracks (160 fF into the buses held at VMID, was 900 fF); VMID from rppd halves of 89 kohm (tau 0.55 us); the preamp runs a window each sample, so its state repeats
      - thd bench at every corner on the extracted array and on the LVS schematic (``--schematic``); rows thd_full and thd_halves
-     - thd, signoff sim, one corner a run, extracted array: thd_full -94.17 / -96.20 / -91.97 dBc, thd_low -94.05 / -96.15 / -92.21 dBc, thd_halves 0.11 / 0.11 / 0.04 dB at tt / ss_cold / ff_hot; LVS schematic: thd_full -93.20 / -95.31 / -90.99 dBc (the low range stopped at ff_hot, doc/design-notes.md); a third harmonic that comes with the bench's preamp window is open there
+     - thd, extracted array, CI of aecc33b: thd_full -94.17 / -96.20 / -91.97 dBc, thd_halves 0.11 / 0.11 / 0.04 dB at tt / ss_cold / ff_hot; LVS schematic (signoff sim, one corner a run): thd_full -93.20 / -95.31 / -90.99 dBc; a third harmonic that comes with the bench's preamp window is open there
    * - V2
      - ip/refmid.spice, benches/convert.py
      - full range, ss_cold: VMID pumped from 0.25 V to about 0.37 V while converting (the divider's 200 kohm source on 12 pF), against the +-25 mV budget
      - serious
      - rppd halves of 89 kohm (VMID source 41-49 kohm, sheet +-10 %, tc1 170 ppm/K; 2.6-3.1 uA, 0.31 mV drop in VREF's 100 ohm at ff_hot); the convert bench prints VMID's mean deviation over steady conversions in each range
      - row vmid_dev (at most 25 mV), convert at every corner; the model takes VREF, VMID and VCM from its own DC run of the whole converter
-     - convert, extracted array: vmid_dev 16.76 mV at ss_cold (signoff sim), 12.7-22.6 mV at the five crossings (doc/crossings.md); every code exact
+     - convert, extracted array, CI of aecc33b: vmid_dev 17.53 / 16.77 / 17.76 mV at tt / ss_cold / ff_hot (low / full range at ff_hot 16.63 / 17.76 mV); 12.7-22.6 mV at the five crossings (doc/crossings.md); every code exact
    * - V3
      - ip/latch.spice, benches/comparator.sp
      - ss_cold: the latch's pair drains p1/p2 at 1.33 V with VDD 1.08 V, lifted through the stacks' gate-drain capacitance while they float; 1.469 V across XM2A at ff_hot
      - serious
      - 30 fF on each pair drain (p1/p2 within about 20 mV of VDD before the latch fires; an NMOS gate capacitor, since the MIM's series node stopped the simulator); the SR stage's stack node still lifts XMA4 to 1.466 V at the crossing ff_cold (three attempts in doc/design-notes.md; open, signoff/pending crossing_latch_stress_ff_cold)
      - row latch_stress (at most 1.45 V): the comparator bench takes the largest terminal-pair voltage of every MOS of preamp and latch over all its runs, every corner
-     - comparator, schematic blocks (signoff sim, one corner a run): 1.313 V at ss_cold, 1.422 V at ff_hot (XMA4); 1.466 V at the crossing ff_cold (doc/crossings.md)
+     - comparator, schematic blocks, CI of aecc33b: latch_stress 1.347 / 1.313 / 1.422 V at tt / ss_cold / ff_hot; 1.466 V at the crossing ff_cold (doc/crossings.md, open)

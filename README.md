@@ -64,8 +64,7 @@ boosters precharging); hold it at least 2 clock cycles after the clock
 
 ## Results
 
-The results table of doc/datasheet.md (section 6), from `.ci/run` on a clean
-clone of commit 81f547e (exit 0, 2215 s on 8 cores): every row of the
+The results table of doc/datasheet.md (section 6), from `.ci/run` on a clean clone of commit aecc33b (empty HOME, 8 cores; exit 2, 3329 s): every row of the
 specification and the project's own rows at tt, ss_cold (1.08 V, 0 C, slow
 passives) and ff_hot (1.32 V, 85 C, fast passives), made by
 `tools/results_table.py` from the run's folder. "Extracted array": every
@@ -78,47 +77,57 @@ bench on that same netlist at each corner.
 |---|---|---|---|---|---|
 | convert_tt | <= 1 LSB | 0 | 0 (tt) | 1 | transistors, extracted array |
 | convert | <= 1 LSB | 0 | 0 (tt) | 1 | transistors, extracted array |
-| dnl_low | <= 0.5 LSB | 0.1298 | 0.1352 (ff_hot) | 0.3648 | model, extracted array |
-| dnl_full | <= 0.5 LSB | 0.1197 | 0.1292 (ss_cold) | 0.3708 | model, extracted array |
-| inl_low | <= 1 LSB | 0.1611 | 0.1786 (ff_hot) | 0.8214 | model, extracted array |
-| inl_full | <= 1 LSB | 0.1684 | 0.2889 (ss_cold) | 0.7111 | model, extracted array |
-| sndr_low | >= 56 dB | 59.12 | 58.6 (ff_hot) | 2.602 | model, extracted array |
-| sndr_full | >= 56 dB | 59.14 | 58.72 (ff_hot) | 2.718 | model, extracted array |
-| noise_low | <= 0.3 mV rms | 0.1912 | 0.2203 (ff_hot temp=85) | 0.0797 | transistors, extracted array |
-| offset_low | <= 3 mV | 1.043 | 1.261 (ff_hot, sigma of 30 samples) | 1.739 | transistors, extracted array |
-| offset_full | <= 6 mV | 2.039 | 2.494 (ff_hot, sigma of 30 samples) | 3.506 | transistors, extracted array |
-| thd_full | <= -70 dBc | -96.44 | -78.06 (ss_cold) | 8.06 | transistors, extracted array |
-| power | <= 50 uW | 1.761 | 1.761 (tt) | 48.24 | transistors, extracted array |
-| model_agreement | <= 1 LSB | 0 | 0 (tt) | 1 | model, extracted array |
+| dnl_low | <= 0.5 LSB | not run | not run | - | model, extracted array |
+| dnl_full | <= 0.5 LSB | not run | not run | - | model, extracted array |
+| inl_low | <= 1 LSB | not run | not run | - | model, extracted array |
+| inl_full | <= 1 LSB | not run | not run | - | model, extracted array |
+| sndr_low | >= 56 dB | not run | not run | - | model, extracted array |
+| sndr_full | >= 56 dB | not run | not run | - | model, extracted array |
+| noise_low | <= 0.3 mV rms | 0.1116 | 0.1236 (ff_hot temp=85) | 0.1764 | transistors, extracted array |
+| offset_low | <= 3 mV | 1.044 | 1.137 (ff_hot, sigma of 30 samples) | 1.863 | transistors, extracted array |
+| offset_full | <= 6 mV | 2.057 | 2.283 (ff_hot, sigma of 30 samples) | 3.717 | transistors, extracted array |
+| thd_full | <= -70 dBc | -94.17 | -91.97 (ff_hot) | 21.97 | transistors, extracted array |
+| power | <= 50 uW | 3.487 | 3.487 (tt) | 46.51 | transistors, extracted array |
+| model_agreement | <= 1 LSB | not run | not run | - | model, extracted array |
 | logic_bench | <= 0 failures | 0 | 0 (tt) | 0 | RTL (Verilator, Icarus) |
 | logic_reset | <= 0 outputs | 0 | 0 (tt) | 0 | RTL (Verilator, Icarus) |
 | flow_violations | <= 0 violations | 0 | 0 (tt) | 0 | routed logic (OpenROAD) |
-| flow_setup | >= 0 ns | 23.09 | 23.09 (tt) | 23.09 | routed logic (OpenROAD) |
-| flow_hold | >= 0 ns | 0.1533 | 0.1533 (tt) | 0.1533 | routed logic (OpenROAD) |
-| sndr_full_stretch (stretch) | >= 59 dB | 59.14 | 58.72 (ff_hot) | -0.2824 | model, extracted array |
-| dnl_low_stretch (stretch) | <= 0.3 LSB | 0.1298 | 0.1352 (ff_hot) | 0.1648 | model, extracted array |
-| dnl_full_stretch (stretch) | <= 0.3 LSB | 0.1197 | 0.1292 (ss_cold) | 0.1708 | model, extracted array |
+| flow_setup | >= 0 ns | 23.07 | 23.07 (tt) | 23.07 | routed logic (OpenROAD) |
+| flow_hold | >= 0 ns | 0.1556 | 0.1556 (tt) | 0.1556 | routed logic (OpenROAD) |
+| sndr_full_stretch (stretch) | >= 59 dB | not run | not run | - | model, extracted array |
+| dnl_low_stretch (stretch) | <= 0.3 LSB | not run | not run | - | model, extracted array |
+| dnl_full_stretch (stretch) | <= 0.3 LSB | not run | not run | - | model, extracted array |
+| vmid_dev | <= 25 mV | 17.53 | 17.76 (ff_hot) | 7.24 | transistors, extracted array |
 | offset_repeat | <= 0 misses | 0 | 0 (tt sample 1) | 0 | transistors, extracted array |
-| noise_ktc_check | >= 0.9 and <= 1.1 ratio | 1.378 | 1.378 (tt temp=85) | -0.278 | transistors, extracted array |
-| model_held_sndr_low | >= 56 dB | 60.73 | 60.7 (ff_hot) | 4.701 | model, extracted array |
-| comparator_gain_low | >= 8 V/V | 12.58 | 9.302 (ff_hot) | 1.302 | transistors, schematic |
-| comparator_gain_full | >= 8 V/V | 13.43 | 9.706 (ff_hot) | 1.706 | transistors, schematic |
-| comparator_resolve | <= 50 ns | 19.21 | 32.29 (ss_cold) | 17.71 | transistors, schematic |
+| noise_ktc_check | >= 0.9 and <= 1.1 ratio | 1.036 | 1.049 (ff_hot temp=85) | 0.05137 | transistors, extracted array |
+| thd_halves | <= 3 dB | 0.11 | 0.11 (tt) | 2.89 | transistors, extracted array |
+| model_held_sndr_low | >= 56 dB | 60.6 | 60.58 (ff_hot) | 4.583 | model, extracted array |
+| comparator_gain_low | >= 8 V/V | 11.51 | 8.396 (ff_hot) | 0.3959 | transistors, schematic |
+| comparator_gain_full | >= 8 V/V | 12.69 | 8.965 (ff_hot) | 0.965 | transistors, schematic |
+| comparator_resolve | <= 50 ns | 23.88 | 38.83 (ss_cold) | 11.17 | transistors, schematic |
 | comparator_decisions | <= 0 decisions | 0 | 0 (tt) | 0 | transistors, schematic |
-| comparator_kickback | <= 0.1 LSB | 0.06561 | 0.07001 (ss_cold) | 0.02999 | transistors, schematic |
+| comparator_kickback | <= 0.1 LSB | 0.06574 | 0.06743 (ss_cold) | 0.03257 | transistors, schematic |
+| latch_stress | <= 1.45 V | 1.347 | 1.422 (ff_hot) | 0.02811 | transistors, schematic |
 
 | row | limit | tt | worst (corner) | margin | from |
 |---|---|---|---|---|---|
-| array_dnl | <= 0.5 LSB | 0.1855 | 0.1855 (tt sample 26) | 0.3145 | transistors, extracted array |
-| array_cp | <= 0.1 ratio | 0.02512 | 0.02764 (ff_hot) | 0.07236 | transistors, extracted array |
+| array_dnl | <= 0.5 LSB | 0.1858 | 0.1858 (tt sample 26) | 0.3142 | transistors, extracted array |
+| array_cp | <= 0.1 ratio | 0.03453 | 0.03801 (ff_hot) | 0.06199 | transistors, extracted array |
 | array_units | <= 0 groups | 0 | 0 (tt) | 0 | transistors, extracted array |
-| array_dnl_corners | <= 0.5 LSB | 0.1855 | 0.1862 (ss_cold sample 26) | 0.3138 | transistors, extracted array |
+| array_dnl_corners | <= 0.5 LSB | 0.1858 | 0.1864 (ss_cold sample 26) | 0.3136 | transistors, extracted array |
 
-signoff/nakvel.toml ended SIGNOFF OPEN: the one unmet row is noise_ktc_check,
-in signoff/pending with its reason (the kit's PMOS noise at Vds = 0).
-signoff/cdac_array.toml ended SIGNOFF PASS. The stretch row sndr_full_stretch
-is missed at ff_hot (58.72 dB against 59; stretch rows gate nothing). All five
-planted faults were caught on their figures (doc/datasheet.md, section 6).
+Verdicts of that run: signoff/nakvel.toml ended SIGNOFF FAIL (the model's rows at tt had no figure; the listed fault miss open);
+signoff/cdac_array.toml ended SIGNOFF PASS. In that run the model bench's run at tt stopped (its full-range DC deck, "timestep too small" during a decision at 4.776 us; doc/design-notes.md), so the model's rows have no figure at tt ("not run") and their worst is over ss_cold and ff_hot; they stand in signoff/pending since that run. signoff/pending lists every
+unmet row, cell and fault with its reason; CI prints it.
+
+`make release` (signoff run --release on both configurations, outside CI):
+signoff/cdac_array.toml ended SIGNOFF PASS under the release bars (commit
+2f4f550, the same array, DRC, LVS and array benches as above). The release
+run of signoff/nakvel.toml was started on commit 1c38b84 and stopped after a
+minute, so that the CI run beside it kept the machine to itself, and was not
+run again in the time left: it has no verdict yet. It cannot pass while
+signoff/pending holds open items (the parts of the self-test and the
+drawings not built yet, two findings at the crossings, a listed fault miss).
 
 ## Commands
 

@@ -3,73 +3,83 @@
 Each bench's wall time and core time in the last CI run (`.ci/run` on a clean
 clone, empty HOME, CI=true, 8 cores; `tools/bench_times.py build/signoff/nakvel`),
 against the budget of architecture section 5 (core-minutes for three corners).
+A command bench counts as one core in bench_times.py's core time, although
+convert and thd run two ngspice each and the model bench four.
 
-Run: `.ci/run` on a clean clone of commit 81f547e, 2026-12-25, 10:53-11:30:
-2215 s (37 minutes), exit 0, `signoff run signoff/nakvel.toml` ending SIGNOFF
-OPEN (noise_ktc_check, pending) and `signoff run signoff/cdac_array.toml`
-SIGNOFF PASS, side by side. Nothing else ran on the machine.
+Run: `.ci/run` on a clean clone of commit aecc33b, 2026-12-25, 18:06-19:02:
+3329 s, exit 2. Beside it ran plain ngspice runs of a diagnosis, one to four processes, for about 20 of its minutes.
 
-| bench | runs | wall time (s) | core time (s) | core-minutes | budget (core-min) |
-|---|---|---|---|---|---|
-| convert | 3 | 1157 | 3456 | 58 | 30: over |
-| offset | 90 | 1118 | 3987 | 66 | 90 |
-| model | 3 | 773 | 8180 (its 18 block runs; the table of bench_times.py gives the commands' 2291) | 136 | 45: over |
-| thd | 3 | 587 | 1746 | 29 | 15: over |
-| comparator | 3 | 451 | 994 | 17 | none |
-| noise | 3 | 343 | 534 | 9 | 3: over |
-| model_held | 3 | 151 | 424 | 7 | none |
-| flow | 1 | 74 | 74 | 1 | 20 |
-| logic | 1 | 21 | 21 | 0 | 2 |
-| array (signoff/cdac_array.toml) | 93 | 30 | 113 | 2 | none |
+| bench | runs | wall time (s) | core time (s) |
+|---|---|---|---|
+| comparator | 3 | 849 | 1399 |
+| convert | 3 | 1130 | 3312 |
+| flow | 1 | 119 | 119 |
+| logic | 1 | 30 | 30 |
+| model | 3 | 1047 | 3078 |
+| model_held | 3 | 535 | 1544 |
+| noise | 3 | 321 | 476 |
+| offset | 90 | 1547 | 6494 |
+| thd | 3 | 783 | 2295 |
 
-signoff's own parts: nakvel spec 1858 s, its faults 282 s (noise_low,
-model_held_sndr_low at three corners each, logic_bench once); cdac_array DRC
-30 s, LVS 1 s, extraction 1 s, spec 32 s, faults 25 s. In all about 336
-core-minutes.
+Each run of the command benches (wall time of one corner, s):
 
-The model bench runs its six block simulations four at a time: two DC runs
-of the whole converter (eight conversions a range, 714-737 s each), two held
-tones (32 samples, 477-522 s), the noise deck (140 s) and the offset deck with
-no mismatch sample (123-140 s); its numpy part (60 code-density records of
-1.17 M samples and 60 coherent records a corner) takes under a minute.
+| bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| convert | 1130 | 1091 | 1089 |
+| model | 994 | 1035 | 1047 |
+| thd | 783 | 762 | 749 |
+| model_held | 516 | 510 | 517 |
 
-Before (`.ci/run` on a clean clone of 62d5a2e, the same tree but the model's
-held tone on 64 samples): 3064 s, model 927 s a corner (held tones 852-886 s
-each under that run's heavier load), convert 1337 s. Before that (6647cb9,
-with no model, flow or logic bench): 2718 s on a shared machine, offset 185
-core-minutes (22 transients a sample), convert 72.
+The model bench's block runs (wall time, s, four at a time):
 
-## Where the whole-converter run spent its time, before and after
+| corner | DC low | DC full | held low | held full | noise | offset |
+|---|---|---|---|---|---|---|
+| tt | 920 | 120 | 992 | 985 | 171 | 171 |
+| ss_cold | 870 | 849 | 965 | 964 | 124 | 145 |
+| ff_hot | 888 | 823 | 970 | 965 | 112 | 157 |
 
-Profile of the convert bench (plain ngspice on signoff's run deck, `rusage`):
+## Where the time goes, and why the target is missed
 
-| netlist, settings | simulated | analysis time | timepoints | rejected | iterations |
-|---|---|---|---|---|---|
-| groups as one cap_cmim each, abstol 1e-13 (CI of 87c01c3) | 9.25 us at tt | 119 s | 10,778 | 2,356 (22 %) | 35,398 |
-| groups as one cap_cmim each, abstol 1e-13 | first 6 us at tt | 46.5 s | 6,205 | 1,271 | 20,177 |
-| the array as units (m = n, or the extracted 612 units a side), abstol 1e-13 | first 6 us at tt | > 13 min (stopped) | - | - | - |
-| the extracted array, abstol at ngspice's 1 pA (now) | first 6 us at tt | 61 s | 6,203 | 1,226 | - |
+signoff hands out one core a run (one run folder, one worker); the command
+benches run more than one ngspice inside their run: convert its two decks
+side by side, thd its two ranges side by side, the model bench its six block
+runs four at a time, model_held its three. At the start of the run signoff
+started convert and model at all three corners together with two noise runs:
+about twenty ngspice processes on eight cores, so each ran at about 40 % of a
+core and the whole-converter runs took 21-23 minutes (about 6.5 minutes each
+part alone). With one ngspice a run folder instead, the model bench's six
+block runs would take about 24 minutes in a row, and thd's two ranges about
+20: the same wall time or worse. The total is the cause: about 330
+core-minutes of simulation against 240, so about 41 minutes on eight cores
+even with perfect packing.
 
-The cause of the worst of it: the kit's cap_cmim has a 55 mohm series
-resistor, so 256 units in parallel put about 4,600 S on a node, and with
-abstol 1e-13 Newton hardly converged. abstol is back at its default; the
-offset bench keeps its repeat at a tighter reltol for a transient that stops.
-The offset bench's transient is compressed to what a DC input needs (track
-200 ns: ten top-switch time constants at ss_cold; array settling 125 ns:
-eight driver time constants), with the thresholds unchanged to the search's
-step, and the two configurations run side by side.
+What one corner costs (a lightly loaded machine, signoff sim, extracted
+array):
 
-## The miss
+| run | simulated | wall time alone | what dominates |
+|---|---|---|---|
+| convert, each of its two decks | 45.3 / 50.8 us | 6-7.5 min | the whole converter with the logic in d_cosim: about 850 timepoints a microsecond, PSP device evaluation about 89 % of the time |
+| model, DC deck a range | 33.3 us | 5.2 min | the same as convert (eight conversions a range) |
+| model, held tone a range | 8 + 32 samples at 4 us | 6 min | the sampling network and the preamp's window each sample |
+| thd, a range | 8 + 64 samples at 4 us | 10-11 min | as the held tone, twice the record |
+| offset, a sample | 11-13 transients of 0.7 us | 1.2-1.8 min | the binary search; the 2 ns step since this run adds about 13 % |
+| comparator | 16 transients and searches | 5-7 min | the preamp and latch alone |
 
-Target: about 30 min wall on 8 cores, <= 240 core-minutes, no single run over
-15 minutes. This run: 37 min wall, about 336 core-minutes; the longest runs
-are convert (19 min at tt and ss_cold) and the model bench (13 min a corner).
-Cut since the last record, with the figures unchanged (doc/design-notes.md):
-the offset search (11-12 transients a sample, not 22: 66 core-minutes, not
-185), trtol 3 in the two d_cosim decks (convert and model_dc; trtol 7 stopped
-at ss_cold), the model's held tone on 32 samples. Not cut yet: the whole
-converter's transient (convert's 90.8 us and the model's 2 x 33.3 us a
-corner), which the extracted array's 1,224 cap_cmim (each with its own
-series-resistor node) and the edges of the d_cosim bridges dominate; and the
-model bench's duplicate of the thd bench's held tones, which the rule that
-benches share no results requires.
+Where the new work of this change went: thd at 4 us a sample, with its lead-in
+(288 us a range, was 96 us), the model's held tones likewise (160 us, was
+48 us), the latch stress and the comparator's larger preamp (comparator 30
+core-minutes, was 17), a second fault on the comparator's gain (three
+comparator runs). Not cut here: the whole-converter transients
+(convert and the model's DC decks, together about 80 core-minutes), the held
+tones in the model and in model_held, which repeat the thd bench's deck
+because benches share no results.
+
+## Earlier runs
+
+- CI of 45f2a5f (the same benches with gate capacitors on the latch's SR
+  stage and trtol 3 in the d_cosim decks): 3932 s, exit 2 (convert and the
+  model stopped at ss_cold, a fault not caught), with three plain ngspice runs
+  of a diagnosis beside it for about 40 minutes: convert 1377 s, model 1329 s
+  a corner, thd 1090 s, offset 1885 s wall for 90 samples.
+- CI of 81f547e (the comparator before the repairs, the thd bench at 1.5 us a
+  sample): 2215 s, about 336 core-minutes; convert 19 minutes at its slowest.

@@ -99,87 +99,83 @@ in the full range; both are inside the preamplifier's range.
 
 ## 6. Results
 
-Run: `.ci/run` on a clean clone of commit 81f547e (empty HOME, 8 cores), which
-runs `signoff run signoff/nakvel.toml` and `signoff run signoff/cdac_array.toml`
-side by side; corners tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, slow passives)
-and ff_hot (1.32 V, 85 C, fast passives), every row at every corner it names.
-The table is made by `python3 tools/results_table.py signoff/nakvel.toml
-build/signoff/nakvel` from that run's folder (and the same for
-signoff/cdac_array.toml); "from" says what each figure comes from: the
-transistor benches on the extracted array, the comparator's block bench on
-schematics alone (5 pF MIM fixtures for the plates), the model on the extracted
-array, or the logic. The worst is the corner (and sample) where the row is
-closest to its limit; the margin is the distance to the limit (negative:
-missed).
+Run: `.ci/run` on a clean clone of commit aecc33b (empty HOME, 8 cores; exit 2, 3329 s), which runs `signoff run signoff/nakvel.toml` and
+`signoff run signoff/cdac_array.toml` side by side; corners tt (1.2 V, 27 C),
+ss_cold (1.08 V, 0 C, slow passives) and ff_hot (1.32 V, 85 C, fast
+passives), every row at every corner it names. The table is made by
+`python3 tools/results_table.py signoff/nakvel.toml build/signoff/nakvel` from
+that run's folder (and the same for signoff/cdac_array.toml); "from" says what
+each figure comes from: the transistor benches on the extracted array, the
+comparator's block bench on schematics alone (5 pF MIM fixtures for the
+plates), the model on the extracted array, or the logic. The worst is the
+corner (and sample) where the row is closest to its limit; the margin is the
+distance to the limit (negative: missed). In that run the model bench's run at tt stopped (its full-range DC deck, "timestep too small" during a decision at 4.776 us; doc/design-notes.md), so the model's rows have no figure at tt ("not run") and their worst is over ss_cold and ff_hot; they stand in signoff/pending since that run.
 
 | row | limit | tt | worst (corner) | margin | from |
 |---|---|---|---|---|---|
 | convert_tt | <= 1 LSB | 0 | 0 (tt) | 1 | transistors, extracted array |
 | convert | <= 1 LSB | 0 | 0 (tt) | 1 | transistors, extracted array |
-| dnl_low | <= 0.5 LSB | 0.1298 | 0.1352 (ff_hot) | 0.3648 | model, extracted array |
-| dnl_full | <= 0.5 LSB | 0.1197 | 0.1292 (ss_cold) | 0.3708 | model, extracted array |
-| inl_low | <= 1 LSB | 0.1611 | 0.1786 (ff_hot) | 0.8214 | model, extracted array |
-| inl_full | <= 1 LSB | 0.1684 | 0.2889 (ss_cold) | 0.7111 | model, extracted array |
-| sndr_low | >= 56 dB | 59.12 | 58.6 (ff_hot) | 2.602 | model, extracted array |
-| sndr_full | >= 56 dB | 59.14 | 58.72 (ff_hot) | 2.718 | model, extracted array |
-| noise_low | <= 0.3 mV rms | 0.1912 | 0.2203 (ff_hot temp=85) | 0.0797 | transistors, extracted array |
-| offset_low | <= 3 mV | 1.043 | 1.261 (ff_hot, sigma of 30 samples) | 1.739 | transistors, extracted array |
-| offset_full | <= 6 mV | 2.039 | 2.494 (ff_hot, sigma of 30 samples) | 3.506 | transistors, extracted array |
-| thd_full | <= -70 dBc | -96.44 | -78.06 (ss_cold) | 8.06 | transistors, extracted array |
-| power | <= 50 uW | 1.761 | 1.761 (tt) | 48.24 | transistors, extracted array |
-| model_agreement | <= 1 LSB | 0 | 0 (tt) | 1 | model, extracted array |
+| dnl_low | <= 0.5 LSB | not run | not run | - | model, extracted array |
+| dnl_full | <= 0.5 LSB | not run | not run | - | model, extracted array |
+| inl_low | <= 1 LSB | not run | not run | - | model, extracted array |
+| inl_full | <= 1 LSB | not run | not run | - | model, extracted array |
+| sndr_low | >= 56 dB | not run | not run | - | model, extracted array |
+| sndr_full | >= 56 dB | not run | not run | - | model, extracted array |
+| noise_low | <= 0.3 mV rms | 0.1116 | 0.1236 (ff_hot temp=85) | 0.1764 | transistors, extracted array |
+| offset_low | <= 3 mV | 1.044 | 1.137 (ff_hot, sigma of 30 samples) | 1.863 | transistors, extracted array |
+| offset_full | <= 6 mV | 2.057 | 2.283 (ff_hot, sigma of 30 samples) | 3.717 | transistors, extracted array |
+| thd_full | <= -70 dBc | -94.17 | -91.97 (ff_hot) | 21.97 | transistors, extracted array |
+| power | <= 50 uW | 3.487 | 3.487 (tt) | 46.51 | transistors, extracted array |
+| model_agreement | <= 1 LSB | not run | not run | - | model, extracted array |
 | logic_bench | <= 0 failures | 0 | 0 (tt) | 0 | RTL (Verilator, Icarus) |
 | logic_reset | <= 0 outputs | 0 | 0 (tt) | 0 | RTL (Verilator, Icarus) |
 | flow_violations | <= 0 violations | 0 | 0 (tt) | 0 | routed logic (OpenROAD) |
-| flow_setup | >= 0 ns | 23.09 | 23.09 (tt) | 23.09 | routed logic (OpenROAD) |
-| flow_hold | >= 0 ns | 0.1533 | 0.1533 (tt) | 0.1533 | routed logic (OpenROAD) |
-| sndr_full_stretch (stretch) | >= 59 dB | 59.14 | 58.72 (ff_hot) | -0.2824 | model, extracted array |
-| dnl_low_stretch (stretch) | <= 0.3 LSB | 0.1298 | 0.1352 (ff_hot) | 0.1648 | model, extracted array |
-| dnl_full_stretch (stretch) | <= 0.3 LSB | 0.1197 | 0.1292 (ss_cold) | 0.1708 | model, extracted array |
+| flow_setup | >= 0 ns | 23.07 | 23.07 (tt) | 23.07 | routed logic (OpenROAD) |
+| flow_hold | >= 0 ns | 0.1556 | 0.1556 (tt) | 0.1556 | routed logic (OpenROAD) |
+| sndr_full_stretch (stretch) | >= 59 dB | not run | not run | - | model, extracted array |
+| dnl_low_stretch (stretch) | <= 0.3 LSB | not run | not run | - | model, extracted array |
+| dnl_full_stretch (stretch) | <= 0.3 LSB | not run | not run | - | model, extracted array |
+| vmid_dev | <= 25 mV | 17.53 | 17.76 (ff_hot) | 7.24 | transistors, extracted array |
 | offset_repeat | <= 0 misses | 0 | 0 (tt sample 1) | 0 | transistors, extracted array |
-| noise_ktc_check | >= 0.9 and <= 1.1 ratio | 1.378 | 1.378 (tt temp=85) | -0.278 | transistors, extracted array |
-| model_held_sndr_low | >= 56 dB | 60.73 | 60.7 (ff_hot) | 4.701 | model, extracted array |
-| comparator_gain_low | >= 8 V/V | 12.58 | 9.302 (ff_hot) | 1.302 | transistors, schematic |
-| comparator_gain_full | >= 8 V/V | 13.43 | 9.706 (ff_hot) | 1.706 | transistors, schematic |
-| comparator_resolve | <= 50 ns | 19.21 | 32.29 (ss_cold) | 17.71 | transistors, schematic |
+| noise_ktc_check | >= 0.9 and <= 1.1 ratio | 1.036 | 1.049 (ff_hot temp=85) | 0.05137 | transistors, extracted array |
+| thd_halves | <= 3 dB | 0.11 | 0.11 (tt) | 2.89 | transistors, extracted array |
+| model_held_sndr_low | >= 56 dB | 60.6 | 60.58 (ff_hot) | 4.583 | model, extracted array |
+| comparator_gain_low | >= 8 V/V | 11.51 | 8.396 (ff_hot) | 0.3959 | transistors, schematic |
+| comparator_gain_full | >= 8 V/V | 12.69 | 8.965 (ff_hot) | 0.965 | transistors, schematic |
+| comparator_resolve | <= 50 ns | 23.88 | 38.83 (ss_cold) | 11.17 | transistors, schematic |
 | comparator_decisions | <= 0 decisions | 0 | 0 (tt) | 0 | transistors, schematic |
-| comparator_kickback | <= 0.1 LSB | 0.06561 | 0.07001 (ss_cold) | 0.02999 | transistors, schematic |
+| comparator_kickback | <= 0.1 LSB | 0.06574 | 0.06743 (ss_cold) | 0.03257 | transistors, schematic |
+| latch_stress | <= 1.45 V | 1.347 | 1.422 (ff_hot) | 0.02811 | transistors, schematic |
 
 The drawn array's own configuration (signoff/cdac_array.toml, kind analog:
 KLayout DRC 0 errors, netgen LVS match, extracted):
 
 | row | limit | tt | worst (corner) | margin | from |
 |---|---|---|---|---|---|
-| array_dnl | <= 0.5 LSB | 0.1855 | 0.1855 (tt sample 26) | 0.3145 | transistors, extracted array |
-| array_cp | <= 0.1 ratio | 0.02512 | 0.02764 (ff_hot) | 0.07236 | transistors, extracted array |
+| array_dnl | <= 0.5 LSB | 0.1858 | 0.1858 (tt sample 26) | 0.3142 | transistors, extracted array |
+| array_cp | <= 0.1 ratio | 0.03453 | 0.03801 (ff_hot) | 0.06199 | transistors, extracted array |
 | array_units | <= 0 groups | 0 | 0 (tt) | 0 | transistors, extracted array |
-| array_dnl_corners | <= 0.5 LSB | 0.1855 | 0.1862 (ss_cold sample 26) | 0.3138 | transistors, extracted array |
+| array_dnl_corners | <= 0.5 LSB | 0.1858 | 0.1864 (ss_cold sample 26) | 0.3136 | transistors, extracted array |
 
 What else the run printed:
-- model: agreement 0 LSB at every corner (all 8 DC conversions a range
-  identical in model and transistors); the effects on codes it models are the
-  VREF pin's drop (+0.08 to +0.12 LSB at the end codes) and the comparator's
-  threshold (within the offset search's 0.0625 mV step, 0.064 LSB); Cp moves
-  no code. 1,173,943 samples a code-density record (beta = 0.1 LSB at 99 %
-  for 10 % over-range; "Full-Speed Testing of A/D Converters", section 2.3),
-  30 draws of unit mismatch a corner and range.
-- thd bench: thd_low_dbc -110.56 / -110.32 / -98.10 dBc at tt / ss_cold / ff_hot (the row judges thd_full only); the bootswitch's largest |Vgs|, |Vgd|,
-  |Vds| at ff_hot 1.424 / 1.386 / 1.424 V (budget 1.45 V).
-- power at ss_cold and ff_hot (not a row): 1.520 uW at ss_cold, 2.533 uW at ff_hot.
-- The planted faults were caught on their figures: a preamp input pair typed w=4u (fault_circuit_pair_width) reads noise_low
-  0.327 mV at ff_hot; C7's segment gate on the unboosted trklo
-  (fault_circuit_model) reads the model's low-range SNDR 36.2 dB at ss_cold
-  (model_held); trklo registered from the raw RNG pin (fault_logic) reads
-  21,252 failures; one C8 unit wired into C7 (layout fault) reads array_dnl
-  1.81-2.13 LSB and fails LVS.
+- Figures of merit (power at tt, 3.487 uW, with the worst SNDR, 59.85 dB in the low range at ff_hot, ENOB 9.65; the model has no figure at tt in this run): Walden P/(2^ENOB fs) = 17.4 fJ a conversion step; Schreier SNDR + 10 log10((fs/2)/P) = 165.4 dB.
+- power at ss_cold and ff_hot (the row holds tt): 3.18869 uW at ss_cold, 4.32016 uW at ff_hot.
+- VMID's mean deviation from VREF/2 while converting (low / full range):
+  15.71 / 17.53 mV at tt, 15.21 / 16.77 mV at ss_cold, 16.63 / 17.76 mV at ff_hot (row vmid_dev).
+- model: the effects on codes it models are the VREF pin's drop (+0.29 to +0.34 LSB at the
+  end codes) and the comparator's threshold (within the offset search's
+  0.0625 mV step); Cp moves no code. 1,173,943 samples a code-density
+  record (beta = 0.1 LSB at 99 % for 10 % over-range; "Full-Speed Testing of
+  A/D Converters", section 2.3), 30 draws of unit mismatch a corner and range.
+- thd bench: thd_low_dbc -94.05 / -96.15 / -92.21 dBc at tt / ss_cold / ff_hot (the row judges thd_full); the bootswitch's largest |Vgs|, |Vgd|, |Vds| at ff_hot 1.42478 / 1.3854 / 1.42478 V (budget 1.45 V).
+- The planted faults, each caught on its figure or listed: the preamp's pair typed w=4.8u (fault_circuit_pair_width) no longer fails noise_low (a listed miss in signoff/pending); the same typo against the comparator's gain (fault_circuit_pair_width_gain): 4.93026 V/V (at least 8) at ff_hot; 3 values from 4.9303 to 9.6036, 2 outside; C7's segment gate on the unboosted trklo (fault_circuit_model): 36.156 dB (at least 56) at ss_cold; 3 values from 36.156 to 60.482, 2 outside; trklo registered from the raw RNG pin (fault_logic): 21252 failures (at most 0) at tt; one C8 unit wired into C7 (layout fault): 2.13569 LSB (at most 0.5) at tt sample 28; 30 values from 1.8133 to 2.1357, 30 outside, and LVS refuses it.
 
 ![DNL and INL against code, both ranges](model_dnl_inl.png)
 
 ![output spectrum, both ranges](model_spectrum.png)
 
 The two plots are made by `python3 tools/datasheet_plots.py` from the model
-bench's run folder at ff_hot (the corner of the worst DNL and SNDR) of the same
-run; the worst INL, 0.29 LSB, is at ss_cold in the full range.
+bench's run folder at ff_hot of the same run.
 
 ## 7. Area
 
