@@ -2,7 +2,7 @@ Nakvel thd bench: THD of the sampled-and-held signal, both sides' sampling path
 * A held sample every 4 us, the converter's own 16 cycles of 250 ns: track
 * from f(0) to f(4), the sampling instant at r(4), mid on at r(5), read at
 * r(16) - 20 ns; r(16) is the next sample's r(0). The record starts after
-* nlead samples that are not recorded, once VMID has settled; the deck prints
+* nsettle samples that are not recorded, once VMID has settled; the deck prints
 * VMID at every sample's read instant and its drift over the record.
 * The preamp's input is the top plates' load. Its tail floats while its clock
 * is low and drifts by leakage with tau about 36 us (tt): the halves read
@@ -21,11 +21,11 @@ Nakvel thd bench: THD of the sampled-and-held signal, both sides' sampling path
 * start-up effect shows as a difference between the halves (the model's copies: one half)
 .param nsam=64 ncyc=30
 * VMID's divider (200 kohm, 12 pF) settles with tau 2.4 us: 8 samples are 13 tau
-.param nlead=8
+.param nsettle=8
 .param fin={ncyc/(nsam*per)}
 .csparam nsam={nsam}
 .csparam ncyc={ncyc}
-.csparam nlead={nlead}
+.csparam nsettle={nsettle}
 .csparam per={per}
 .csparam t0={t0}
 .param amp={0.5*pwr(10, -1/20)*(1+rng)/2}   $ -1 dBFS a side around VCM
@@ -112,7 +112,7 @@ XPA topp topn pao pan pck vdd 0 preamp
 
 .control
 * stress maxima are kept in variables, which outlive each run's plot
-let tstop = t0 + (nlead + nsam)*per
+let tstop = t0 + (nsettle + nsam)*per
 set vgsmax = 0
 set vgdmax = 0
 set vdsmax = 0
@@ -171,7 +171,7 @@ foreach r $ranges
   end
 
   * held samples and VMID: r(16) - 20 ns of each sample, on the 20 ns grid;
-  * the lead-in's samples are read for VMID alone
+  * the settling samples are read for VMID alone
   linearize v(topp) v(topn) v(vmid)
   set lin = $curplot
   setplot new
@@ -180,13 +180,13 @@ foreach r $ranges
   let vm = vector(nsam)
   setscale idx
   let k = 0
-  while k < nlead + nsam
+  while k < nsettle + nsam
     let it = floor((t0 + (k+1)*per - 20n)/20n + 0.5)
     let vmk = {$lin}.v(vmid)[it]
     echo "thd: $range range, sample $&k, VMID $&vmk V"
-    if k >= nlead
-      let held[k-nlead] = {$lin}.v(topp)[it] - {$lin}.v(topn)[it]
-      let vm[k-nlead] = vmk
+    if k >= nsettle
+      let held[k-nsettle] = {$lin}.v(topp)[it] - {$lin}.v(topn)[it]
+      let vm[k-nsettle] = vmk
     end
     let k = k + 1
   end

@@ -1,7 +1,7 @@
 """The thd bench: benches/thd.sp once a range, the two runs side by side, then
 benches/thd_fft.py on both records.
 
-At the converter's 4 us a sample, with the lead-in, the 64 recorded samples
+At the converter's 4 us a sample, with the settling run, the 64 recorded samples
 and the preamp's window each sample, one range takes about 83,000 timepoints
 (57,000-59,000 without the window, three quarters of them on the clock edges);
 the two runs side by side took 532-674 s at tt and ss_cold on a loaded machine,

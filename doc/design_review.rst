@@ -132,7 +132,7 @@ signoff/pending.
      - benches/thd.sp, layout/cdac_array.py, ip/refmid.spice
      - full range, ss_cold: thd_full -78.1 dBc on the extracted array against -110.3 dBc on the LVS schematic; a record that starts while VMID still settles reads the settling as distortion
      - lesser
-     - the bench samples at the converter's 4 us after 8 samples of lead-in, two coherent halves (row thd_halves); C8's bus between vss tracks (160 fF into the buses held at VMID, was 900 fF); VMID from rppd halves of 89 kohm (tau 0.55 us); the preamp runs a window each sample, so its state repeats
+     - the bench samples at the converter's 4 us after 8 settling samples, two coherent halves (row thd_halves); C8's bus between vss tracks (160 fF into the buses held at VMID, was 900 fF); VMID from rppd halves of 89 kohm (tau 0.55 us); the preamp runs a window each sample, so its state repeats
      - thd bench at every corner on the extracted array and on the LVS schematic (``--schematic``); rows thd_full and thd_halves
      - thd, extracted array, CI of aecc33b: thd_full -94.17 / -96.20 / -91.97 dBc, thd_halves 0.11 / 0.11 / 0.04 dB at tt / ss_cold / ff_hot; LVS schematic (signoff sim, one corner a run): thd_full -93.20 / -95.31 / -90.99 dBc; a third harmonic that comes with the bench's preamp window is open there
    * - V2

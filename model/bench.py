@@ -17,7 +17,7 @@ $SIGNOFF_DIR set. What comes from where:
 - the comparator's threshold per range: the offset deck (benches/offset.sp),
   no mismatch sample: the input that flips D9;
 - each range's sampling harmonics 2..9: the thd deck (benches/thd.sp) run in
-  that range alone, at its 4 us a sample after its lead-in, on 32 held samples
+  that range alone, at its 4 us a sample after its settling run, on 32 held samples
   of 15 cycles (117.19 kHz, one half of the bench's record), the held record's
   harmonics relative to its fundamental;
 - VREF at the pin (its drop through the source), VMID and VCM: averages over
@@ -51,7 +51,7 @@ SNDR_DBFS = -1.0
 CODES = (1, 255, 256, 511, 512, 767, 768, 1022)   # the convert bench's inputs, per range
 HARMONICS = range(2, 10)
 # the held tone: 15 cycles in 32 samples (117.19 kHz), one coherent half of the thd
-# bench's record after the same lead-in; harmonics 2..9 land on bins 2, 13, 4, 11, 6, 9, 8, 7
+# bench's record after the same settling run; harmonics 2..9 land on bins 2, 13, 4, 11, 6, 9, 8, 7
 HELD_RECORD = (".param nsam=64 ncyc=30", ".param nsam=32 ncyc=15")
 WORKERS = 4
 NOISE_TEMP = 85   # the noise deck runs at the range's hottest, as the noise row does

@@ -65,7 +65,7 @@ array):
 | offset, a sample | 11-13 transients of 0.7 us | 1.2-1.8 min | the binary search; the 2 ns step since this run adds about 13 % |
 | comparator | 16 transients and searches | 5-7 min | the preamp and latch alone |
 
-Where the new work of this change went: thd at 4 us a sample, with its lead-in
+Where the new work of this change went: thd at 4 us a sample, with its settling run
 (288 us a range, was 96 us), the model's held tones likewise (160 us, was
 48 us), the latch stress and the comparator's larger preamp (comparator 30
 core-minutes, was 17), a second fault on the comparator's gain (three

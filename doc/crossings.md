@@ -74,7 +74,7 @@ kickback 0.078 LSB at ss_cold_bcs (row 0.1).
 
 Run: `signoff sim crossings/nakvel_crossings.toml thd --corner <the five>
 -j 5 --out build/crossings_thd`, on the tree of commit 45f2a5f (the thd
-bench at 4 us a sample, 8 samples of lead-in, the preamp's window each
+bench at 4 us a sample, 8 settling samples, the preamp's window each
 sample; the thd bench holds no latch). About 17 minutes for the five, ten
 ngspice runs at once on eight cores.
 

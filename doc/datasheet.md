@@ -211,7 +211,7 @@ ip/refmid.spice and ip/topswitch.spice) set the macro's size.
   1.049 at ff_hot, noise bench, extracted array).
 - **The full range's held-signal THD** read -78 dBc at ss_cold in the CI of
   81f547e (the results table), from a bench that recorded VMID's start-up.
-  At the converter's 4 us a sample after a lead-in, both ranges read -92 to
+  At the converter's 4 us a sample after a settling run, both ranges read -92 to
   -96 dBc at tt, ss_cold and ff_hot, on the extracted array and on the LVS
   schematic alike (thd, signoff sim, one corner a run; doc/design-notes.md,
   "The full range's THD on the extracted array"): a third harmonic, far

@@ -280,11 +280,11 @@ array of layout/cdac_array.py, extracted, beside those schematics.
   200 kohm rhigh divider of that tree (about 266 kohm at ss_cold) VMID climbed
   from 0.250 V to 0.289 / 0.307 / 0.314 / 0.316 V at the ends of the first
   four samples and sat at +67.3 mV with a ripple of 4.1 mV over the record
-  (thd with its lead-in printed, ss_cold, full range, the cells of ffa16ef,
+  (thd with its settling run printed, ss_cold, full range, the cells of ffa16ef,
   extracted array; see below). The old record began inside that climb: the
   FFT read the start-up as harmonics.
 - **Fix:** the thd bench samples at the converter's own 4 us after 8
-  samples of lead-in and records 30 cycles in 64 samples as two coherent
+  settling samples and records 30 cycles in 64 samples as two coherent
   halves; the row thd_halves (at most 3 dB) fails a record that still settles.
   The divider is now rppd halves of 89 kohm (48.7 kohm at ss_cold, tau
   0.55 us; "VMID pumped off VREF/2 while converting"). The array draws C8's
@@ -301,7 +301,7 @@ array of layout/cdac_array.py, extracted, beside those schematics.
   bench with ffa16ef's array and every other cell as now reads -96.11 dBc
   (halves 0.06 dB) against -96.20 with the new array: the coupling into the
   held buses adds no distortion in steady state. The old bench (1.5 us a
-  sample, no lead-in, the preamp's clock low) on the cells as now reads
+  sample, no settling run, the preamp's clock low) on the cells as now reads
   -116.26 dBc: with the rppd divider the start-up is over within the first
   sample.
 - **Not steady:** with the preamp's clock held low (the bench as committed
