@@ -1,6 +1,7 @@
 # Nakvel -- build and checks.
 #
-#   make            build the logic, run the convert bench at typical, print its codes
+#   make            build the logic, draw the array, run the converter bench at typical,
+#                   print its codes
 #   make test       everything CI checks: product tests, the logic's tests, and
 #                   `signoff run` on every configuration in signoff/ (SIGNOFF FAIL fails)
 #   make bench B=x  one bench at typical while designing (signoff sim)
@@ -11,20 +12,20 @@
 
 SIGNOFF ?= signoff
 PYTHON  ?= python3
-B       ?= convert
+B       ?= converter
 CORNER  ?= tt
 
-.PHONY: all convert bench test test-py signoff-run crossings release
+.PHONY: all converter bench test test-py signoff-run crossings release
 
-all: convert
+all: converter
 
 include rtl/Makefile.inc
 
-convert: logic
-	$(SIGNOFF) sim signoff/nakvel.toml convert --corner tt | tee build/convert_tt.log
-	@grep -E '^(low|full): conversion [0-9]+:' build/signoff/nakvel.sim.convert/spec/convert/tt/command.log
+converter: logic layout
+	$(SIGNOFF) sim signoff/nakvel.toml converter --corner tt | tee build/converter_tt.log
+	@grep -E '^convert_(low|full): conversion [0-9]+:' build/signoff/nakvel.sim.converter/spec/converter/tt/command.log
 
-bench: logic
+bench: logic layout
 	$(SIGNOFF) sim signoff/nakvel.toml $(B) --corner $(CORNER)
 
 test-py:
@@ -67,9 +68,9 @@ release: logic layout
 
 # the crossings of the specification's ranges, outside CI: run once, recorded in doc/crossings.md
 CROSSINGS := ff_lowv_hot,ss_lowv_hot,ss_cold_bcs,ff_hot_wcs,ff_cold
-crossings: logic
+crossings: logic layout
 	@mkdir -p build
-	$(SIGNOFF) sim crossings/nakvel_crossings.toml comparator noise thd convert \
+	$(SIGNOFF) sim crossings/nakvel_crossings.toml comparator noise converter \
 	  --corner $(CROSSINGS) --out build/crossings 2>&1 | tee build/crossings.log
 
 test: test-py test-logic signoff-run

@@ -1,9 +1,9 @@
-Nakvel convert bench, full-range part: the range change, the full range, reset and clock stop
-* Conversions 10-21 of the convert bench's sequence, 40 us earlier: conversion 10
+Nakvel convert deck, full-range part: the range change, the full range, reset and clock stop
+* Conversions 10-21 of the convert decks' sequence, 40 us earlier: conversion 10
 * (low 300) comes straight out of reset, RNG rises in conversion 11's track and
 * conversion 12 is the first in the full range. Each input is the centre of its
 * code, VIND = (code - 511.5)*LSB (LSB = 1 V/1024 low, 2 V/1024 full), and changes
-* 2 us before its conversion's r(0). benches/convert.py runs this deck beside
+* 2 us before its conversion's r(0). benches/converter.py runs this deck beside
 * benches/convert_low.sp.
 .include $ROOT/ip/nakvel.spice
 
@@ -63,14 +63,14 @@ CIN vinn 0 1p
 XDUT vinp vinn vcm vref 0 vdd 0 clk rst_n rng d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 eoc nakvel
 
 .save v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(eoc) v(vdds) v(vrefs) v(vcms)
-.save i(VVDD) i(VVREF) i(VVCM) v(xdut.topp) v(xdut.topn) v(xdut.vmid) v(clk)
+.save i(VVDD) i(VVREF) i(VVCM) v(xdut.topp) v(xdut.topn) v(xdut.vmid) v(clk) v(vref) v(vcm)
 
 .control
 * trtol 3 for this deck alone (xtrtol: d_cosim's A devices keep trtol 1 without it),
 * about 25 % fewer iterations than trtol 1 (doc/design-notes.md).
 option trtol=3
 set xtrtol=3
-tran 5n 50.8u 0 25n
+tran 5n 50.8u 0 0.5n
 rusage traniter tranpoints rejected
 let tend = time[length(time)-1]
 if tend < 50.79u
@@ -102,6 +102,10 @@ while k < 12
     let e = abs(code - ideal)
     let kk = k + 10
     echo "conversion $&kk: code $&code, ideal $&ideal"
+    if k ge 2 and k le 9
+      let kc = k - 2
+      echo "centre_full_$&kc = $&code"
+    end
     if e > worst
       let worst = e
     end
@@ -122,5 +126,18 @@ if vmavg lt -1e8 or vravg lt -1e8
 end
 let dev = 1e3*(vmavg - vravg/2)
 echo "vmid_dev_full_mv = $&dev"
+* the levels the model takes, averaged over the same steady conversions 13-19: VREF
+* and VCM at the pins (after their sources' 100 ohm), VMID at its node
+let vrpin = -1e9
+let vcpin = -1e9
+meas tran vrpin avg v(vref) from=13.25u to=41.25u
+meas tran vcpin avg v(vcm) from=13.25u to=41.25u
+if vrpin lt -1e8 or vcpin lt -1e8
+  echo "ERROR: the VREF or VCM pin average found no data"
+  quit 1
+end
+echo "vref_full_v = $&vrpin"
+echo "vcm_full_v = $&vcpin"
+echo "vmid_full_v = $&vmavg"
 .endc
 .end

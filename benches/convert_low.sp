@@ -1,7 +1,7 @@
-Nakvel convert bench, low-range part: conversions 0-10 of the whole converter
+Nakvel convert deck, low-range part: conversions 0-10 of the whole converter
 * Each input is the centre of its code, VIND = (code - 511.5)*LSB (LSB = 1 V/1024),
 * and changes 2 us before its conversion's r(0), while the previous conversion's
-* segments are open. benches/convert.py runs this deck beside benches/convert_full.sp.
+* segments are open. benches/converter.py runs this deck beside benches/convert_full.sp.
 .include $ROOT/ip/nakvel.spice
 
 * supplies and references through real source impedances (architecture.md section 5)
@@ -56,14 +56,14 @@ CIN vinn 0 1p
 XDUT vinp vinn vcm vref 0 vdd 0 clk rst_n rng d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 eoc nakvel
 
 .save v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(eoc) v(vdds) v(vrefs) v(vcms)
-.save i(VVDD) i(VVREF) i(VVCM) v(xdut.topp) v(xdut.topn) v(xdut.vmid) v(clk)
+.save i(VVDD) i(VVREF) i(VVCM) v(xdut.topp) v(xdut.topn) v(xdut.vmid) v(clk) v(vref) v(vcm)
 
 .control
 * trtol 3 for this deck alone (xtrtol: d_cosim's A devices keep trtol 1 without it),
 * about 25 % fewer iterations than trtol 1 (doc/design-notes.md).
 option trtol=3
 set xtrtol=3
-tran 5n 45.3u 0 25n
+tran 5n 45.3u 0 0.5n
 rusage traniter tranpoints rejected
 let tend = time[length(time)-1]
 if tend < 45.29u
@@ -92,6 +92,10 @@ while k < 11
     let ideal = cideal[k]
     let e = abs(code - ideal)
     echo "conversion $&k: code $&code, ideal $&ideal"
+    if k ge 1 and k le 8
+      let kc = k - 1
+      echo "centre_low_$&kc = $&code"
+    end
     if e > worst
       let worst = e
     end
@@ -124,6 +128,19 @@ if vmavg lt -1e8 or vravg lt -1e8
 end
 let dev = 1e3*(vmavg - vravg/2)
 echo "vmid_dev_low_mv = $&dev"
+* the levels the model takes, averaged over the same conversions 1-8: VREF and VCM
+* at the pins (after their sources' 100 ohm), VMID at its node
+let vrpin = -1e9
+let vcpin = -1e9
+meas tran vrpin avg v(vref) from=5.25u to=37.25u
+meas tran vcpin avg v(vcm) from=5.25u to=37.25u
+if vrpin lt -1e8 or vcpin lt -1e8
+  echo "ERROR: the VREF or VCM pin average found no data"
+  quit 1
+end
+echo "vref_low_v = $&vrpin"
+echo "vcm_low_v = $&vcpin"
+echo "vmid_low_v = $&vmavg"
 
 .endc
 .end

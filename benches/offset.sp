@@ -172,10 +172,9 @@ while rsel < 2
       alter vsip dc = $&vp
       alter vsin dc = $&vn
       let tstop = tread + 10n
-      * The latch fired inside one of the long steps that grow while the preamp integrates, and
-      * Newton then stopped in some mismatch samples at ss_cold: the step is held to 2 ns.
-* the maximum step of 25 ns only acts in the quiet DC track; every edge sets its own steps
-      tran 5n $&tstop 0 2n
+* A step across the latch's onset of regeneration (its time constant some hundred ps) can
+* send Newton to NaN in the kit's unlimited models, so the maximum step is 500 ps.
+      tran 5n $&tstop 0 0.5n
       rusage traniter tranpoints rejected
       let ntran = ntran + 1
       let tend = time[length(time)-1]
@@ -188,7 +187,7 @@ while rsel < 2
         option reltol=1e-5
         alter vsip dc = $&vp
         alter vsin dc = $&vn
-        tran 5n $&tstop 0 2n
+        tran 5n $&tstop 0 0.5n
         rusage traniter tranpoints rejected
         let ntran = ntran + 1
         let tend = time[length(time)-1]

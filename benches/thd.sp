@@ -1,4 +1,4 @@
-Nakvel thd bench: THD of the sampled-and-held signal, both sides' sampling path
+Nakvel thd deck: THD of the sampled-and-held signal, both sides' sampling path
 * A held sample every 4 us, the converter's own 16 cycles of 250 ns: track
 * from f(0) to f(4), the sampling instant at r(4), mid on at r(5), read at
 * r(16) - 20 ns; r(16) is the next sample's r(0). The record starts after
@@ -116,7 +116,7 @@ let tstop = t0 + (nsettle + nsam)*per
 set vgsmax = 0
 set vgdmax = 0
 set vdsmax = 0
-* the ranges to run: both here; benches/thd_run.py and the model bench run one range
+* the ranges to run: both here; the converter bench (benches/converter.py) and model_held run one range
 * a copy (model/blocks.py)
 set ranges = ( 1 0 )
 foreach r $ranges
@@ -213,7 +213,7 @@ foreach r $ranges
   echo "thd: $range range, held differential swing $&swing V peak to peak"
   setplot $run
 end
-* over the ranges run; benches/thd_run.py runs one range a run and takes the larger
+* over the ranges run; benches/converter.py runs one range a run and takes the larger
 echo "boot_vgs_max_v = $vgsmax"
 echo "boot_vgd_max_v = $vgdmax"
 echo "boot_vds_max_v = $vdsmax"

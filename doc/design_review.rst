@@ -48,7 +48,7 @@ signoff/pending.
      - ip/topswitch.spice
      - ff_hot, low range, VIND = +-0.4995 V: an NMOS top switch leaks 20-50 nA with a plate near 0 V (1.4-3.4 LSB)
      - serious
-     - PMOS switches, gate at VDD when off, well at VCM; plate on the shared middle diffusion (0.1 nA at ff_hot)
+     - thick-oxide (sg13_hv) NMOS switches with a gate doubled to about 2*VDD while on and at 0 V when off: 22 pA off at ff_hot for each 2.5 um switch (9 pA/um, against 1.2 nA/um for an lv NMOS), a resistor's kT/C noise (the kit's lv PMOS makes 1.9x); small lv PMOS keepers (well at VCM) hold the plates until the doubler has run once after reset (ip/topswitch.spice; doc/design-notes.md, "The top switch's kT/C noise")
      - convert: codes 1 and 1022, +0.525 V (5 % beyond full scale) and an in-range code after it, every corner
      - convert: codes 1 and 1022 exact at every corner (they read 0 and 1023 at ff_hot before; cause and fix in doc/design-notes.md, "The end codes at ff_hot"), +0.525 V and the code after it right; extracted array
    * - R5

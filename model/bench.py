@@ -1,12 +1,11 @@
-"""The model bench: block simulations at the corner, then the error-and-noise
-model on the extracted array (architecture section 6).
+"""The error-and-noise model on the extracted array (architecture section 6):
+its figures at a corner from the converter bench's runs, and the model_held bench.
 
-    python3 -m model.bench            the `model` bench: dnl_*, inl_*, sndr_*, agreement_lsb
     python3 -m model.bench --held     the `model_held` bench: the low range's SNDR from its
                                       held tone alone (the short bench of a planted circuit fault)
 
-Run by signoff once per corner, with $SIGNOFF_HEADER, $SIGNOFF_NETLIST and
-$SIGNOFF_DIR set. What comes from where:
+The converter bench (benches/converter.py) calls model_figures() with its own
+runs at the corner, on the netlist that signoff gives. What comes from where:
 - group capacitances and the array's own Cp: the extracted cdac_array in
   $SIGNOFF_NETLIST (units counted, wiring read); the unit's value at the corner
   and the rest of Cp (trunk, top switch, preamp) from the noise deck's AC run
@@ -16,15 +15,15 @@ $SIGNOFF_DIR set. What comes from where:
   noise row; at 0 C its fixtures' operating point fails), at the top plates;
 - the comparator's threshold per range: the offset deck (benches/offset.sp),
   no mismatch sample: the input that flips D9;
-- each range's sampling harmonics 2..9: the thd deck (benches/thd.sp) run in
-  that range alone, at its 4 us a sample after its settling run, on 32 held samples
-  of 15 cycles (117.19 kHz, one half of the bench's record), the held record's
-  harmonics relative to its fundamental;
+- each range's sampling harmonics 2..9: the thd deck (benches/thd.sp) in that
+  range, its 64 held samples of 30 cycles (117.19 kHz) after its settling run,
+  the held record's harmonics relative to its fundamental;
 - VREF at the pin (its drop through the source), VMID and VCM: averages over
-  the DC deck's conversions (benches/model_dc.sp), one run a range, whose eight
-  codes a range are the transistors' side of agreement_lsb.
+  the convert decks' steady conversions of the range (benches/convert_low.sp,
+  convert_full.sp), whose eight centre codes a range are the transistors' side
+  of agreement_lsb.
 Not in the model, and why: settling (every step settles within its half cycle
-by design, the convert bench's codes exact); kickback (at most 0.07 LSB, the
+by design, the convert decks' codes exact); kickback (at most 0.07 LSB, the
 comparator bench); top-plate leakage (0.1 nA at ff_hot, 0.1 LSB over a
 conversion at most, budget in architecture section 3); the threshold's change
 with the residue's common mode during a conversion (constant by design).
@@ -48,12 +47,11 @@ CD_OVERRANGE = 0.05            # the code-density sine: 5 % past both ends
 CD_FREQ = (3 - math.sqrt(5)) / 2   # f/fs: the golden section, incommensurate (about 95.5 kHz)
 SNDR_N, SNDR_CYCLES = 4096, 1801   # coherent: 1801 / 4096 x 250 kHz = 109.9 kHz
 SNDR_DBFS = -1.0
-CODES = (1, 255, 256, 511, 512, 767, 768, 1022)   # the convert bench's inputs, per range
+CODES = (1, 255, 256, 511, 512, 767, 768, 1022)   # the convert decks' centre inputs, per range
 HARMONICS = range(2, 10)
-# the held tone: 15 cycles in 32 samples (117.19 kHz), one coherent half of the thd
-# bench's record after the same settling run; harmonics 2..9 land on bins 2, 13, 4, 11, 6, 9, 8, 7
+# model_held's tone: 15 cycles in 32 samples (117.19 kHz), one coherent half of the thd
+# deck's record after the same settling run; harmonics 2..9 land on bins 2, 13, 4, 11, 6, 9, 8, 7
 HELD_RECORD = (".param nsam=64 ncyc=30", ".param nsam=32 ncyc=15")
-WORKERS = 4
 NOISE_TEMP = 85   # the noise deck runs at the range's hottest, as the noise row does
 
 
@@ -161,48 +159,41 @@ def unit_at_corner(array, folder, header, netlist):
     return found["unit_ff"] * 1e-15
 
 
-def full(array, folder, header, netlist):
-    jobs = {
-        "dc_low": ("benches/model_dc.sp", [], ["dc_code_7", "vref_v", "vmid_v", "vcm_v"], None),
-        "dc_full": ("benches/model_dc.sp", [(".param rng=0", ".param rng=1")],
-                    ["dc_code_7", "vref_v", "vmid_v", "vcm_v"], None),
-        "held_full": ("benches/thd.sp", [("set ranges = ( 1 0 )", "set ranges = ( 1 )"), HELD_RECORD], [], None),
-        "held_low": ("benches/thd.sp", [("set ranges = ( 1 0 )", "set ranges = ( 0 )"), HELD_RECORD], [], None),
-        "offset": ("benches/offset.sp", [], ["offset_low_mv", "offset_full_mv"], None),
-        "noise": ("benches/noise.sp", [], ["ctot_pf", "cnode_pf", "noise_cmp_top_mv",
-                                          "noise_ktc_top_mv"], NOISE_TEMP),
-    }
-    res = blocks.run_all(jobs, folder, header, netlist, WORKERS)
-    noise = res["noise"]
+def model_figures(array, folder, runs):
+    """The model's figures at the corner from the converter bench's runs {name: figures}:
+    levels and the eight codes a range from convert_{low,full}, harmonics from the
+    records of thd_{low,full} in folder, threshold from offset, noise and Ctot from
+    noise. Prints dnl_*, inl_*, sndr_* and agreement_lsb."""
+    noise = runs["noise"]
     ranges = ("low", "full")
-    dc = {r: res[f"dc_{r}"] for r in ranges}
     print(f"ctot_pf = {noise['ctot_pf']:.5g}")
     print(f"cp_array_ff = {array.cp_wire * 1e15:.4g}")
     convs, figures = {}, {}
     for r in ranges:
-        levels = sar.Levels(dc[r]["vref_v"], 0.0, dc[r]["vmid_v"], dc[r]["vcm_v"])
+        run = runs[f"convert_{r}"]
+        levels = sar.Levels(run[f"vref_{r}_v"], 0.0, run[f"vmid_{r}_v"], run[f"vcm_{r}_v"])
         conv, unit_cap, cp = build_converter(array, noise, levels)
         conv.harmonics[r], held_gain = harmonics_from_record(
-            os.path.join(folder, f"held_{r}", f"thd_{r}.txt"))
-        vos = res["offset"][f"offset_{r}_mv"] * 1e-3
+            os.path.join(folder, f"thd_{r}", f"thd_{r}.txt"))
+        vos = runs["offset"][f"offset_{r}_mv"] * 1e-3
         conv.vth = conv.threshold_for_input_offset(vos, r)
         convs[r] = (conv, unit_cap)
         hd = 10 * math.log10(sum(abs(h) ** 2 for h in conv.harmonics[r].values()))
         amp = 10 ** (-1 / 20) * 0.5 * (1 + sar.RANGES[r])
-        print(f"{r} range: unit {unit_cap * 1e15:.4f} fF, Cp {cp * 1e15:.1f} fF, gain a*k {conv.gain(r):.5f} "
+        print(f"model, {r} range: unit {unit_cap * 1e15:.4f} fF, Cp {cp * 1e15:.1f} fF, gain a*k {conv.gain(r):.5f} "
               f"(held tone {held_gain / amp:.5f}), VREF {levels.vref:.6f} V, VMID {levels.vmid:.5f} V, "
               f"threshold {vos * 1e3:+.3f} mV at the input, harmonics 2-9 {hd:.1f} dBc")
         vref_source = float(env("SIGNOFF_VREF"))
-        print(f"{r} range, the effects on codes: the VREF pin's drop "
+        print(f"model, {r} range, the effects on codes: the VREF pin's drop "
               f"{(vref_source - levels.vref) / vref_source * 511:+.3f} LSB at the end codes, "
               f"the comparator's threshold {vos / sar.lsb(r):+.3f} LSB, Cp none (it scales input and steps alike)")
         print(f"vref_{r}_v = {levels.vref:.6g}")
         print(f"held_thd_{r}_dbc = {hd:.2f}")
-        # agreement: nominal array, noise off, the DC deck's inputs
+        # agreement: nominal array, noise off, the convert deck's eight centre inputs
         model_codes = conv.convert(sar.centre_input(np.array(CODES), r), r)
         worst = 0
         for k, code in enumerate(CODES):
-            tr = int(round(dc[r][f"dc_code_{k}"]))
+            tr = int(round(run[f"centre_{r}_{k}"]))
             worst = max(worst, abs(int(model_codes[k]) - tr))
             print(f"agreement {r} {code}: transistors {tr}, model {int(model_codes[k])}")
         figures[f"agreement_{r}"] = worst
@@ -235,7 +226,7 @@ def full(array, folder, header, netlist):
     for r in ranges:
         for name, unit in (("dnl", "lsb"), ("inl", "lsb"), ("sndr", "db")):
             value, draw = worst[r][name]
-            print(f"{name}_{r}: worst of {DRAWS} draws at draw {draw}")
+            print(f"{name}_{r}: the model's worst of {DRAWS} draws at draw {draw}")
             print(f"{name}_{r}_{unit} = {value:.4f}")
 
 
@@ -249,20 +240,24 @@ def write_records(folder, r, cd, codes):
                header=f"codes of the worst-SNDR draw, {SNDR_N} samples, {SNDR_CYCLES} cycles")
 
 
+def describe_array(array):
+    print(f"array: {sum(array.units(g) for g in GROUPS)} units a side, {array.dummies} dummies, "
+          f"wiring to the top plate {sum(array.wire_to_top.values()) * 1e15:.1f} fF from the buses, "
+          f"{array.cp_wire * 1e15:.1f} fF to the rest (extracted)")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.bench", description=__doc__.splitlines()[0])
     parser.add_argument("--held", action="store_true", help="the model_held bench")
     args = parser.parse_args(argv)
+    if not args.held:
+        parser.error("the model's full figures come from the converter bench "
+                     "(python3 -m benches.converter); this command runs model_held alone: give --held")
     try:
         header, netlist, folder = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), env("SIGNOFF_DIR")
         array = read_array(netlist)
-        print(f"array: {sum(array.units(g) for g in GROUPS)} units a side, {array.dummies} dummies, "
-              f"wiring to the top plate {sum(array.wire_to_top.values()) * 1e15:.1f} fF from the buses, "
-              f"{array.cp_wire * 1e15:.1f} fF to the rest (extracted)")
-        if args.held:
-            held_only(array, folder, header, netlist)
-        else:
-            full(array, folder, header, netlist)
+        describe_array(array)
+        held_only(array, folder, header, netlist)
     except (blocks.BlockError, NetlistError, code_density.RecordError) as err:
         print(f"model bench: {err}", file=sys.stderr)
         return 1

@@ -1,17 +1,19 @@
-"""Block simulations of the model bench: the project's decks, run on the netlist
+"""Block simulations of the command benches (converter, model_held): the project's decks, run on the netlist
 and corner that signoff gives ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), each in a
 folder of its own, one ngspice thread each, a few at a time.
 
 A deck is written as signoff writes its own runs: the deck's title line, the
 corner's header, the cells, then the deck's body with the project's includes
 inlined and $ROOT set. A deck may be given edits: each names one line that must
-occur exactly once, and its replacement.
+occur exactly once, and its replacement. Each run leaves deck.time in its folder:
+its wall time and its ngspice's CPU time in seconds (tools/bench_times.py reads it).
 """
 
 import concurrent.futures
 import os
 import re
 import subprocess
+import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
@@ -87,9 +89,16 @@ def run(name, deck, folder, header, netlist, edits=(), owes=(), temp=None):
     os.makedirs(where, exist_ok=True)
     with open(os.path.join(where, "run.sp"), "w", encoding="utf-8") as handle:
         handle.write(compose(deck, header, netlist, edits, temp))
+    start = time.monotonic()
     with open(os.path.join(where, "run.log"), "w", encoding="utf-8") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=where, stdout=log,
-                              stderr=subprocess.STDOUT, check=False)
+        proc = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=where, stdout=log,
+                                stderr=subprocess.STDOUT)
+        # wait4 reaps this child alone and gives its own CPU time (threads run beside it)
+        _, status, usage = os.wait4(proc.pid, 0)
+        proc.returncode = os.waitstatus_to_exitcode(status)
+    with open(os.path.join(where, "deck.time"), "w", encoding="ascii") as out:
+        out.write(f"wall_s {time.monotonic() - start:.1f} cpu_s {usage.ru_utime + usage.ru_stime:.1f}\n")
+    done = proc
     with open(os.path.join(where, "run.log"), encoding="utf-8", errors="replace") as log:
         text = log.read()
     if done.returncode != 0:

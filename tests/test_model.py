@@ -123,8 +123,10 @@ def test_sndr_of_an_ideal_10_bit_quantizer():
     assert sndr_db(codes, cycles) == pytest.approx(6.02 * 10 + 1.76 - 1.0, abs=0.3)
 
 
-def test_harmonics_read_back_from_a_held_record(tmp_path):
-    n, cycles = 64, 11
+# 11 in 64: coherent; 30 in 64: the thd deck's record of two coherent halves, which the
+# converter bench reads; 15 in 32: one half, model_held's record
+@pytest.mark.parametrize("n, cycles", [(64, 11), (64, 30), (32, 15)])
+def test_harmonics_read_back_from_a_held_record(tmp_path, n, cycles):
     k = np.arange(n)
     theta = 2 * math.pi * cycles * k / n + 0.7
     vin = np.cos(theta) + 1e-3 * np.cos(2 * theta + 0.4) + 3e-4 * np.cos(3 * theta - 1.1)

@@ -21,15 +21,22 @@ unit = "mV"
 
 [[spec]]
 name = "dnl"
-figure = "model.dnl_lsb"
+figure = "converter.dnl_low_lsb"
 max = 0.5
+unit = "LSB"
+
+[[spec]]
+name = "code"
+figure = "converter.code_error_lsb"
+max = 0
 unit = "LSB"
 '''
 
 
 def run(tmp_path, rows):
     (tmp_path / "c.toml").write_text(CONFIG)
-    for bench, text in (("amp", "* the cells\n"), ("noise", "* cdac_array, extracted by Magic\n")):
+    for bench, text in (("amp", "* the cells\n"), ("noise", "* cdac_array, extracted by Magic\n"),
+                        ("converter", "* cdac_array, extracted by Magic\n")):
         d = tmp_path / "run" / "spec" / bench / "tt"
         d.mkdir(parents=True, exist_ok=True)
         (d / "cells.spice").write_text(text)
@@ -51,6 +58,8 @@ def test_worst_in_both_orders(tmp_path):
         assert line(done.stdout, "noise") == ("| noise | <= 0.3 mV | 0.18 | 0.21 (ff_hot temp=85) | 0.09 | "
                                               "transistors, extracted array |")
         assert line(done.stdout, "dnl") == "| dnl | <= 0.5 LSB | not run | not run | - | model, extracted array |"
+        # the same bench's transistor figure
+        assert line(done.stdout, "code") == "| code | <= 0 LSB | not run | not run | - | transistors, extracted array |"
 
 
 def test_a_miss_has_a_negative_margin(tmp_path):

@@ -1,7 +1,7 @@
 """The datasheet's model plots: doc/model_dnl_inl.png and doc/model_spectrum.png.
 
-Generator of the committed pictures. Reads the records that the model bench
-(python3 -m model.bench) leaves in its run folder: dnl_inl_{low,full}.txt (the
+Generator of the committed pictures. Reads the records that the converter
+bench's model (python3 -m benches.converter) leaves in its run folder: dnl_inl_{low,full}.txt (the
 worst-DNL draw's code-density test) and sndr_{low,full}.txt (the worst-SNDR
 draw's coherent record), and names that folder on each plot.
 

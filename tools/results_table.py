@@ -9,7 +9,9 @@ includes) and the figures that signoff left in RUN_FOLDER/spec/values.csv
 figure at tt, the worst figure with its corner, the margin to the limit, and
 what the figure comes from. A row with no figure in the file is printed as
 'not run', never as a value; an unreadable file or line is an error (exit 2).
-The netlist of a transistor figure is read from its bench's run folders:
+The converter bench's dnl_, inl_, sndr_ and agreement_ figures and the model_held
+bench's are the model's; the rest are transistors'. The netlist of a transistor
+figure is read from its bench's run folders:
 'extracted array' when their cells.spice holds cdac_array as Magic extracted
 it (signoff's own label for such runs is 'schematic', since the other blocks
 are schematics), else 'schematic'.
@@ -68,9 +70,13 @@ def extracted_in(folder, bench):
     return "extracted by Magic" in runs[0].read_text()
 
 
+# the converter bench prints the transistors' figures and the model's: these are the model's
+MODEL_FIGURES = ("dnl_", "inl_", "sndr_", "agreement_")
+
+
 def source(row, folder):
-    bench = row["figure"].split(".")[0]
-    if bench in ("model", "model_held"):
+    bench, figure = row["figure"].split(".", 1)
+    if bench == "model_held" or (bench == "converter" and figure.startswith(MODEL_FIGURES)):
         return "model, extracted array"
     if bench == "logic":
         return "RTL (Verilator, Icarus)"

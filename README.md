@@ -1,7 +1,7 @@
 # Nakvel
 
 Nakvel is a 10-bit, 250 kS/s, fully differential SAR ADC macro on IHP SG13G2
-(sg13_lv MOS, cap_cmim, rhigh) for a wearable health monitor. It has two
+(sg13_lv and sg13_hv MOS, cap_cmim, rppd) for a wearable health monitor. It has two
 input ranges, +-0.5 V and +-1.0 V differential, chosen by the RNG pin and set
 inside the converter by charge redistribution: the low range samples the
 input on the whole 512-unit array of each side, the full range on its MSB
@@ -39,9 +39,9 @@ manual is doc/datasheet.md; what is not met stands in signoff/pending.
 | ip/bootswitch.spice | two clock boosters a side (C8's segment on trk, the LSB half's nine on trklo) and the segment switches |
 | ip/cdac_array.spice | one side's LVS schematic: C8..C0 = 256..1 units and CD, 2.5 um x 2.5 um cap_cmim, `m = n` (about 5.0 pF a side); vss is the dummies' port |
 | layout/cdac_array.py | the drawn array: 32 x 16 active units, common centroid, a ring of 100 dummies (`make layout`; doc/cdac_array.png) |
-| ip/topswitch.spice | top plates to VCM (PMOS, well at VCM) and the VCM decap |
+| ip/topswitch.spice | top plates to VCM: thick-oxide (sg13_hv) NMOS switches with a gate doubled to about 2*VDD, small lv PMOS keepers (well at VCM) that hold the plates until the doubler has run once, and the VCM decap |
 | ip/refdrv.spice | one bottom-plate driver: VREF, VMID, VREFN or open, break-before-make |
-| ip/refmid.spice | VMID divider (rhigh) and the VREF and VMID decaps |
+| ip/refmid.spice | VMID divider (two equal rppd halves of 89 kohm) and the VREF and VMID decaps |
 | ip/preamp.spice | dynamic integrating preamplifier, PMOS input pair |
 | ip/latch.spice | StrongARM latch with NMOS inputs and an SR output stage |
 | ip/nakvel.spice | the top: both sides, the comparator and the logic |
@@ -49,7 +49,8 @@ manual is doc/datasheet.md; what is not met stands in signoff/pending.
 | rtl/sar_logic.sv, rtl/sar_cosim.sv | the conversion logic and its d_cosim wrapper |
 | model/sar.py, model/extracted.py | the model's transfer (charge equations) and its reading of the extracted array |
 | model/code_density.py | the code-density test, a library and a command line |
-| model/bench.py, model/blocks.py | the model bench: block simulations at the corner, then 30 draws of unit mismatch |
+| model/bench.py, model/blocks.py | the model at a corner from the converter bench's runs (30 draws of unit mismatch), the model_held bench, and the runner of project decks |
+| benches/converter.py | the converter bench: convert's two decks, the thd deck a range, noise and offset side by side at a corner, then the transistors' and the model's figures |
 | flow/run.sh, flow/config.mk, flow/constraint.sdc | the logic through the stock OpenROAD flow, timed at slow and fast with a 5 % derate |
 
 Timing, 16 cycles of a 4 MHz CLK per conversion: track from f(0), the
@@ -131,7 +132,7 @@ drawings not built yet, two findings at the crossings, a listed fault miss).
 
 ## Commands
 
-    make          # build the logic, run the convert bench at typical, print its codes
+    make          # build the logic, draw the array, run the converter bench at typical, print its codes
     make test     # everything CI checks (.ci/run calls it)
     make layout   # draw the array: build/layout/cdac_array.gds (never committed)
     make crossings  # the blocks' shortest benches at the crossings of the ranges (outside CI; doc/crossings.md)

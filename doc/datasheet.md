@@ -243,12 +243,14 @@ ip/refmid.spice and ip/topswitch.spice) set the macro's size.
   Metal1-5 and TopMetal1-2 over the block's own die) are chip-level and are
   printed apart from the flow's violations; the chip's fill meets them.
 - **No trim.** Offset is before trim: section 6 gives its sigma of 30 samples a corner.
-- **The whole-converter decks stop at some decisions.** The d_cosim decks
-  (convert and the model's DC deck) stop with "timestep too small" at one
-  decision or another, 25-47 ns after cclk rises, where the latch fires:
-  every change tried moved the stop to another decision (doc/design-notes.md,
-  "Simulator settings, the step statistics"), so the CI runs of this tree
-  did not end green; section 6 says which rows have no figure.
+- **The simulator's step.** The kit's PSP103 and r3_cmc models have no
+  limiting, so one Newton solve across the onset of the latch's regeneration
+  can run to NaN, and ngspice 45 retries every smaller step from that vector:
+  the whole-converter decks stopped at one decision or another. Every deck in
+  which the latch regenerates holds its step to at most 500 ps (the
+  comparator and noise decks use 20-50 ps), and every run of the converter
+  bench runs through (doc/design-notes.md, "The stop at a decision: a Newton
+  solve to NaN"). It doubles the whole-converter decks' cost.
 - **CI time.** A whole CI run of this tree takes about 65 minutes on 8 cores
   (CI of 45f2a5f: 3932 s, against about 30 minutes asked), about 330
   core-minutes of simulation, and its whole-converter runs take 21-23

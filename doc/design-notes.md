@@ -395,7 +395,7 @@ array of layout/cdac_array.py, extracted, beside those schematics.
   same thresholds (-1.5625 / -3.125 mV and 0.1875 / 0.125 mV); 13 % more
   iterations in a passing transient (plain ngspice on signoff's run decks).
 
-- **Failed, open:** the d_cosim decks stop with "timestep too small ...
+- **Failed** (mechanism and fix in "The stop at a decision: a Newton solve to NaN" below): the d_cosim decks stop with "timestep too small ...
   cause unrecorded" during a decision, 25-47 ns after cclk rises, where the
   latch fires: at trtol 3, convert's full-range deck at ss_cold at 32.5443 us
   and the model's full-range DC deck at ss_cold at 24.5443 us (CI of
@@ -422,8 +422,9 @@ array of layout/cdac_array.py, extracted, beside those schematics.
   its outputs and the logic's inputs have not moved; tying the logic's unused
   cmp_p bridge to ground stopped it at the same instant, so the bridges are
   not the cause (plain ngspice on the CI's deck, 5.2 us).
-  The kept state: NMOS gate capacitors on p1/p2, trtol 3 and a 25 ns maximum
-  step in the d_cosim decks, as before this search.
+  The state kept then: NMOS gate capacitors on p1/p2, trtol 3 and a 25 ns
+  maximum step in the d_cosim decks, as before this search; the maximum step
+  is now 500 ps in every deck where the latch regenerates (below).
 
 ## Noise referred to the input (benches/noise.sp)
 
