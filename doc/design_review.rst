@@ -3,7 +3,8 @@ Nakvel design review: cases and what answers them
 
 The plan's review (R1-R8), a second reading (S1-S3) and a third on the drawn
 array and the model (T1-T3) were made by reading; a fourth, of the built
-converter (V1-V3), read the benches' figures on the drawn array. One row a case: where it
+converter (V1-V3), read the benches' figures on the drawn array, and a fifth
+(W1) read the whole-converter runs' stop to its mechanism. One row a case: where it
 lies, the failing case, its severity, the fix (or why none), the test or run
 that covers it, and its latest result with the run that made it. Figures at
 tt come from ``signoff sim signoff/nakvel.toml BENCH --corner tt``; figures at
@@ -28,15 +29,15 @@ signoff/pending.
      - tt, low range, VIND = +0.245 V: C8 moved on the edge that starts the integrating preamp; D8 reads the settling tail, code 768 for 762
      - serious
      - cap k moves on the falling edge that latches its decision; the comparator starts on the next rising edge
-     - tests/logic/tb_sar_logic.sv checks every cap move against the schedule; the convert bench converts the centres of codes beside 255/256, 511/512, 767/768 and both ends, both ranges, every corner
-     - logic bench (Verilator and Icarus, tests/logic/logic_bench.sh): 0 failures of 376,909 checks; convert: 0 LSB at tt, ss_cold and ff_hot (CI, extracted array) and at the five crossings (doc/crossings.md)
+     - tests/logic/tb_sar_logic.sv checks every cap move against the schedule; the converter bench's convert decks convert the centres of codes beside 255/256, 511/512, 767/768 and both ends, both ranges, every corner
+     - logic bench (Verilator and Icarus, tests/logic/logic_bench.sh): 0 failures of 376,909 checks; converter bench (convert decks, 500 ps step), CI of 66bbbfa: 0 LSB at tt, ss_cold and ff_hot, extracted array; at the five crossings (doc/crossings.md, the convert bench of 45f2a5f) 0 LSB
    * - R2
      - ip/bootswitch.spice
      - full range, ss_cold: one booster for both ranges shorts VIN to VMID through the LSB half, or loses the low range's boost
      - serious
      - two boosters a side (booster8 on trk, boosterlo on trklo); stress held to 1.45 V
-     - thd bench: largest \|Vgs\|, \|Vgd\|, \|Vds\| of the bootswitch and the LSB-half gate level in the full range
-     - thd (CI of 81f547e, extracted array): largest \|Vgs\|, \|Vgd\|, \|Vds\| 1.424 / 1.386 / 1.424 V at ff_hot; at the crossing ff_cold (1.32 V, 0 C) 1.462 V \|Vds\| before the keepers on the gate-discharge pairs, 1.430 V after (doc/crossings.md); LSB-half gate <= 0.010 V in the full range at every crossing
+     - converter bench (its thd decks): largest \|Vgs\|, \|Vgd\|, \|Vds\| of the bootswitch and the LSB-half gate level in the full range
+     - converter bench (thd decks), CI of 66bbbfa, extracted array: largest \|Vgs\|, \|Vgd\|, \|Vds\| of the bootswitch 1.4248 / 1.3854 / 1.4248 V at ff_hot, LSB-half gate <= 0.0125 V in the full range at every corner; at the crossing ff_cold (1.32 V, 0 C) 1.430 V \|Vds\| after the keepers on the gate-discharge pairs (doc/crossings.md)
    * - R3
      - rtl/sar_logic.sv
      - RNG read raw or not at all: floating LSB-half plates, or VIN shorted to VMID when RNG toggles in track
@@ -49,57 +50,57 @@ signoff/pending.
      - ff_hot, low range, VIND = +-0.4995 V: an NMOS top switch leaks 20-50 nA with a plate near 0 V (1.4-3.4 LSB)
      - serious
      - thick-oxide (sg13_hv) NMOS switches with a gate doubled to about 2*VDD while on and at 0 V when off: 22 pA off at ff_hot for each 2.5 um switch (9 pA/um, against 1.2 nA/um for an lv NMOS), a resistor's kT/C noise (the kit's lv PMOS makes 1.9x); small lv PMOS keepers (well at VCM) hold the plates until the doubler has run once after reset (ip/topswitch.spice; doc/design-notes.md, "The top switch's kT/C noise")
-     - convert: codes 1 and 1022, +0.525 V (5 % beyond full scale) and an in-range code after it, every corner
-     - convert: codes 1 and 1022 exact at every corner (they read 0 and 1023 at ff_hot before; cause and fix in doc/design-notes.md, "The end codes at ff_hot"), +0.525 V and the code after it right; extracted array
+     - converter bench (convert decks): codes 1 and 1022, +0.525 V (5 % beyond full scale) and an in-range code after it, every corner
+     - converter bench (convert decks), CI of 66bbbfa: codes 1 and 1022 exact at every corner in both ranges, +0.525 V reads 1023 and the code after it 300, extracted array (they read 0 and 1023 at ff_hot with the lv NMOS; doc/design-notes.md, "The end codes at ff_hot")
    * - R5
      - benches/noise.sp
      - .noise of an integrating preamp has no operating point: NaN or a leakage figure
      - serious
      - preamp held at its mid-window point by a DC-only fixture, PSD weighted by the window's sinc^2; parts printed; an estimate
      - noise bench, every corner at 85 C; its kT/C part checked against sqrt(kT/C) (row noise_ktc_check)
-     - noise_low 0.112 / 0.102 / 0.124 mV at tt / ss_cold / ff_hot, 85 C; ktc_check_ratio 1.036 / 1.022 / 1.049 (noise, extracted array, CI of aecc33b): met since the top switch is a thick-oxide NMOS with a doubled gate (doc/design-notes.md)
+     - noise_low 0.112 / 0.102 / 0.124 mV at tt / ss_cold / ff_hot, 85 C; ktc_check_ratio 1.036 / 1.022 / 1.049 (noise, extracted array, CI of 66bbbfa): met since the top switch is a thick-oxide NMOS with a doubled gate (doc/design-notes.md)
    * - R6
      - rtl/sar_logic.sv
      - the first conversion after reset or power-up is anything from 0 to 1023
      - serious
      - reset (asynchronous) is the hold state: segments open, plates at VMID and VCM, Cboot precharging
-     - convert judges the conversion straight out of reset; the logic bench asserts reset in each of the 32 half-cycles of a conversion and judges the next conversion; Icarus reset test (row logic_reset)
-     - convert: conversion 0 exact at every corner; logic bench 0 failures; logic_reset 0 (CI)
+     - the convert decks judge the conversion straight out of reset; the logic bench asserts reset in each of the 32 half-cycles of a conversion and judges the next conversion; Icarus reset test (row logic_reset)
+     - converter bench (convert decks), CI of 66bbbfa: conversion 0 (low range) and conversion 10 (convert_full's first) exact at every corner; logic bench 0 failures; logic_reset 0
    * - R7
      - benches, signoff/nakvel.toml
      - CI at 1.5-5 h
      - serious
      - mismatch drawn inside the model; offset search on the front end; CI prints each bench's time
      - tools/bench_times.py in .ci/run; doc/ci-times.md keeps the last
-     - CI of 45f2a5f: 3932 s (65 min) wall on 8 cores, about 330 core-minutes; convert 21-23 min and the model bench 21-22 min a run (about 20 ngspice at once: signoff gives a run one core, convert, thd and the model run two to four each); doc/ci-times.md has the profile. No CI run of the final tree ended green: the whole-converter d_cosim decks stop during a decision (doc/design-notes.md). Over the 30 min asked
+     - CI of 66bbbfa: 7097 s (118 min) wall on 8 cores, exit 0, about 800 core-minutes; each converter run 65 min (its decks 335 CPU-minutes in all), offset 5202 s wall for 90 samples; the 500 ps step in the latch's decks doubled their cost; doc/ci-times.md has the profile and the targets it misses (60 min, 400 core-minutes, 30 min a run)
    * - R8
      - ip/preamp.spice, ip/latch.spice
      - offset_low 2.4-3.2 mV against 3 mV with a small latch pair and G = 6-10
      - serious
      - preamp <= 1.2 mV, latch <= 8 mV, G >= 8
      - offset bench, 30 samples at every corner; comparator bench prints G at both range common modes
-     - offset sigma no figure / no figure / no figure mV (low) and no figure / no figure / no figure mV (full) at tt / ss_cold / ff_hot (offset, 30 samples a corner, extracted array, CI of aecc33b); comparator gain_low 11.51 / 14.10 / 8.40 at tt / ss_cold / ff_hot (comparator bench)
+     - offset sigma 1.038 / 0.983 / 1.137 mV (low) and 2.057 / 1.939 / 2.283 mV (full) at tt / ss_cold / ff_hot (offset, 30 samples a corner, 500 ps step, extracted array, CI of 66bbbfa); comparator gain_low 11.51 / 14.10 / 8.40 at tt / ss_cold / ff_hot (comparator bench)
    * - S1
      - benches/offset.sp
      - a search whose comparator is drawn anew at each reset reads a 4 mV sigma as 2.7 mV
      - serious
      - each sample's search is checked against itself
      - row offset_repeat: inputs 4 steps below and above the threshold must decide 0 and 1, 30 samples, every corner
-     - offset_repeat 0 misses in all 90 samples (CI of 81f547e)
+     - offset_repeat 0 misses in all 90 samples (CI of 66bbbfa)
    * - S2
      - benches/thd.sp, model
      - a weak LSB-half booster gives about -53 dBc in the low range while DC conversions pass; the model would borrow the full range's harmonics
      - serious
      - the thd bench runs the held tone in both ranges; each range's SNDR takes its own range's harmonics
-     - thd bench prints thd_low_dbc beside thd_full_dbc; the model bench runs the held tone once a range and each range's SNDR takes that range's harmonics 2-9 (model/bench.py); the short bench model_held (row model_held_sndr_low) and the planted fault fault_circuit_model: C7's segment gate on the unboosted trklo, a slip seen only in the low range
-     - model (CI of 81f547e, extracted array): held harmonics of the low range -109.8 / -105.1 / -97.8 dBc at tt / ss_cold / ff_hot, sndr_low 58.60 dB worst (ff_hot); thd_low_dbc -110.6 / -110.3 / -98.1 dBc (thd); model_held_sndr_low 60.70 dB worst; fault_circuit_model caught: 36.2 dB at ss_cold
+     - thd bench prints thd_low_dbc beside thd_full_dbc; the converter bench runs the thd deck once a range and each range's SNDR in the model takes that range's harmonics 2-9 from it (model/bench.py); the short bench model_held (row model_held_sndr_low) and the planted fault fault_circuit_model: C7's segment gate on the unboosted trklo, a slip seen only in the low range
+     - converter bench, CI of 66bbbfa, extracted array: held harmonics 2-9 of the low range -94.1 / -96.1 / -92.2 dBc at tt / ss_cold / ff_hot (thd_low_dbc -94.05 / -96.15 / -92.21), sndr_low 59.92 dB worst (ff_hot); model_held_sndr_low 60.58 dB worst; fault_circuit_model caught: 36.2 dB at ss_cold
    * - S3
      - rtl/sar_logic.sv
      - a clock stopped mid-conversion froze the converter outside the hold state
      - serious
      - CLK may stop only while RST_N is low; reset acts without a clock and is the hold state
-     - convert cuts conversion 20 with RST_N, stops the clock 3.1 us, restarts and judges conversion 21
-     - convert: conversion 21 exact at every corner and crossing
+     - convert_full cuts conversion 20 with RST_N, stops the clock 3.1 us, restarts and judges conversion 21
+     - converter bench (convert_full), CI of 66bbbfa: conversion 21 exact at every corner; at every crossing with the convert bench of 45f2a5f (doc/crossings.md)
    * - T1
      - ip/cdac_array.spice and every instance
      - a vss port for the dummies breaks every bench at once (too few parameters); an m = n schematic run with samples gives C8 one draw; LVS passes a unit in the wrong large group
@@ -120,32 +121,39 @@ signoff/pending.
      - serious
      - see doc/ci-times.md: the profile of the whole-converter run, cut at the cause; configurations side by side
      - .ci/run prints each bench's wall and core time
-     - CI of 45f2a5f: 3932 s (65 min) wall on 8 cores, about 330 core-minutes; convert 21-23 min and the model bench 21-22 min a run (about 20 ngspice at once: signoff gives a run one core, convert, thd and the model run two to four each); doc/ci-times.md has the profile. No CI run of the final tree ended green: the whole-converter d_cosim decks stop during a decision (doc/design-notes.md). Over the 30 min asked
+     - CI of 66bbbfa: 7097 s (118 min) on 8 cores, exit 0; the converter bench one run a corner (65 min each beside the offset samples); doc/ci-times.md
    * - T3, lesser
      - model/bench.py
      - model_agreement reads the 1 LSB of the ff_hot end codes unless their cause (a gain expansion of 0.1 % or more) is removed or modelled
      - lesser
-     - the cause, the VREF pin's drop through its source, was cut (the VMID divider at 0.63 uA) and the model takes the pin's level from its own DC run, with the comparator's threshold from the offset deck and Cp from the netlist and the noise deck's AC
-     - row model_agreement: eight DC conversions a range in the model bench, noise off, every corner
-     - model_agreement 0 LSB at tt, ss_cold and ff_hot (CI of 81f547e): every DC conversion the same in model and transistors; the VREF drop the model carries is +0.08 to +0.12 LSB at the end codes
+     - the cause, the VREF pin's drop through its source, was cut (the VMID divider at 0.63 uA) and the model takes the pin's level from the convert decks' steady conversions, with the comparator's threshold from the offset deck and Cp from the netlist and the noise deck's AC
+     - row model_agreement: the convert decks' eight centre conversions a range against the model's, noise off, every corner (converter bench)
+     - model_agreement 0 LSB at tt, ss_cold and ff_hot (converter bench, CI of 66bbbfa): the model's code equals the convert decks' at all eight centre inputs a range; the VREF pin's drop the model carries is +0.29 to +0.34 LSB at the end codes
    * - V1
      - benches/thd.sp, layout/cdac_array.py, ip/refmid.spice
      - full range, ss_cold: thd_full -78.1 dBc on the extracted array against -110.3 dBc on the LVS schematic; a record that starts while VMID still settles reads the settling as distortion
      - lesser
      - the bench samples at the converter's 4 us after 8 settling samples, two coherent halves (row thd_halves); C8's bus between vss tracks (160 fF into the buses held at VMID, was 900 fF); VMID from rppd halves of 89 kohm (tau 0.55 us); the preamp runs a window each sample, so its state repeats
-     - thd bench at every corner on the extracted array and on the LVS schematic (``--schematic``); rows thd_full and thd_halves
-     - thd, extracted array, CI of aecc33b: thd_full -94.17 / -96.20 / -91.97 dBc, thd_halves 0.11 / 0.11 / 0.04 dB at tt / ss_cold / ff_hot; LVS schematic (signoff sim, one corner a run): thd_full -93.20 / -95.31 / -90.99 dBc; a third harmonic that comes with the bench's preamp window is open there
+     - converter bench (its thd decks) at every corner on the extracted array, and the thd bench once on the LVS schematic (``--schematic``); rows thd_full and thd_halves
+     - converter bench (thd decks), extracted array, CI of 66bbbfa: thd_full -94.17 / -96.20 / -91.97 dBc, thd_halves 0.11 / 0.11 / 0.04 dB at tt / ss_cold / ff_hot (as in the CI of aecc33b); LVS schematic (thd bench of aecc33b, signoff sim, one corner a run): thd_full -93.20 / -95.31 / -90.99 dBc; a third harmonic that comes with the bench's preamp window is open there
    * - V2
-     - ip/refmid.spice, benches/convert.py
+     - ip/refmid.spice, benches/convert_low.sp, convert_full.sp
      - full range, ss_cold: VMID pumped from 0.25 V to about 0.37 V while converting (the divider's 200 kohm source on 12 pF), against the +-25 mV budget
      - serious
-     - rppd halves of 89 kohm (VMID source 41-49 kohm, sheet +-10 %, tc1 170 ppm/K; 2.6-3.1 uA, 0.31 mV drop in VREF's 100 ohm at ff_hot); the convert bench prints VMID's mean deviation over steady conversions in each range
-     - row vmid_dev (at most 25 mV), convert at every corner; the model takes VREF, VMID and VCM from its own DC run of the whole converter
-     - convert, extracted array, CI of aecc33b: vmid_dev 17.53 / 16.77 / 17.76 mV at tt / ss_cold / ff_hot (low / full range at ff_hot 16.63 / 17.76 mV); 12.7-22.6 mV at the five crossings (doc/crossings.md); every code exact
+     - rppd halves of 89 kohm (VMID source 41-49 kohm, sheet +-10 %, tc1 170 ppm/K; 2.6-3.1 uA, 0.31 mV drop in VREF's 100 ohm at ff_hot); the convert decks print VMID's mean deviation over steady conversions in each range
+     - row vmid_dev (at most 25 mV), the converter bench at every corner; the model takes VREF, VMID and VCM from the same convert decks' steady conversions
+     - converter bench (convert decks), extracted array, CI of 66bbbfa: vmid_dev 17.52 / 16.76 / 17.76 mV at tt / ss_cold / ff_hot (low / full range at ff_hot 16.62 / 17.76 mV); 12.7-22.6 mV at the five crossings (doc/crossings.md, convert bench of 45f2a5f); every code exact
    * - V3
      - ip/latch.spice, benches/comparator.sp
      - ss_cold: the latch's pair drains p1/p2 at 1.33 V with VDD 1.08 V, lifted through the stacks' gate-drain capacitance while they float; 1.469 V across XM2A at ff_hot
      - serious
      - 30 fF on each pair drain (p1/p2 within about 20 mV of VDD before the latch fires; an NMOS gate capacitor, since the MIM's series node stopped the simulator); the SR stage's stack node still lifts XMA4 to 1.466 V at the crossing ff_cold (three attempts in doc/design-notes.md; open, signoff/pending crossing_latch_stress_ff_cold)
      - row latch_stress (at most 1.45 V): the comparator bench takes the largest terminal-pair voltage of every MOS of preamp and latch over all its runs, every corner
-     - comparator, schematic blocks, CI of aecc33b: latch_stress 1.347 / 1.313 / 1.422 V at tt / ss_cold / ff_hot; 1.466 V at the crossing ff_cold (doc/crossings.md, open)
+     - comparator, schematic blocks, CI of 66bbbfa: latch_stress 1.347 / 1.313 / 1.422 V at tt / ss_cold / ff_hot; 1.466 V at the crossing ff_cold (doc/crossings.md, open)
+   * - W1
+     - benches/convert_low.sp, convert_full.sp, offset.sp (every deck where the latch regenerates)
+     - tt, the model's full-range DC deck: "timestep too small ... cause unrecorded" at 4.776 us while the latch regenerates; earlier trees stopped convert and the model at ss_cold at other decisions and offset in two of 90 samples; seven met rows lost their figure at tt
+     - serious
+     - a maximum step of 500 ps, under the regeneration's time constant, in every deck where the latch regenerates (convert's two decks from 25 ns, offset from 2 ns; comparator and noise already step at 20-50 ps). Cause: a step of about 1 ns across the onset of regeneration sends one Newton solve to NaN (the kit's OSDI models have no limiting) and ngspice 45 retries every smaller step from that NaN vector (doc/design-notes.md, "The stop at a decision: a Newton solve to NaN")
+     - the stopping deck at 500 ps; the converter bench (convert decks, every corner) in CI; convert_low once more at 250 ps; the crossings with the self-test's first issue
+     - the model's full-range DC deck of 2183a34 at tt, 500 ps: ran through, all eight codes exact (plain ngspice, extracted array); converter bench, signoff sim at tt, ss_cold and ff_hot: every deck ran through, every code exact, the seven rows met at every corner; convert_low at 250 ps at tt: the same codes, power +0.04 %

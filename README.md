@@ -65,40 +65,43 @@ boosters precharging); hold it at least 2 clock cycles after the clock
 
 ## Results
 
-The results table of doc/datasheet.md (section 6), from `.ci/run` on a clean clone of commit aecc33b (empty HOME, 8 cores; exit 2, 3329 s): every row of the
+The results table of doc/datasheet.md (section 6), from `.ci/run` on a clean clone of commit 66bbbfa (empty HOME, 8 cores; exit 0, 7097 s): every row of the
 specification and the project's own rows at tt, ss_cold (1.08 V, 0 C, slow
 passives) and ff_hot (1.32 V, 85 C, fast passives), made by
 `tools/results_table.py` from the run's folder. "Extracted array": every
 bench simulated the 612 cap_cmim units a side of layout/cdac_array.py, each
 its own instance (signoff's own table calls these runs "on the schematic",
-since the other blocks are schematics). The model's rows come from the model
-bench on that same netlist at each corner.
+since the other blocks are schematics). The whole converter's rows come from
+one run a corner of the converter bench: its transistor figures from convert's
+two decks and the thd deck a range, its model figures (DNL, INL, SNDR,
+agreement) from the error-and-noise model built from those same runs and the
+noise and offset decks, on that same netlist.
 
 | row | limit | tt | worst (corner) | margin | from |
 |---|---|---|---|---|---|
 | convert_tt | <= 1 LSB | 0 | 0 (tt) | 1 | transistors, extracted array |
 | convert | <= 1 LSB | 0 | 0 (tt) | 1 | transistors, extracted array |
-| dnl_low | <= 0.5 LSB | not run | not run | - | model, extracted array |
-| dnl_full | <= 0.5 LSB | not run | not run | - | model, extracted array |
-| inl_low | <= 1 LSB | not run | not run | - | model, extracted array |
-| inl_full | <= 1 LSB | not run | not run | - | model, extracted array |
-| sndr_low | >= 56 dB | not run | not run | - | model, extracted array |
-| sndr_full | >= 56 dB | not run | not run | - | model, extracted array |
+| dnl_low | <= 0.5 LSB | 0.1743 | 0.1759 (ff_hot) | 0.3241 | model, extracted array |
+| dnl_full | <= 0.5 LSB | 0.1718 | 0.1753 (ff_hot) | 0.3247 | model, extracted array |
+| inl_low | <= 1 LSB | 0.2066 | 0.2189 (ff_hot) | 0.7811 | model, extracted array |
+| inl_full | <= 1 LSB | 0.1954 | 0.2081 (ff_hot) | 0.7919 | model, extracted array |
+| sndr_low | >= 56 dB | 60.05 | 59.92 (ff_hot) | 3.916 | model, extracted array |
+| sndr_full | >= 56 dB | 60.03 | 59.93 (ff_hot) | 3.926 | model, extracted array |
 | noise_low | <= 0.3 mV rms | 0.1116 | 0.1236 (ff_hot temp=85) | 0.1764 | transistors, extracted array |
-| offset_low | <= 3 mV | 1.044 | 1.137 (ff_hot, sigma of 30 samples) | 1.863 | transistors, extracted array |
+| offset_low | <= 3 mV | 1.038 | 1.137 (ff_hot, sigma of 30 samples) | 1.863 | transistors, extracted array |
 | offset_full | <= 6 mV | 2.057 | 2.283 (ff_hot, sigma of 30 samples) | 3.717 | transistors, extracted array |
 | thd_full | <= -70 dBc | -94.17 | -91.97 (ff_hot) | 21.97 | transistors, extracted array |
-| power | <= 50 uW | 3.487 | 3.487 (tt) | 46.51 | transistors, extracted array |
-| model_agreement | <= 1 LSB | not run | not run | - | model, extracted array |
+| power | <= 50 uW | 3.49 | 3.49 (tt) | 46.51 | transistors, extracted array |
+| model_agreement | <= 1 LSB | 0 | 0 (tt) | 1 | model, extracted array |
 | logic_bench | <= 0 failures | 0 | 0 (tt) | 0 | RTL (Verilator, Icarus) |
 | logic_reset | <= 0 outputs | 0 | 0 (tt) | 0 | RTL (Verilator, Icarus) |
 | flow_violations | <= 0 violations | 0 | 0 (tt) | 0 | routed logic (OpenROAD) |
 | flow_setup | >= 0 ns | 23.07 | 23.07 (tt) | 23.07 | routed logic (OpenROAD) |
 | flow_hold | >= 0 ns | 0.1556 | 0.1556 (tt) | 0.1556 | routed logic (OpenROAD) |
-| sndr_full_stretch (stretch) | >= 59 dB | not run | not run | - | model, extracted array |
-| dnl_low_stretch (stretch) | <= 0.3 LSB | not run | not run | - | model, extracted array |
-| dnl_full_stretch (stretch) | <= 0.3 LSB | not run | not run | - | model, extracted array |
-| vmid_dev | <= 25 mV | 17.53 | 17.76 (ff_hot) | 7.24 | transistors, extracted array |
+| sndr_full_stretch (stretch) | >= 59 dB | 60.03 | 59.93 (ff_hot) | 0.9259 | model, extracted array |
+| dnl_low_stretch (stretch) | <= 0.3 LSB | 0.1743 | 0.1759 (ff_hot) | 0.1241 | model, extracted array |
+| dnl_full_stretch (stretch) | <= 0.3 LSB | 0.1718 | 0.1753 (ff_hot) | 0.1247 | model, extracted array |
+| vmid_dev | <= 25 mV | 17.52 | 17.76 (ff_hot) | 7.24 | transistors, extracted array |
 | offset_repeat | <= 0 misses | 0 | 0 (tt sample 1) | 0 | transistors, extracted array |
 | noise_ktc_check | >= 0.9 and <= 1.1 ratio | 1.036 | 1.049 (ff_hot temp=85) | 0.05137 | transistors, extracted array |
 | thd_halves | <= 3 dB | 0.11 | 0.11 (tt) | 2.89 | transistors, extracted array |
@@ -117,8 +120,8 @@ bench on that same netlist at each corner.
 | array_units | <= 0 groups | 0 | 0 (tt) | 0 | transistors, extracted array |
 | array_dnl_corners | <= 0.5 LSB | 0.1858 | 0.1864 (ss_cold sample 26) | 0.3136 | transistors, extracted array |
 
-Verdicts of that run: signoff/nakvel.toml ended SIGNOFF FAIL (the model's rows at tt had no figure; the listed fault miss open);
-signoff/cdac_array.toml ended SIGNOFF PASS. In that run the model bench's run at tt stopped (its full-range DC deck, "timestep too small" during a decision at 4.776 us; doc/design-notes.md), so the model's rows have no figure at tt ("not run") and their worst is over ss_cold and ff_hot; they stand in signoff/pending since that run. signoff/pending lists every
+Verdicts of that run: signoff/nakvel.toml ended SIGNOFF OPEN (every one of its 30 rows met at every corner it names; the one item open is the listed fault miss fault_circuit_pair_width, in signoff/pending);
+signoff/cdac_array.toml ended SIGNOFF PASS. Every run of the converter bench ran through at the 500 ps step (doc/design-notes.md, "The stop at a decision: a Newton solve to NaN"). signoff/pending lists every
 unmet row, cell and fault with its reason; CI prints it.
 
 `make release` (signoff run --release on both configurations, outside CI):

@@ -1,81 +1,122 @@
 # CI times
 
 Each bench's wall time and core time in the last CI run (`.ci/run` on a clean
-clone, empty HOME, CI=true, 8 cores; `tools/bench_times.py build/signoff/nakvel`),
-against the budget of architecture section 5 (core-minutes for three corners).
-A command bench counts as one core in bench_times.py's core time, although
-convert and thd run two ngspice each and the model bench four.
+clone, empty HOME, CI=true, 8 cores; `tools/bench_times.py build/signoff/nakvel
+--runs`, which .ci/run prints), against the targets for the whole CI: at most
+60 minutes on 8 cores, at most 400 core-minutes, no run over 30 minutes.
 
-Run: `.ci/run` on a clean clone of commit aecc33b, 2026-12-25, 18:06-19:02:
-3329 s, exit 2. Beside it ran plain ngspice runs of a diagnosis, one to four processes, for about 20 of its minutes.
+Run: `.ci/run` on a clean clone of commit 66bbbfa, 2026-12-25/26, 23:27-01:26:
+7097 s (118 minutes), exit 0. Beside it ran, for its first 30 minutes, two plain
+ngspice runs outside CI (convert_low at 250 ps and the thd deck at the crossing
+ff_hot_wcs, doc/design-notes.md and doc/crossings.md), and, for its last 20
+minutes, `make` on another clean clone (the converter bench at tt, four
+ngspice). signoff/cdac_array.toml ran beside signoff/nakvel.toml (93 array runs,
+40 s wall).
+
+How core time is counted: a command bench whose decks run through
+model/blocks.py (converter, model_held) counts its decks' own CPU time
+(deck.time); a deck bench (offset, noise, comparator) counts each run's wall
+time, since signoff records no CPU time for its runs. With 17 to 19 ngspice
+runs on the 8 cores for most of the run, a deck run's wall time is up to about
+twice its CPU time: offset's samples at tt (beside the converter) took 389-540
+s each, those at ss_cold and ff_hot (later, fewer runs beside them) 168-503 s.
+The whole run's CPU time was not recorded; the 8 cores were busy for about the
+first 100 of the 118 minutes, so it is about 800 core-minutes.
 
 | bench | runs | wall time (s) | core time (s) |
 |---|---|---|---|
-| comparator | 3 | 849 | 1399 |
-| convert | 3 | 1130 | 3312 |
-| flow | 1 | 119 | 119 |
-| logic | 1 | 30 | 30 |
-| model | 3 | 1047 | 3078 |
-| model_held | 3 | 535 | 1544 |
-| noise | 3 | 321 | 476 |
-| offset | 90 | 1547 | 6494 |
-| thd | 3 | 783 | 2295 |
+| comparator | 3 | 582 | 1655 |
+| converter | 3 | 3940 | 20095 |
+| flow | 1 | 130 | 130 |
+| logic | 1 | 35 | 35 |
+| model_held | 3 | 601 | 1687 |
+| noise | 3 | 276 | 815 |
+| offset | 90 | 5202 | 28370 |
 
-Each run of the command benches (wall time of one corner, s):
+Each run (wall time and core time, s; offset's 90 samples summed by corner):
 
-| bench | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| convert | 1130 | 1091 | 1089 |
-| model | 994 | 1035 | 1047 |
-| thd | 783 | 762 | 749 |
-| model_held | 516 | 510 | 517 |
+| run | wall time (s) | core time (s) |
+|---|---|---|
+| converter/tt | 3940 | 6831 |
+| converter/ss_cold | 3913 | 6670 |
+| converter/ff_hot | 3886 | 6594 |
+| offset, 30 samples at tt | 389-540 each | 14079 |
+| offset, 30 samples at ss_cold | 168-503 each | 7749 |
+| offset, 30 samples at ff_hot | 174-313 each | 6542 |
+| comparator/tt, ss_cold, ff_hot | 547, 560, 548 | 1655 |
+| model_held/tt, ss_cold, ff_hot | 578, 563, 554 | 1687 (CPU) |
+| noise/tt, ss_cold, ff_hot (85 C) | 267, 276, 272 | 815 |
+| logic | 35 | 35 |
+| flow | 130 | 130 |
 
-The model bench's block runs (wall time, s, four at a time):
+The converter bench's decks (wall and CPU time, s; four at a time in each run,
+three runs at once):
 
-| corner | DC low | DC full | held low | held full | noise | offset |
+| corner | convert_low | convert_full | thd_low | thd_full | noise | offset |
 |---|---|---|---|---|---|---|
-| tt | 920 | 120 | 992 | 985 | 171 | 171 |
-| ss_cold | 870 | 849 | 965 | 964 | 124 | 145 |
-| ff_hot | 888 | 823 | 970 | 965 | 112 | 157 |
+| tt | 3814 / 1883 | 3876 / 1918 | 2975 / 1339 | 2931 / 1323 | 287 / 136 | 424 / 232 |
+| ss_cold | 3710 / 1781 | 3849 / 1916 | 2901 / 1299 | 2906 / 1303 | 271 / 128 | 477 / 242 |
+| ff_hot | 3713 / 1766 | 3824 / 1872 | 2884 / 1288 | 2845 / 1283 | 272 / 129 | 498 / 255 |
 
-## Where the time goes, and why the target is missed
+The planted faults' reruns (after the benches, few cores busy), 1302 s in all:
+fault_circuit_model (model_held, three corners) 1300 s wall, 1940 s CPU;
+fault_circuit_pair_width_gain (comparator) 1184 s wall; fault_circuit_pair_width
+(noise) 171 s; fault_logic 31 s.
 
-signoff hands out one core a run (one run folder, one worker); the command
-benches run more than one ngspice inside their run: convert its two decks
-side by side, thd its two ranges side by side, the model bench its six block
-runs four at a time, model_held its three. At the start of the run signoff
-started convert and model at all three corners together with two noise runs:
-about twenty ngspice processes on eight cores, so each ran at about 40 % of a
-core and the whole-converter runs took 21-23 minutes (about 6.5 minutes each
-part alone). With one ngspice a run folder instead, the model bench's six
-block runs would take about 24 minutes in a row, and thd's two ranges about
-20: the same wall time or worse. The total is the cause: about 330
-core-minutes of simulation against 240, so about 41 minutes on eight cores
-even with perfect packing.
+## Against the targets
 
-What one corner costs (a lightly loaded machine, signoff sim, extracted
-array):
+| target | this run | met |
+|---|---|---|
+| whole CI at most 60 minutes on 8 cores | 118 minutes | no |
+| at most 400 core-minutes | about 800 core-minutes (the cores busy for about 100 of the 118 minutes); the converter bench's decks alone 335 CPU-minutes | no |
+| no run over 30 minutes | converter runs 65 minutes each (their limit in signoff/nakvel.toml is 90 minutes); every other run under 10 minutes | no |
+| every corner, sample and check kept | tt, ss_cold and ff_hot for every bench; 30 offset samples a corner; every row and fault | yes |
+| about 40 core-minutes free for the self-test | none | no |
 
-| run | simulated | wall time alone | what dominates |
-|---|---|---|---|
-| convert, each of its two decks | 45.3 / 50.8 us | 6-7.5 min | the whole converter with the logic in d_cosim: about 850 timepoints a microsecond, PSP device evaluation about 89 % of the time |
-| model, DC deck a range | 33.3 us | 5.2 min | the same as convert (eight conversions a range) |
-| model, held tone a range | 8 + 32 samples at 4 us | 6 min | the sampling network and the preamp's window each sample |
-| thd, a range | 8 + 64 samples at 4 us | 10-11 min | as the held tone, twice the record |
-| offset, a sample | 11-13 transients of 0.7 us | 1.2-1.8 min | the binary search; the 2 ns step since this run adds about 13 % |
-| comparator | 16 transients and searches | 5-7 min | the preamp and latch alone |
+## Where the time goes, and why the targets are missed
 
-Where the new work of this change went: thd at 4 us a sample, with its settling run
-(288 us a range, was 96 us), the model's held tones likewise (160 us, was
-48 us), the latch stress and the comparator's larger preamp (comparator 30
-core-minutes, was 17), a second fault on the comparator's gain (three
-comparator runs). Not cut here: the whole-converter transients
-(convert and the model's DC decks, together about 80 core-minutes), the held
-tones in the model and in model_held, which repeat the thd bench's deck
-because benches share no results.
+The cause is the maximum step of 500 ps that every deck where the latch
+regenerates now holds (doc/design-notes.md, "The stop at a decision: a
+Newton solve to NaN"): the kit's PSP103 and r3_cmc models have no limiting,
+so a step across the onset of regeneration can send Newton to NaN, and
+ngspice 45 offers one maximum step for a whole transient (TRANinit sets it
+once from the tran line), not one for the decisions alone.
+
+- convert's two decks: at 25 ns they took 39,695 and 40,938 timepoints and
+  140,203 and 142,891 iterations at tt; at 500 ps 122,690 and 133,664
+  timepoints and 313,745 and 336,483 iterations (3.1-3.3 and 2.2-2.4 times).
+  A conversion of 4 us took about 3,600 timepoints at 25 ns and takes about
+  10,800 at 500 ps (at least 8,000 from the maximum step alone). About 29-32
+  CPU-minutes a deck in this run, about twice the old cost.
+- offset: each of its 11-16 transients a sample takes 2,184 timepoints and
+  5,717 iterations at 500 ps against 1,243 and 3,848 at 2 ns (1.49 times;
+  tt, no mismatch sample): the quiet track of 330 ns before the sampling
+  instant now sets two thirds of the steps.
+- thd decks (no latch, 20 ns step) are unchanged: about 21 CPU-minutes a
+  range and corner beside the other runs; the converter bench runs each
+  once, where convert, thd and the model bench ran four whole-converter
+  transients (convert's two decks and the model's two DC decks) and four
+  held tones a corner before.
+- The converter bench runs 12 decks of its own at once at the start (four a
+  corner), beside offset's samples: with 17-19 ngspice on the 8 cores each
+  convert deck took 62-65 minutes of wall time for its 29-32 of CPU, so every
+  converter run took about 65 minutes, against 30.
+
+Not tried here, and why: a maximum step bound only around each decision
+(ngspice's breakpoints cut the step to a tenth of their spacing and the order
+to one, so a window of breakpoints costs more than it saves); dropping a
+corner, a sample or a check (not allowed); a larger maximum step (the
+500 ps is the bound that ran the stopping deck through, and 946 ps converged
+there only after swings to 1.8 V).
 
 ## Earlier runs
 
+- CI of aecc33b (convert, thd and the model bench, the whole-converter decks
+  at 25 ns): 3329 s, exit 2 (the model's full-range DC deck stopped at tt);
+  convert 1130 s, model 1047 s, thd 783 s a corner at their slowest, offset
+  1547 s wall for 90 samples.
+- CI of 2183a34 (the same benches): 4433 s, exit 0, about 467 CPU-minutes
+  with a diagnosis's runs beside it; the model's DC deck stopped at tt again.
 - CI of 45f2a5f (the same benches with gate capacitors on the latch's SR
   stage and trtol 3 in the d_cosim decks): 3932 s, exit 2 (convert and the
   model stopped at ss_cold, a fault not caught), with three plain ngspice runs

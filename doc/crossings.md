@@ -8,6 +8,13 @@ includes signoff/nakvel.toml and adds them; `make crossings` runs
     signoff sim crossings/nakvel_crossings.toml comparator noise thd convert \
       --corner ff_lowv_hot,ss_lowv_hot,ss_cold_bcs,ff_hot_wcs,ff_cold --out build/crossings
 
+The runs below were made with the benches of their time: convert and thd,
+which the converter bench has since taken in (benches/converter.py, one run a
+corner of convert's two decks, the thd deck a range, noise and offset, with
+the whole converter's decks at a 500 ps maximum step); `make crossings` now
+names comparator, noise and converter, and the five crossings are rerun on
+it when the self-test's blocks are built.
+
 This time the same command ran in two parts (thd apart, with --out
 build/crossings_thd), each with -j so that its runs shared the machine's
 eight cores; the trees are named below.
@@ -94,3 +101,11 @@ low range at ff_hot at 244.5 us, also as tps rises (doc/design-notes.md,
 "The full range's THD on the extracted array"). Not mended: it stands in
 signoff/pending as crossing_thd_ff_hot_wcs. The CI corners' thd runs went
 through (CI of 45f2a5f).
+
+Run once more at the whole-converter decks' 500 ps maximum step (the thd
+deck's full range alone, tran with tmax 0.5 ns, plain ngspice through
+model/blocks.py on the crossing's header and the extracted cells, the deck of
+66bbbfa): it had not ended after 126 minutes of wall time (75 CPU-minutes,
+beside up to 18 other ngspice runs) and was stopped to free the cores for
+CI, so it showed neither the stop nor its absence. At 500 ps the deck's 288
+us need at least 576,000 steps; the finding stays open.

@@ -82,7 +82,7 @@ n, f(n) = r(n) + 125 ns.
 Reset and a stopped clock are the hold state: segments open, bottom plates at
 VMID, top plates at VCM, the boosters precharging. Hold rst_n low for at least
 2 clock cycles after the clock (re)starts: the first conversion after release
-is valid (convert bench, every corner). The top switch's gate is doubled by a
+is valid (converter bench, its convert decks, every corner). The top switch's gate is doubled by a
 capacitor that charges only while the top plates are open; after power-up it
 is empty, so the first conversion after reset opens the top plates from r(0)
 to f(0) to charge it (until then lv PMOS keepers hold the plates near VCM). A
@@ -99,7 +99,7 @@ in the full range; both are inside the preamplifier's range.
 
 ## 6. Results
 
-Run: `.ci/run` on a clean clone of commit aecc33b (empty HOME, 8 cores; exit 2, 3329 s), which runs `signoff run signoff/nakvel.toml` and
+Run: `.ci/run` on a clean clone of commit 66bbbfa (empty HOME, 8 cores; exit 0, 7097 s), which runs `signoff run signoff/nakvel.toml` and
 `signoff run signoff/cdac_array.toml` side by side; corners tt (1.2 V, 27 C),
 ss_cold (1.08 V, 0 C, slow passives) and ff_hot (1.32 V, 85 C, fast
 passives), every row at every corner it names. The table is made by
@@ -107,35 +107,37 @@ passives), every row at every corner it names. The table is made by
 that run's folder (and the same for signoff/cdac_array.toml); "from" says what
 each figure comes from: the transistor benches on the extracted array, the
 comparator's block bench on schematics alone (5 pF MIM fixtures for the
-plates), the model on the extracted array, or the logic. The worst is the
+plates), the model on the extracted array, or the logic. The whole
+converter's figures, the transistors' and the model's, come from one run a
+corner of the converter bench (benches/converter.py). The worst is the
 corner (and sample) where the row is closest to its limit; the margin is the
-distance to the limit (negative: missed). In that run the model bench's run at tt stopped (its full-range DC deck, "timestep too small" during a decision at 4.776 us; doc/design-notes.md), so the model's rows have no figure at tt ("not run") and their worst is over ss_cold and ff_hot; they stand in signoff/pending since that run.
+distance to the limit (negative: missed).
 
 | row | limit | tt | worst (corner) | margin | from |
 |---|---|---|---|---|---|
 | convert_tt | <= 1 LSB | 0 | 0 (tt) | 1 | transistors, extracted array |
 | convert | <= 1 LSB | 0 | 0 (tt) | 1 | transistors, extracted array |
-| dnl_low | <= 0.5 LSB | not run | not run | - | model, extracted array |
-| dnl_full | <= 0.5 LSB | not run | not run | - | model, extracted array |
-| inl_low | <= 1 LSB | not run | not run | - | model, extracted array |
-| inl_full | <= 1 LSB | not run | not run | - | model, extracted array |
-| sndr_low | >= 56 dB | not run | not run | - | model, extracted array |
-| sndr_full | >= 56 dB | not run | not run | - | model, extracted array |
+| dnl_low | <= 0.5 LSB | 0.1743 | 0.1759 (ff_hot) | 0.3241 | model, extracted array |
+| dnl_full | <= 0.5 LSB | 0.1718 | 0.1753 (ff_hot) | 0.3247 | model, extracted array |
+| inl_low | <= 1 LSB | 0.2066 | 0.2189 (ff_hot) | 0.7811 | model, extracted array |
+| inl_full | <= 1 LSB | 0.1954 | 0.2081 (ff_hot) | 0.7919 | model, extracted array |
+| sndr_low | >= 56 dB | 60.05 | 59.92 (ff_hot) | 3.916 | model, extracted array |
+| sndr_full | >= 56 dB | 60.03 | 59.93 (ff_hot) | 3.926 | model, extracted array |
 | noise_low | <= 0.3 mV rms | 0.1116 | 0.1236 (ff_hot temp=85) | 0.1764 | transistors, extracted array |
-| offset_low | <= 3 mV | 1.044 | 1.137 (ff_hot, sigma of 30 samples) | 1.863 | transistors, extracted array |
+| offset_low | <= 3 mV | 1.038 | 1.137 (ff_hot, sigma of 30 samples) | 1.863 | transistors, extracted array |
 | offset_full | <= 6 mV | 2.057 | 2.283 (ff_hot, sigma of 30 samples) | 3.717 | transistors, extracted array |
 | thd_full | <= -70 dBc | -94.17 | -91.97 (ff_hot) | 21.97 | transistors, extracted array |
-| power | <= 50 uW | 3.487 | 3.487 (tt) | 46.51 | transistors, extracted array |
-| model_agreement | <= 1 LSB | not run | not run | - | model, extracted array |
+| power | <= 50 uW | 3.49 | 3.49 (tt) | 46.51 | transistors, extracted array |
+| model_agreement | <= 1 LSB | 0 | 0 (tt) | 1 | model, extracted array |
 | logic_bench | <= 0 failures | 0 | 0 (tt) | 0 | RTL (Verilator, Icarus) |
 | logic_reset | <= 0 outputs | 0 | 0 (tt) | 0 | RTL (Verilator, Icarus) |
 | flow_violations | <= 0 violations | 0 | 0 (tt) | 0 | routed logic (OpenROAD) |
 | flow_setup | >= 0 ns | 23.07 | 23.07 (tt) | 23.07 | routed logic (OpenROAD) |
 | flow_hold | >= 0 ns | 0.1556 | 0.1556 (tt) | 0.1556 | routed logic (OpenROAD) |
-| sndr_full_stretch (stretch) | >= 59 dB | not run | not run | - | model, extracted array |
-| dnl_low_stretch (stretch) | <= 0.3 LSB | not run | not run | - | model, extracted array |
-| dnl_full_stretch (stretch) | <= 0.3 LSB | not run | not run | - | model, extracted array |
-| vmid_dev | <= 25 mV | 17.53 | 17.76 (ff_hot) | 7.24 | transistors, extracted array |
+| sndr_full_stretch (stretch) | >= 59 dB | 60.03 | 59.93 (ff_hot) | 0.9259 | model, extracted array |
+| dnl_low_stretch (stretch) | <= 0.3 LSB | 0.1743 | 0.1759 (ff_hot) | 0.1241 | model, extracted array |
+| dnl_full_stretch (stretch) | <= 0.3 LSB | 0.1718 | 0.1753 (ff_hot) | 0.1247 | model, extracted array |
+| vmid_dev | <= 25 mV | 17.52 | 17.76 (ff_hot) | 7.24 | transistors, extracted array |
 | offset_repeat | <= 0 misses | 0 | 0 (tt sample 1) | 0 | transistors, extracted array |
 | noise_ktc_check | >= 0.9 and <= 1.1 ratio | 1.036 | 1.049 (ff_hot temp=85) | 0.05137 | transistors, extracted array |
 | thd_halves | <= 3 dB | 0.11 | 0.11 (tt) | 2.89 | transistors, extracted array |
@@ -158,24 +160,27 @@ KLayout DRC 0 errors, netgen LVS match, extracted):
 | array_dnl_corners | <= 0.5 LSB | 0.1858 | 0.1864 (ss_cold sample 26) | 0.3136 | transistors, extracted array |
 
 What else the run printed:
-- Figures of merit (power at tt, 3.487 uW, with the worst SNDR, 59.85 dB in the low range at ff_hot, ENOB 9.65; the model has no figure at tt in this run): Walden P/(2^ENOB fs) = 17.4 fJ a conversion step; Schreier SNDR + 10 log10((fs/2)/P) = 165.4 dB.
-- power at ss_cold and ff_hot (the row holds tt): 3.18869 uW at ss_cold, 4.32016 uW at ff_hot.
+- Figures of merit (power at tt, 3.490 uW, with the worst SNDR, 59.92 dB in the low range at ff_hot, ENOB 9.66): Walden P/(2^ENOB fs) = 17.3 fJ a conversion step; Schreier SNDR + 10 log10((fs/2)/P) = 165.5 dB.
+- power at ss_cold and ff_hot (the row holds tt): 3.19189 uW at ss_cold, 4.32028 uW at ff_hot (converter bench, low range, conversions 1-8).
 - VMID's mean deviation from VREF/2 while converting (low / full range):
-  15.71 / 17.53 mV at tt, 15.21 / 16.77 mV at ss_cold, 16.63 / 17.76 mV at ff_hot (row vmid_dev).
+  15.71 / 17.52 mV at tt, 15.20 / 16.76 mV at ss_cold, 16.62 / 17.76 mV at ff_hot (row vmid_dev).
 - model: the effects on codes it models are the VREF pin's drop (+0.29 to +0.34 LSB at the
   end codes) and the comparator's threshold (within the offset search's
-  0.0625 mV step); Cp moves no code. 1,173,943 samples a code-density
-  record (beta = 0.1 LSB at 99 % for 10 % over-range; "Full-Speed Testing of
-  A/D Converters", section 2.3), 30 draws of unit mismatch a corner and range.
-- thd bench: thd_low_dbc -94.05 / -96.15 / -92.21 dBc at tt / ss_cold / ff_hot (the row judges thd_full); the bootswitch's largest |Vgs|, |Vgd|, |Vds| at ff_hot 1.42478 / 1.3854 / 1.42478 V (budget 1.45 V).
+  0.0625 mV step); Cp moves no code. Its levels are the convert decks'
+  averages over their steady conversions (VREF pin 0.49967-0.49972 V, VMID
+  0.2652-0.2678 V), its harmonics the thd decks' held records. 1,173,943
+  samples a code-density record (beta = 0.1 LSB at 99 % for 10 % over-range;
+  "Full-Speed Testing of A/D Converters", section 2.3), 30 draws of unit
+  mismatch a corner and range.
+- converter bench, thd decks: thd_low_dbc -94.05 / -96.15 / -92.21 dBc at tt / ss_cold / ff_hot (the row judges thd_full); the bootswitch's largest |Vgs|, |Vgd|, |Vds| at ff_hot 1.4248 / 1.3854 / 1.4248 V (budget 1.45 V).
 - The planted faults, each caught on its figure or listed: the preamp's pair typed w=4.8u (fault_circuit_pair_width) no longer fails noise_low (a listed miss in signoff/pending); the same typo against the comparator's gain (fault_circuit_pair_width_gain): 4.93026 V/V (at least 8) at ff_hot; 3 values from 4.9303 to 9.6036, 2 outside; C7's segment gate on the unboosted trklo (fault_circuit_model): 36.156 dB (at least 56) at ss_cold; 3 values from 36.156 to 60.482, 2 outside; trklo registered from the raw RNG pin (fault_logic): 21252 failures (at most 0) at tt; one C8 unit wired into C7 (layout fault): 2.13569 LSB (at most 0.5) at tt sample 28; 30 values from 1.8133 to 2.1357, 30 outside, and LVS refuses it.
 
 ![DNL and INL against code, both ranges](model_dnl_inl.png)
 
 ![output spectrum, both ranges](model_spectrum.png)
 
-The two plots are made by `python3 tools/datasheet_plots.py` from the model
-bench's run folder at ff_hot of the same run.
+The two plots are made by `python3 tools/datasheet_plots.py` from the converter
+bench's run folder at ff_hot of the same run (the model's worst draws there).
 
 ## 7. Area
 
@@ -218,9 +223,10 @@ ip/refmid.spice and ip/topswitch.spice) set the macro's size.
   inside the -70 dBc row, whose cause is not yet shown (the notes' guess is
   the preamp's state after the bench's window each sample).
 - **Stretch rows.** Met: the full range's SNDR 59.93 dB and the low range's
-  59.84 dB at ff_hot against the 59 dB stretch (model, ff_hot, worst of 30
-  draws, extracted array; an ideal 10-bit converter reads 60.96 dB at
-  -1 dBFS); the DNL stretch rows (0.3 LSB) read 0.186 LSB worst there.
+  59.92 dB at ff_hot against the 59 dB stretch (model, converter bench,
+  ff_hot, worst of 30 draws, extracted array; an ideal 10-bit converter reads
+  60.96 dB at -1 dBFS); the DNL stretch rows (0.3 LSB) read 0.176 LSB worst
+  there.
 - **The model leaves out** settling, kickback (at most 0.07 LSB), top-plate
   leakage and any change of the comparator's threshold with the residue
   within a conversion; model/bench.py says why for each. Its DNL and INL are
@@ -251,7 +257,8 @@ ip/refmid.spice and ip/topswitch.spice) set the macro's size.
   comparator and noise decks use 20-50 ps), and every run of the converter
   bench runs through (doc/design-notes.md, "The stop at a decision: a Newton
   solve to NaN"). It doubles the whole-converter decks' cost.
-- **CI time.** A whole CI run of this tree takes about 65 minutes on 8 cores
-  (CI of 45f2a5f: 3932 s, against about 30 minutes asked), about 330
-  core-minutes of simulation, and its whole-converter runs take 21-23
-  minutes each, against 15 (doc/ci-times.md).
+- **CI time.** A whole CI run of this tree takes 118 minutes on 8 cores (CI
+  of 66bbbfa: 7097 s, exit 0), about 800 core-minutes, and each run of the
+  converter bench about 65 minutes beside the offset samples, against 60
+  minutes, 400 core-minutes and 30 minutes a run: the 500 ps step doubles the
+  whole-converter decks' cost (doc/ci-times.md).

@@ -817,3 +817,91 @@ Every decision keeps the same comparator; the power allows it (below).
   against 0.105 mV now. Left open: a larger load only for the last
   decisions (the logic's signal, each decision's own noise in the model),
   where an early decision's noise costs little.
+
+## The stop at a decision: a Newton solve to NaN (benches/convert_low.sp, convert_full.sp, offset.sp)
+
+- **Failed:** the whole-converter decks stopped with "timestep too small ...
+  cause unrecorded" at one decision or another (the entries above, last the
+  model's full-range DC deck at tt at 4.776 us in the CI run of aecc33b and
+  again in that of 2183a34), so seven rows that were met (DNL, INL and SNDR of
+  both ranges, agreement) had no figure at tt.
+- **Cause**, read on that deck at tt in plain ngspice with every Newton
+  iterate of the solution vector logged (the deck cut to 5.2 us stops at
+  4.77629 us, the same each time): at the last accepted point (4776.290 ns)
+  the latch regenerates (xn 0.93 V, xp 1.12 V). The step control then tries
+  1018.7 ps and Newton diverges: xp -46.9 V and xn +39 V by iteration 3,
+  topp 3.4e14 V by iteration 17, 1311 of 1579 unknowns NaN at iteration 18.
+  ngspice 45 starts every retry from that failed vector, so all twelve
+  retries, down to 2.5e-19 s, iterate on NaN; NaN fails the convergence test
+  without naming a node ("cause unrecorded"; `set ngdebug` prints "node vdd
+  is nan"). The kit's PSP103 and r3_cmc OSDI models have no limiting, so
+  nothing bounds a Newton update across the onset of regeneration: at that
+  decision 1497 ps and 946 ps converged only after swings to 1.8 V, 550 ps
+  converged in 5 iterations, 1018.7 ps diverged. The stop falls wherever one
+  step first straddles an onset, which is why every change above moved it.
+  Ruled out there: the bridges and event-driven iteration (no event activity;
+  the NaN is analog), nodes without capacitance, the stacks' inner nodes,
+  gear order, abstol/vntol/chgtol; cshunt, rshunt, gmin and nodedamping bound
+  no Newton update, and ngspice 45 holds itl4 at 100 or more.
+- **Fix:** a maximum step of 500 ps, under the regeneration's time constant
+  (some hundred ps), in every deck where the latch regenerates: convert_low
+  and convert_full (25 ns before) and offset (2 ns before). The comparator
+  and noise decks already step at 20-50 ps (their tstep, which ngspice takes
+  as the maximum step when none is given); thd and model_held hold no latch.
+- **Runs at the new step** (extracted array):
+  - the model's full-range DC deck of 2183a34 (benches/model_dc.sp, rng 1,
+    its last form before the converter bench replaced it), at tt with the
+    maximum step at 500 ps: ran its 33.3 us through, all eight codes exact
+    (1, 255, 256, 511, 512, 767, 768, 1022), VREF pin 0.499694 V, VCM
+    0.600006 V, VMID 0.266451 V; 88,970 timepoints (6,971 rejected), 226,777
+    iterations, 2027 s with about 19 ngspice on the 8 cores (plain ngspice on
+    signoff's tt header and cells through model/blocks.py).
+  - convert_low and convert_full in the converter bench at tt, ss_cold and
+    ff_hot (signoff sim, the three corners at once, 12 decks and 2 other
+    ngspice on 8 cores): all ran through, every code exact in both ranges;
+    at tt 122,690 and 133,664 timepoints and 313,745 and 336,483 iterations
+    (low and full) against 39,695 and 40,938 and 140,203 and 142,891 at 25 ns
+    (3.1-3.3 times the timepoints, 2.2-2.4 times the iterations); 1,716-1,900
+    CPU seconds a deck under that load.
+  - the same in the CI of 66bbbfa (`.ci/run` on a clean clone, exit 0):
+    every converter run at tt, ss_cold and ff_hot ran through with the same
+    codes and figures as the signoff sim runs above, and the seven rows are
+    met at every corner.
+  - convert_low once more at half the step, 250 ps, at tt (plain ngspice on
+    signoff's tt header and cells through model/blocks.py): the same eleven
+    codes, all exact; power 3.49155 uW against 3.49000 at 500 ps (+0.04 %;
+    3.487 at 25 ns), vmid_dev_low 15.7085 mV against 15.7077, the VREF pin
+    0.499696 V, VCM 0.600000 V and VMID 0.265709 V against 0.499696, 0.600000
+    and 0.265708 at 500 ps; 207,717 timepoints (8,682 rejected) and 481,746
+    iterations, 1.69 and 1.54 times those at 500 ps.
+  - offset, no mismatch sample, tt (plain ngspice on signoff's deck, 11
+    transients): thresholds 0.0625 mV (low) and 0.125 mV (full) at both
+    steps; a transient took 1,243 timepoints and 3,848 iterations at 2 ns and
+    2,184 and 5,717 at 500 ps (1.49 times, 111 s against 164 s for the 11):
+    at 500 ps the quiet track sets two thirds of the steps. In the CI of
+    66bbbfa, 90 samples: offset_low sigma 1.038 / 0.983 / 1.137 mV at tt /
+    ss_cold / ff_hot (at 2 ns in the CI of aecc33b 1.044 at tt and 1.137 at
+    ff_hot; the samples' thresholds were not compared one by one),
+    offset_full 2.057 / 1.939 / 2.283 mV (2.057 and 2.283 before),
+    offset_repeat 0 misses, no repeat at reltol 1e-5 needed.
+- **Figures before and after** (before: the CI of aecc33b at 25 ns; after:
+  the converter bench at 500 ps, signoff sim, extracted array, tt / ss_cold /
+  ff_hot): every code of both convert decks exact at every corner before and
+  after; power 3.487 / 3.18869 / 4.32016 uW before, 3.49000 / 3.19189 /
+  4.32028 after (+0.09 %, +0.10 %, +0.003 %: the step moves the VDD
+  current's average by up to 0.1 %); vmid_dev low/full 15.71/17.53,
+  15.21/16.77, 16.63/17.76 mV before and 15.71/17.52, 15.20/16.76,
+  16.62/17.76 after; thd_full -94.17 / -96.20 / -91.97 dBc and thd_halves
+  0.11 / 0.11 / 0.04 dB the same (the thd deck is unchanged).
+- The model's rows move by what the converter bench changed in the model's
+  inputs, not by the step: its levels now come from the convert decks'
+  steady conversions (VMID averaged over conversions 13-19 of the full range,
+  not over a DC deck of its own from reset) and its harmonics from the thd
+  deck's 64 samples (30 cycles) rather than a copy cut to 32. Before (CI of
+  aecc33b, ss_cold / ff_hot; tt had stopped) and after (tt / ss_cold /
+  ff_hot): dnl_low 0.1615 / 0.1870 and 0.1743 / 0.1656 / 0.1759 LSB;
+  dnl_full 0.1617 / 0.1753 and 0.1718 / 0.1628 / 0.1753; inl_low 0.2022 /
+  0.2192 and 0.2066 / 0.2006 / 0.2189; inl_full 0.1810 / 0.2080 and 0.1954 /
+  0.1894 / 0.2081; sndr_low 60.17 / 59.85 and 60.05 / 60.12 / 59.92 dB;
+  sndr_full 60.13 / 59.93 and 60.03 / 60.14 / 59.93 dB; agreement 0 LSB
+  throughout.
