@@ -143,7 +143,10 @@ drawings not built yet, two findings at the crossings, a listed fault miss).
     make flow     # the logic through the stock OpenROAD flow, timed at slow and fast (signoff sim)
     python3 -m model.code_density FILE   # the code-density test of a record of codes, one integer a line
 
-`make bench B=thd CORNER=ff_hot` runs one bench at one corner while designing.
+`make bench B=converter CORNER=ff_hot` runs one bench at one corner while designing.
+`make` on a clean clone of 66bbbfa built the logic, drew the array and ran
+the converter bench at tt in 27 minutes (six decks, four at a time), printing
+its 21 judged codes, all exact, and its rows, all met.
 
 ## Tools this project needs
 

@@ -58,6 +58,12 @@ three runs at once):
 | ss_cold | 3710 / 1781 | 3849 / 1916 | 2901 / 1299 | 2906 / 1303 | 271 / 128 | 477 / 242 |
 | ff_hot | 3713 / 1766 | 3824 / 1872 | 2884 / 1288 | 2845 / 1283 | 272 / 129 | 498 / 255 |
 
+The converter bench alone at tt (`make` on a clean clone of 66bbbfa, started
+beside the CI's last 20 minutes and alone after them): 1591 s of wall time,
+its decks' CPU time convert_low 1539 s, convert_full 1522 s, thd_low 1167 s,
+thd_full 1142 s, noise 91 s, offset 147 s (each deck's wall time equal to its
+CPU time): 93 CPU-minutes a corner, against 112 in the CI run.
+
 The planted faults' reruns (after the benches, few cores busy), 1302 s in all:
 fault_circuit_model (model_held, three corners) 1300 s wall, 1940 s CPU;
 fault_circuit_pair_width_gain (comparator) 1184 s wall; fault_circuit_pair_width
@@ -69,7 +75,7 @@ fault_circuit_pair_width_gain (comparator) 1184 s wall; fault_circuit_pair_width
 |---|---|---|
 | whole CI at most 60 minutes on 8 cores | 118 minutes | no |
 | at most 400 core-minutes | about 800 core-minutes (the cores busy for about 100 of the 118 minutes); the converter bench's decks alone 335 CPU-minutes | no |
-| no run over 30 minutes | converter runs 65 minutes each (their limit in signoff/nakvel.toml is 90 minutes); every other run under 10 minutes | no |
+| no run over 30 minutes | converter runs 65 minutes each beside the other runs, 27 minutes alone (their limit in signoff/nakvel.toml is 90 minutes); every other run under 10 minutes | no |
 | every corner, sample and check kept | tt, ss_cold and ff_hot for every bench; 30 offset samples a corner; every row and fault | yes |
 | about 40 core-minutes free for the self-test | none | no |
 

@@ -502,7 +502,7 @@ array of layout/cdac_array.py, extracted, beside those schematics.
   it): |Vgs|, |Vgd|, |Vds| at most 1.430 / 1.389 / 1.430 V, thd_full -105.19
   and thd_low -112.19 dBc (thd, crossing ff_cold, extracted array).
 
-## Step control of the d_cosim decks (benches/convert.sp, benches/model_dc.sp)
+## Step control of the d_cosim decks (benches/convert.sp, benches/model_dc.sp, both since replaced)
 
 - **Failed:** convert at trtol 7 (`option trtol=7` with `set xtrtol=7` in its
   .control: with d_cosim's A devices ngspice keeps trtol 1 unless xtrtol is
@@ -674,7 +674,7 @@ array of layout/cdac_array.py, extracted, beside those schematics.
   (the end codes 1 and 1022 too); power 2.879 uW at tt (was 1.761), 2.587 at
   ss_cold, 3.640 at ff_hot.
 
-## The whole converter's run time (benches/convert.py)
+## The whole converter's run time (benches/convert.py, since taken into benches/converter.py)
 
 - **Profile** (convert, one run, the sequence of 90.8 us as one deck,
   extracted array, trtol 3): 758 s at tt and 769 s at ss_cold (signoff sim,
