@@ -124,14 +124,20 @@ Verdicts of that run: signoff/nakvel.toml ended SIGNOFF OPEN (every one of its 3
 signoff/cdac_array.toml ended SIGNOFF PASS. Every run of the converter bench ran through at the 500 ps step (doc/design-notes.md, "The stop at a decision: a Newton solve to NaN"). signoff/pending lists every
 unmet row, cell and fault with its reason; CI prints it.
 
-`make release` (signoff run --release on both configurations, outside CI):
-signoff/cdac_array.toml ended SIGNOFF PASS under the release bars (commit
-2f4f550, the same array, DRC, LVS and array benches as above). The release
-run of signoff/nakvel.toml was started on commit 1c38b84 and stopped after a
-minute, so that the CI run beside it kept the machine to itself, and was not
-run again in the time left: it has no verdict yet. It cannot pass while
-signoff/pending holds open items (the parts of the self-test and the
-drawings not built yet, two findings at the crossings, a listed fault miss).
+`make release` (signoff run --release on both configurations, outside CI),
+run on a clean clone of commit 8206360 (the same sources as 66bbbfa's CI run
+above; 8 cores, the two configurations side by side, 2026-12-26 03:35 to 05:31):
+
+- signoff/cdac_array.toml: SIGNOFF PASS under the release bars (DRC, LVS,
+  extraction, the spec check's 5 items and the 2 faults).
+- signoff/nakvel.toml: **SIGNOFF FAIL** (exit 1), so the macro is not
+  released. Its spec check passed 30 of 30 rows at every corner it names
+  (5784 s), every figure equal to the table above; its faults check failed on
+  the one open item, the listed miss fault_circuit_pair_width (3 of 4 faults
+  caught, 1138 s), which the release bars do not let stand open. The parts not
+  built yet (the self-test, the drawn comparator, switches, drivers and top)
+  and the two findings at the crossings stay in signoff/pending; the release
+  run judges none of them, and they keep the macro from a release as well.
 
 ## Commands
 
