@@ -20,6 +20,9 @@ VRST rsts 0 PWL(0 0 1.1875u 0 1.1880u {vdd})
 RRST rsts rst_n 100
 VRNG rngs 0 0
 RRNG rngs rng 100
+* the self-test pin held low: normal operation, the ramps off
+VTST tsts 0 0
+RTST tsts test 100
 
 * inputs: VCM +- VIND/2, each through 100 ohm with 1 pF to ground
 .param vi0=0.184082031   $ low 700: straight out of reset (R6)
@@ -53,10 +56,10 @@ CIP vinp 0 1p
 RIN sinn vinn 100
 CIN vinn 0 1p
 
-XDUT vinp vinn vcm vref 0 vdd 0 clk rst_n rng d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 eoc nakvel
+XDUT vinp vinn vcm vref 0 vdd 0 clk rst_n rng test d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 eoc nakvel
 
 .save v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(eoc) v(vdds) v(vrefs) v(vcms)
-.save i(VVDD) i(VVREF) i(VVCM) v(xdut.topp) v(xdut.topn) v(xdut.vmid) v(clk) v(vref) v(vcm)
+.save i(VVDD) i(VVREF) i(VVCM) v(xdut.xcore.topp) v(xdut.xcore.topn) v(xdut.xcore.vmid) v(clk) v(vref) v(vcm)
 
 .control
 * trtol 3 for this deck alone (xtrtol: d_cosim's A devices keep trtol 1 without it),
@@ -120,7 +123,7 @@ echo "power_uw = $&ptot"
 * that finds nothing keeps its sentinel and stops the deck
 let vmavg = -1e9
 let vravg = -1e9
-meas tran vmavg avg v(xdut.vmid) from=5.25u to=37.25u
+meas tran vmavg avg v(xdut.xcore.vmid) from=5.25u to=37.25u
 meas tran vravg avg v(vrefs) from=5.25u to=37.25u
 if vmavg lt -1e8 or vravg lt -1e8
   echo "ERROR: the VMID or VREF average found no data"

@@ -4,7 +4,8 @@ Nakvel design review: cases and what answers them
 The plan's review (R1-R8), a second reading (S1-S3) and a third on the drawn
 array and the model (T1-T3) were made by reading; a fourth, of the built
 converter (V1-V3), read the benches' figures on the drawn array, and a fifth
-(W1) read the whole-converter runs' stop to its mechanism. One row a case: where it
+(W1) read the whole-converter runs' stop to its mechanism, and a sixth read the plan of
+the production self-test (U1-U5). One row a case: where it
 lies, the failing case, its severity, the fix (or why none), the test or run
 that covers it, and its latest result with the run that made it. Figures at
 tt come from ``signoff sim signoff/nakvel.toml BENCH --corner tt``; figures at
@@ -155,5 +156,40 @@ signoff/pending.
      - tt, the model's full-range DC deck: "timestep too small ... cause unrecorded" at 4.776 us while the latch regenerates; earlier trees stopped convert and the model at ss_cold at other decisions and offset in two of 90 samples; seven met rows lost their figure at tt
      - serious
      - a maximum step of 500 ps, under the regeneration's time constant, in every deck where the latch regenerates (convert's two decks from 25 ns, offset from 2 ns; comparator and noise already step at 20-50 ps). Cause: a step of about 1 ns across the onset of regeneration sends one Newton solve to NaN (the kit's OSDI models have no limiting) and ngspice 45 retries every smaller step from that NaN vector (doc/design-notes.md, "The stop at a decision: a Newton solve to NaN")
-     - the stopping deck at 500 ps; the converter bench (convert decks, every corner) in CI; convert_low once more at 250 ps; the crossings with the self-test's first issue
+     - the stopping deck at 500 ps; the converter bench (convert decks, every corner) in CI; convert_low once more at 250 ps; the crossings (make crossings), to be rerun with the self-test's blocks in place
      - the model's full-range DC deck of 2183a34 at tt, 500 ps: ran through, all eight codes exact (plain ngspice, extracted array); converter bench, signoff sim at tt, ss_cold and ff_hot: every deck ran through, every code exact, the seven rows met at every corner; convert_low at 250 ps at tt: the same codes, power +0.04 %
+   * - U1
+     - ip/rampgen.spice, ip/testbias.spice
+     - ss_cold, low range, reset: with each output reset to its own virtual ground, P's sits at 0.2775 V and N's at 0.8025 V: 0.28 V of headroom for a PMOS pair on N, below an NMOS pair's floor on P
+     - serious
+     - one virtual-ground level vg = 0.4 VREF (about 0.2 V) on both sides, an hv PMOS input pair (its range reaches below 0 V), and a reset that charges C_R to vst - vg: the T-switch makes the opamp a follower at vg while C_R's plate b sits at vst, then b is switched onto the output, so each output starts at its own level
+     - the rampgen bench at every corner (the loop holds X at vg with the output across the span: rows rampgen_phase_margin, rampgen_slope_spread); the selftest bench (the whole converter converting its ramps, tt)
+     - selftest bench, extracted array, signoff sim at tt: every code within 0.058 LSB of the ramps' sampled differential (8 runs, both ranges); the rampgen bench is not built yet (signoff/pending, its rows)
+   * - U2
+     - ip/testbias.spice, ip/rampgen.spice
+     - every corner, 0.23 LSB rms of transition noise: 16 samples a code read DNL with sigma 0.126 LSB a code; a good part reads about 0.43 LSB and 3-8 % of good parts fail
+     - serious
+     - about 4.5 pA into C_R = 9.94 pF: n about 270 samples a code at tt, at least 170 at the fastest corner (sigma(DNL) <= 0.039 LSB); the test's length follows the corner
+     - row rampgen_samples (at least 170), rampgen bench at every corner; the ramp currents from the testbias bench
+     - testbias bench, schematic, tt / ss_cold / ff_hot: ramp currents 4.67 + 4.59 / 4.39 + 4.82 / 5.16 + 4.84 pA (P + N), 262 / 264 / 243 samples a code with C_R at its nominal 9.94 pF; the row waits for the rampgen bench (signoff/pending)
+   * - U3
+     - rtl/sar_selftest.sv (not built yet)
+     - full range, a ramp that covers the central codes only: n_total/1022 is about half the true n, and the first and last codes seen are partial
+     - serious
+     - the first and last codes seen are end codes, kept as registers and never counted; N counts the codes closed between them
+     - the logic bench's self-test cases, with the statistics logic
+     - open: the statistics logic is not built yet (signoff/pending, selftest_logic)
+   * - U4
+     - ip/testbias.spice, rtl/sar_selftest.sv (not built yet)
+     - testbias not started, the test switch open or cmp_n stuck: no code closes, every register stays 0 and both DNL inequalities hold; a ramp stopping mid-span also passes
+     - serious
+     - tpass needs both end codes, the expected span of closed codes and n_total within the bench's spread (with the statistics logic); the bias starts by itself from VREF (no self-biased loop) within 10 us of enable
+     - row testbias_startup (at most 10 us, VDD ramped in 1 us and in 1 ms), testbias bench at every corner; the logic bench's dead-ramp, stuck-code and stopped-ramp cases with the statistics logic
+     - testbias bench, schematic, signoff sim at tt / ss_cold / ff_hot: startup 4.29 / 6.14 / 3.10 us; the tpass rules open (signoff/pending, selftest_logic)
+   * - U5
+     - ip/testbias.spice, ip/rampgen.spice, rtl/sar_selftest.sv (not built yet)
+     - tt, low range, a perfect converter, VDD changed by 1 mV between the two ramps: a ramp current made from VDD moves the slope 0.09 % and the INL reads 0.95 LSB; a +-3 % slope budget bows the ramp by 7.7 LSB; the full range's track-start kick swaps sides at mid-scale
+     - serious
+     - the ramp currents from VREF through rppd (I0 = VREF/500 kohm, its copies cascoded from a bias that follows VDD); the slope over each eighth of the span within +-0.1 % of its mean, with the kicks of both ranges, on a row of its own; the INL flagged invalid unless the two ramps' totals agree within 1/(4N) (with the statistics logic)
+     - testbias bench (the ramp currents' sensitivity to VDD, printed); row rampgen_slope_spread (at most 0.1 %), rampgen bench at every corner; the planted fault_ramp_tswitch (the T-switch's middle node floating) must fail that row at ff_hot
+     - testbias bench, schematic, tt / ss_cold / ff_hot: the ramp currents move -5.7 / -4.2 / -8.7 ppm/mV (irp) and -1.5 / +1.9 / +4.2 ppm/mV (irn) of VDD, against 250 ppm/mV for 1/(4N); the slope row and its fault wait for the rampgen bench (signoff/pending)

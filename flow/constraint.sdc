@@ -11,7 +11,7 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # inputs: the latch's outputs and the host's pins, a small CMOS driver each
-set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {rst_n rng cmp_p cmp_n}]
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {rst_n rng test cmp_p cmp_n}]
 
 # cmp_n: the decision is valid at most 50 ns after cclk rises (the comparator's
 # resolve budget) and is latched on the falling edge, 125 ns later. The latch
@@ -27,14 +27,14 @@ set_input_delay -min 0.0 -clock clk -clock_fall -add_delay [get_ports {cmp_n cmp
 set_input_delay -max 20.0 -clock clk -clock_fall [get_ports rst_n]
 set_input_delay -min 0.0 -clock clk -clock_fall [get_ports rst_n]
 
-# rng: static in use, registered at r(0); given a fifth of the period from the rising edge
-set_input_delay -max 50.0 -clock clk [get_ports rng]
-set_input_delay -min 0.0 -clock clk [get_ports rng]
+# rng and test: static in use, registered at r(0); given a fifth of the period from the rising edge
+set_input_delay -max 50.0 -clock clk [get_ports {rng test}]
+set_input_delay -min 0.0 -clock clk [get_ports {rng test}]
 
 # outputs: the array's drivers act on the half cycle after each edge, so every
 # control output and the result settle within 25 ns of the edge that launches it:
 # 100 ns before the next edge of either sense. min 0: no hold demand on the analog side.
-set ctl_outputs [get_ports {tps trk trklo cclk up[*] dn[*] mid[*] d[*] eoc}]
+set ctl_outputs [get_ports {tps trk trklo cclk up[*] dn[*] mid[*] d[*] eoc ten trst}]
 set_output_delay -max 100.0 -clock clk $ctl_outputs
 set_output_delay -max 100.0 -clock clk -clock_fall -add_delay $ctl_outputs
 set_output_delay -min 0.0 -clock clk $ctl_outputs
@@ -45,5 +45,5 @@ set_output_delay -min 0.0 -clock clk -clock_fall -add_delay $ctl_outputs
 # (active is 0 until r(0)), so no output moves: the port-to-output paths are false.
 set_false_path -from [get_ports rst_n] -to [all_outputs]
 
-set_load 0.05 [get_ports {tps trk trklo up[*] dn[*] mid[*] d[*] eoc}]  ;# 20-30 fF of route across the macro plus a driver's gates
+set_load 0.05 [get_ports {tps trk trklo up[*] dn[*] mid[*] d[*] eoc ten trst}]  ;# 20-30 fF of route across the macro plus a driver's gates
 set_load 0.03 [get_ports cclk]                     ;# 20 fF of route plus the preamp's and latch's clock inverters

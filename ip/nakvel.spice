@@ -4,11 +4,13 @@
 * inverters inside the blocks.
 .include sar_digital.spice
 
-.subckt nakvel vinp vinn vcm vref vrefn vdd vss clk rst_n rng d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 eoc
+* The converter proper; the macro below adds the production self-test's ramps.
+.subckt nakvel_core vinp vinn vcm vref vrefn vdd vss clk rst_n rng test
++ d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 eoc ten trst
 * conversion logic and its bridges (the only digital part)
 XLOGIC clk rst_n rng cmpp cmpn tps trk trklo cclk up8 up7 up6 up5 up4 up3 up2 up1 up0
 + dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 mid9 mid8 mid7 mid6 mid5 mid4 mid3 mid2 mid1 mid0
-+ d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 eoc sar_digital
++ d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 eoc test ten trst sar_digital
 * sampling switches, one per side
 XBP vinp trk trklo b8p b7p b6p b5p b4p b3p b2p b1p b0p bdp vdd vss bootswitch
 XBN vinn trk trklo b8n b7n b6n b5n b4n b3n b2n b1n b0n bdn vdd vss bootswitch
@@ -55,4 +57,21 @@ XWC7 pp 0 cparasitic c=5f
 XWC8 pn 0 cparasitic c=5f
 XWTP topp 0 cparasitic c=150f   $ top-plate trunk from each drawn array to the preamp, shielded (3 % of Ctot)
 XWTN topn 0 cparasitic c=150f
+XWC9 ten 0 cparasitic c=20f                 $ estimated wire: to the self-test's bias and both ramps
+XWC10 trst 0 cparasitic c=20f
+.ends nakvel_core
+
+* The macro: the converter, and the production self-test's bias and one ramp a side,
+* off (ten = 0) in normal operation, each ramp on its input pin through its test switch.
+.subckt nakvel vinp vinn vcm vref vrefn vdd vss clk rst_n rng test
++ d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 eoc
+XCORE vinp vinn vcm vref vrefn vdd vss clk rst_n rng test d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 eoc
++ ten trst nakvel_core
+XTB ten vref vcm vg vstp vstn irp irn ibp ibn vdd vss testbias
+* P rises from VCM - 0.2625 V (its current sunk), N falls from VCM + 0.2625 V (sourced)
+XRP vinp vg vstp irp ibp trst ten vdd vss rampgen
+XRN vinn vg vstn irn ibn trst ten vdd vss rampgen
+* the virtual grounds are pA nodes: their wires from the bias run shielded
+XWIP irp 0 cparasitic c=20f
+XWIN irn 0 cparasitic c=20f
 .ends nakvel

@@ -9,17 +9,17 @@
 + up8 up7 up6 up5 up4 up3 up2 up1 up0
 + dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + mid9 mid8 mid7 mid6 mid5 mid4 mid3 mid2 mid1 mid0
-+ d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 eoc
++ d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 eoc test ten trst
 
 * inputs: threshold at vdd/2, like a balanced CMOS inverter; 0.1 ns, a CMOS input stage at this load
-ain [clk rst_n rng cmp_p cmp_n] [dclk drst_n drng dcmp_p dcmp_n] sar_dig_in
+ain [clk rst_n rng cmp_p cmp_n test] [dclk drst_n drng dcmp_p dcmp_n dtest] sar_dig_in
 .model sar_dig_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
 + rise_delay=0.1n fall_delay=0.1n
 
-* the logic: one input vector, two output vectors (d/eoc first, then control);
+* the logic: one input vector, two output vectors (d, eoc, ten, trst first, then control);
 * 0.1 ns, the registers' clock to output
-alogic [dclk drst_n drng dcmp_p dcmp_n]
-+ [dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 deoc
+alogic [dclk drst_n drng dcmp_p dcmp_n dtest]
++ [dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 deoc dten dtrst
 +  ~dtps dtrk dtrklo dcclk
 +  dup8 dup7 dup6 dup5 dup4 dup3 dup2 dup1 dup0
 +  ddn8 ddn7 ddn6 ddn5 ddn4 ddn3 ddn2 ddn1 ddn0
@@ -31,12 +31,12 @@ aout [dtps dtrk dtrklo dcclk
 +     dup8 dup7 dup6 dup5 dup4 dup3 dup2 dup1 dup0
 +     ddn8 ddn7 ddn6 ddn5 ddn4 ddn3 ddn2 ddn1 ddn0
 +     dmid9 dmid8 dmid7 dmid6 dmid5 dmid4 dmid3 dmid2 dmid1 dmid0
-+     dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 deoc]
++     dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 deoc dten dtrst]
 +    [tps trk trklo cclk
 +     up8 up7 up6 up5 up4 up3 up2 up1 up0
 +     dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 +     mid9 mid8 mid7 mid6 mid5 mid4 mid3 mid2 mid1 mid0
-+     d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 eoc] sar_dig_out
++     d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 eoc ten trst] sar_dig_out
 .model sar_dig_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd}
 + t_rise=0.5n t_fall=0.5n
 

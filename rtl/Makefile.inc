@@ -57,7 +57,8 @@ test-logic-synth:
 # d_cosim smoke deck: three known codes through the Verilated logic, the hold
 # state at the operating point, and the first edges against section 3 of the
 # architecture (r(0) = 1250 ns; the bridges and the clock's 100 ohm add
-# 0.5-1 ns)
+# 0.5-1 ns), the self-test's too: test rises at 10 us, ten and trst at the next
+# r(0), trst falls three conversions later
 test-logic-cosim: $(LOGIC_SO)
 	rm -rf $(LOGIC_SMOKE)
 	mkdir -p $(LOGIC_SMOKE)/ip
@@ -74,9 +75,10 @@ test-logic-cosim: $(LOGIC_SO)
 	  || { echo "cosim smoke: no hold state at the operating point"; exit 1; }
 	@awk 'BEGIN { e["trk_rise1"] = 1375; e["tps_fall1"] = 1250; e["tps_rise1"] = 1375; e["tps_fall2"] = 2250; \
 	  e["mid9_fall2"] = 2875; e["up8_rise1"] = 2875; e["dn8_rise1"] = 6875; \
-	  e["cclk_rise1"] = 2750; e["eoc_rise1"] = 5125; e["eoc_rise3"] = 13125 } \
+	  e["cclk_rise1"] = 2750; e["eoc_rise1"] = 5125; e["eoc_rise3"] = 13125; \
+	  e["ten_rise1"] = 13250; e["trst_rise1"] = 13250; e["trst_fall1"] = 25250 } \
 	  $$2 == "=" && ($$1 in e) { t = $$3 - e[$$1]; if (t < 0 || t > 2) bad = bad " " $$1; seen[$$1] = 1 } \
 	  END { for (k in e) if (!(k in seen)) bad = bad " " k " (missing)"; \
 	        if (bad != "") { print "cosim smoke: edges off schedule:" bad; exit 1 } }' \
 	  $(LOGIC_SMOKE)/run.log
-	@echo "cosim smoke: codes 666, 341, 512 read at eoc; hold state at time 0; edges on schedule"
+	@echo "cosim smoke: codes 666, 341, 512 read at eoc; hold state at time 0; edges on schedule, the self-test's too"

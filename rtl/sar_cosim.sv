@@ -7,12 +7,12 @@
 // wrong bits (bit 39 comes back as bit 7). Hence one input vector and two
 // output vectors of at most 32 bits. Generated order: din (8-bit storage),
 // dout_dat (16-bit), dout_ctl (32-bit); rtl/Makefile.inc checks it after
-// every build. d_cosim maps the first node of its input list to din[4] and
-// the first node of its output list to dout_dat[10], then down each vector:
+// every build. d_cosim maps the first node of its input list to din[5] and
+// the first node of its output list to dout_dat[12], then down each vector:
 //
-//   din[4:0]       = {clk, rst_n, rng, cmp_p, cmp_n}
-//   dout_dat[10:0] = {d[9:0], eoc}
-//                    bit 10..1 d9..d0, bit 0 eoc
+//   din[5:0]       = {clk, rst_n, rng, cmp_p, cmp_n, test}
+//   dout_dat[12:0] = {d[9:0], eoc, ten, trst}
+//                    bit 12..3 d9..d0, bit 2 eoc, 1 ten, 0 trst
 //   dout_ctl[31:0] = {~tps, trk, trklo, cclk, up[8:0], dn[8:0], ~mid[9:0]}
 //                    bit 31 tps inverted, 30 trk, 29 trklo, 28 cclk,
 //                    27..19 up8..up0, 18..10 dn8..dn0,
@@ -23,28 +23,28 @@
 // the operating point and the first instant of a transient the nodes read
 // tps = 0 and mid = 0 (top and bottom plates floating) unless the all-0 word
 // is the hold state: with the inversion it is (tps = 1, every mid = 1, the
-// rest 0).
+// rest 0; ten = 0 and trst = 0, the self-test off, need none).
 //
 // so the d_cosim node lists (ip/sar_digital.spice) are
-//   in:  [clk rst_n rng cmp_p cmp_n]
-//   out: [d9..d0 eoc ~tps trk trklo cclk up8..up0 dn8..dn0 ~mid9..~mid0]
+//   in:  [clk rst_n rng cmp_p cmp_n test]
+//   out: [d9..d0 eoc ten trst ~tps trk trklo cclk up8..up0 dn8..dn0 ~mid9..~mid0]
 
 module sar_cosim (
-    input  logic [4:0]  din,
-    output logic [10:0] dout_dat,
+    input  logic [5:0]  din,
+    output logic [12:0] dout_dat,
     output logic [31:0] dout_ctl
 );
 
-  logic       tps, trk, trklo, cclk, eoc;
+  logic       tps, trk, trklo, cclk, eoc, ten, trst;
   logic [8:0] up, dn;
   logic [9:0] mid, d;
 
   sar_logic u_logic (
-      .clk  (din[4]),
-      .rst_n(din[3]),
-      .rng  (din[2]),
-      .cmp_p(din[1]),
-      .cmp_n(din[0]),
+      .clk  (din[5]),
+      .rst_n(din[4]),
+      .rng  (din[3]),
+      .cmp_p(din[2]),
+      .cmp_n(din[1]),
       .tps  (tps),
       .trk  (trk),
       .trklo(trklo),
@@ -53,10 +53,13 @@ module sar_cosim (
       .dn   (dn),
       .mid  (mid),
       .d    (d),
-      .eoc  (eoc)
+      .eoc  (eoc),
+      .test (din[0]),
+      .ten  (ten),
+      .trst (trst)
   );
 
-  assign dout_dat = {d, eoc};
+  assign dout_dat = {d, eoc, ten, trst};
   assign dout_ctl = {~tps, trk, trklo, cclk, up, dn, ~mid};
 
 endmodule

@@ -20,7 +20,10 @@ module sar_logic (
     output logic [8:0] dn,      // group to VREFN
     output logic [9:0] mid,     // group to VMID (mid[0] = CD)
     output logic [9:0] d,       // conversion result
-    output logic       eoc      // end of conversion
+    output logic       eoc,     // end of conversion
+    input  logic       test,    // 1: production self-test, taken at r(0)
+    output logic       ten,     // 1: self-test bias and ramps on, test switches closed
+    output logic       trst     // 1: the ramps held in reset
 );
 
   // CLK may stop only while rst_n is low: reset acts without a clock and is the hold state.
@@ -30,6 +33,13 @@ module sar_logic (
   logic       rng_q;    // range registered at r(0)
   logic       tps_q;    // 1 in cycles 0..3
   logic       conv_q;   // 1 in cycles 5..15: every group driven
+  logic       ten_q;    // 1 in a test conversion
+  logic       trst_q;   // 1 in the test's first TRST_CONV conversions
+  logic [1:0] twait;    // test conversions left with the ramps in reset, after this one
+
+  // the self-test bias has 10 us from ten to settle (row testbias_startup): the ramps
+  // stay in reset for 3 conversions (12 us at 4 MHz) and run from r(0) of the fourth
+  localparam logic [1:0] TRST_CONV = 2'd3;
 
   logic [3:0] cnt_next;
   assign cnt_next = active ? cnt + 4'd1 : 4'd0;
@@ -41,10 +51,31 @@ module sar_logic (
       rng_q  <= 1'b0;
       tps_q  <= 1'b1;
       conv_q <= 1'b0;
+      ten_q  <= 1'b0;
+      trst_q <= 1'b0;
+      twait  <= 2'd0;
     end else begin
       active <= 1'b1;
       cnt    <= cnt_next;
-      if (cnt_next == 4'd0) rng_q <= rng;
+      // At r(0): the range and the self-test's state, so that each conversion is wholly
+      // normal or wholly in test (it converts as usual); a test latches RNG for its length.
+      if (cnt_next == 4'd0) begin
+        if (!test) begin
+          ten_q  <= 1'b0;
+          trst_q <= 1'b0;
+          twait  <= 2'd0;
+          rng_q  <= rng;
+        end else if (!ten_q) begin
+          ten_q  <= 1'b1;
+          trst_q <= 1'b1;
+          twait  <= TRST_CONV - 2'd1;
+          rng_q  <= rng;
+        end else if (twait != 2'd0) begin
+          twait  <= twait - 2'd1;
+        end else begin
+          trst_q <= 1'b0;
+        end
+      end
       tps_q  <= (cnt_next < 4'd4);
       conv_q <= (cnt_next >= 4'd5);
     end
@@ -120,5 +151,7 @@ module sar_logic (
   assign mid[0]   = !run | conv | rng_q;
   assign d        = d_q & {10{rst_n}};
   assign eoc      = eoc_q & rst_n;
+  assign ten      = ten_q & rst_n;
+  assign trst     = trst_q & rst_n;
 
 endmodule

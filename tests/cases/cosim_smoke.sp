@@ -7,7 +7,9 @@ Smoke test of the conversion logic in d_cosim (plain ngspice, no kit models)
 * d holds until the next f(15)). Prints code1..code3, the times (ns) of the
 * first edges of trk, tps (three), mid9, up8, dn8, cclk and eoc, and hold_t0 (1 when
 * the outputs hold the hold state at the operating point); a measure that
-* finds no event prints nothing for its figure.
+* finds no event prints nothing for its figure. test rises in conversion 2:
+* ten and trst must rise at r(0) of conversion 3 (13.25 us) and trst fall
+* three conversions later (25.25 us); the deck exits with status 1 if not.
 *
 * Timing: r(n) of conversion k at 1.25 us + k*4 us + n*250 ns; rst_n low
 * for 1.125 us, released at a falling edge of clk.
@@ -23,6 +25,8 @@ vrst rsts 0 pwl(0 0 1125n 0 1125.5n {vdd})
 rrst rsts rst_n 100
 * low range
 vrng rng 0 0
+* self-test from 10 us (cycle 3 of conversion 2)
+vtest test 0 pwl(0 0 10u 0 10.0005u {vdd})
 * decisions (cmp_n = D) and their complement
 vcmpn cmp_n 0 pwl(0n 0 2790n 0 2790.5n {vdd} 3040n {vdd} 3040.5n 0 3290n 0 3290.5n {vdd}
 + 3540n {vdd} 3540.5n 0 4040n 0 4040.5n {vdd} 4540n {vdd} 4540.5n 0 4790n 0 4790.5n {vdd}
@@ -39,7 +43,7 @@ xlogic clk rst_n rng cmp_p cmp_n tps trk trklo cclk
 + up8 up7 up6 up5 up4 up3 up2 up1 up0
 + dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + mid9 mid8 mid7 mid6 mid5 mid4 mid3 mid2 mid1 mid0
-+ d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 eoc sar_digital
++ d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 eoc test ten trst sar_digital
 
 * each output loads an inverter's gates (about 5 fF)
 ctps tps 0 5f
@@ -53,11 +57,13 @@ cup8 up8 0 5f
 cdn8 dn8 0 5f
 cmid9 mid9 0 5f
 cmid0 mid0 0 5f
+cten ten 0 5f
+ctrst trst 0 5f
 
 .control
 set noaskquit
-save clk rst_n tps trk trklo cclk eoc d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 up8 dn8 mid9 mid0
-tran 1n 13.5u
+save clk rst_n tps trk trklo cclk eoc d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 up8 dn8 mid9 mid0 ten trst
+tran 1n 25.5u
 let vth = 0.5 * 1.2
 * code read when eoc falls, conversions 1..3
 let k = 1
@@ -115,7 +121,35 @@ let v0 = v(tps)[0] gt vth
 let v0 = v0 * (v(mid9)[0] gt vth) * (v(mid0)[0] gt vth)
 let v0 = v0 * (v(trk)[0] lt vth) * (v(trklo)[0] lt vth) * (v(cclk)[0] lt vth)
 let v0 = v0 * (v(up8)[0] lt vth) * (v(dn8)[0] lt vth) * (v(eoc)[0] lt vth)
+let v0 = v0 * (v(ten)[0] lt vth) * (v(trst)[0] lt vth)
 echo hold_t0 = $&v0
+* the self-test's outputs: ten and trst rise at r(0) of conversion 3 and
+* trst falls at r(0) of conversion 6; 0 to 2 ns late through the bridges.
+* A measure that finds no edge leaves its time at -1 s, off schedule.
+let tten = -1
+let ttrst = -1
+let ttrstf = -1
+meas tran tten when v(ten)=vth rise=1
+let tten_ns = tten * 1e9
+echo ten_rise1 = $&tten_ns
+meas tran ttrst when v(trst)=vth rise=1
+let ttrst_ns = ttrst * 1e9
+echo trst_rise1 = $&ttrst_ns
+meas tran ttrstf when v(trst)=vth fall=1
+let ttrstf_ns = ttrstf * 1e9
+echo trst_fall1 = $&ttrstf_ns
+let late = tten_ns - 13250
+let ok = (late ge 0) * (late le 2)
+let late = ttrst_ns - 13250
+let ok = ok * (late ge 0) * (late le 2)
+let late = ttrstf_ns - 25250
+let ok = ok * (late ge 0) * (late le 2)
+let ok = ok * (v(ten)[length(ten) - 1] gt vth)
+echo test_edges = $&ok
+if ok < 1
+  echo test edges off schedule
+  quit 1
+end
 quit
 .endc
 .end

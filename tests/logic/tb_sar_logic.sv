@@ -14,7 +14,7 @@
 // cclk rises and, like the latch's SR stage, holds it through its reset.
 //
 // The checks are tagged (a) codes, (b) schedule, (c) range register, (d)
-// reset, (e) unknown outputs; each is counted, and the closing lines are
+// reset, (e) unknown outputs, (t) self-test; each is counted, and the closing lines are
 // "checks = M" and "failures = N", with "reset_unknown = K" (outputs ever X
 // or Z at a check) before them in Icarus.
 
@@ -26,27 +26,28 @@ module tb_sar_logic;
   // flops hold X (Icarus) or random values (Verilator, --x-initial unique),
   // and the outputs' gating by rst_n alone must give the hold state
   logic clk = 1'b0, rst_n = 1'b0, rng = 1'b0;
-  logic cmp_p = 1'b1, cmp_n = 1'b0;
-  wire tps, trk, trklo, cclk, eoc;
+  logic cmp_p = 1'b1, cmp_n = 1'b0, test = 1'b0;
+  wire tps, trk, trklo, cclk, eoc, ten, trst;
   wire [8:0] up, dn;
   wire [9:0] mid, d;
 
   sar_logic dut (
       .clk, .rst_n, .rng, .cmp_p, .cmp_n,
-      .tps, .trk, .trklo, .cclk, .up, .dn, .mid, .d, .eoc
+      .tps, .trk, .trklo, .cclk, .up, .dn, .mid, .d, .eoc, .test, .ten, .trst
   );
 
   // the d_cosim wrapper on the same inputs: its vectors must pack the outputs
-  wire [10:0] dout_dat;
+  wire [12:0] dout_dat;
   wire [31:0] dout_ctl;
-  sar_cosim cosim (.din({clk, rst_n, rng, cmp_p, cmp_n}), .dout_dat, .dout_ctl);
+  sar_cosim cosim (.din({clk, rst_n, rng, cmp_p, cmp_n, test}), .dout_dat, .dout_ctl);
 
   // ---------------- bookkeeping ----------------
   int passed = 0, failed = 0;
-  localparam int NSEC = 6;
-  string sec_name[NSEC] = '{"a-codes", "c-range", "d-reset", "d-first", "d-stop", "start"};
-  int sec_pass[NSEC] = '{0, 0, 0, 0, 0, 0};
-  int sec_fail[NSEC] = '{0, 0, 0, 0, 0, 0};
+  localparam int NSEC = 11;
+  string sec_name[NSEC] = '{"a-codes", "c-range", "d-reset", "d-first", "d-stop", "start",
+                            "t-start", "t-rng", "t-edge", "t-stop", "t-reset"};
+  int sec_pass[NSEC] = '{0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0};
+  int sec_fail[NSEC] = '{0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0};
   int sec = 5;  // section index: the checks run under this section
 
   task automatic check(input bit ok, input string what);
@@ -167,6 +168,14 @@ module tb_sar_logic;
   int  conv_count = 0;  // conversions completed since the start
   bit  checking = 1'b0; // set once the first reset has been applied
   bit  first = 1'b1;    // the first conversion after reset: tps low from r(0) to f(0)
+  // self-test, taken at r(0): ten from the first r(0) with test = 1 until the
+  // first r(0) with test = 0; trst in the test's first TRST_CONV conversions;
+  // the range registered at the test's first r(0) holds for its whole length
+  localparam int TRST_CONV = 3;
+  bit  m_ten = 1'b0, m_trst = 1'b0;
+  int  m_tconv = 0;         // conversions since the test's first r(0)
+  realtime m_r0 = -1.0;     // time of the latest r(0)
+  realtime m_tstart = -1.0; // r(0) that started the latest test
 
   // the ideal quantizer: clamp(floor(VIND/LSB) + 512), LSB = 1 V/1024 in the
   // low range, 2 V/1024 in the full range
@@ -180,20 +189,20 @@ module tb_sar_logic;
     return c;
   endfunction
 
-  function automatic logic [42:0] outputs();
-    return {tps, trk, trklo, cclk, up, dn, mid, d, eoc};
+  function automatic logic [44:0] outputs();
+    return {tps, trk, trklo, cclk, up, dn, mid, d, eoc, ten, trst};
   endfunction
 
 `ifndef VERILATOR
   // outputs ever X or Z at a check, bit by bit (Icarus 13's $isunknown
   // misreads a concatenation of these nets)
-  logic [42:0] ever_unknown = '0;
+  logic [44:0] ever_unknown = '0;
   function automatic int unknown_outputs();
-    logic [42:0] o;
+    logic [44:0] o;
     int k;
     o = outputs();
     k = 0;
-    for (int i = 0; i < 43; i++)
+    for (int i = 0; i < 45; i++)
       if (o[i] !== 1'b0 && o[i] !== 1'b1) begin
         k++;
         ever_unknown[i] = 1'b1;
@@ -205,7 +214,7 @@ module tb_sar_logic;
   task automatic check_hold(input string when);
     check(tps === 1'b1 && trk === 1'b0 && trklo === 1'b0 && cclk === 1'b0 &&
           up === 9'd0 && dn === 9'd0 && mid === 10'h3ff && d === 10'd0 &&
-          eoc === 1'b0, {"(d) hold state ", when});
+          eoc === 1'b0 && ten === 1'b0 && trst === 1'b0, {"(d) hold state ", when});
   endtask
 
   // the properties that hold in every state
@@ -219,7 +228,7 @@ module tb_sar_logic;
       if (drivers_on(i) > 1 || (tracks(i) && drivers_on(i) != 0)) ok = 1'b0;
     check(ok, $sformatf("(b) per group at most one of up/dn/mid, none while it tracks: up %b dn %b mid %b trk %b trklo %b",
                         up, dn, mid, trk, trklo));
-    check(dout_dat === {d, eoc} && dout_ctl === {~tps, trk, trklo, cclk, up, dn, ~mid},
+    check(dout_dat === {d, eoc, ten, trst} && dout_ctl === {~tps, trk, trklo, cclk, up, dn, ~mid},
           "(b) sar_cosim packs the outputs as documented");
   endtask
 
@@ -262,15 +271,35 @@ module tb_sar_logic;
           $sformatf("(b) up %b dn %b, expected %b %b in cycle %0d half %0d", up, dn, e_up, e_dn, n, h));
     check(eoc === e_eoc, $sformatf("(b) eoc in cycle %0d half %0d", n, h));
     check(d === e_d, $sformatf("(b) d %0d, expected %0d in cycle %0d half %0d", d, e_d, n, h));
+    check(ten === m_ten, $sformatf("(t) ten %b, expected %b in cycle %0d half %0d", ten, m_ten, n, h));
+    check(trst === m_trst, $sformatf("(t) trst %b, expected %b in cycle %0d half %0d (test conversion %0d)",
+                                     trst, m_trst, n, h, m_tconv));
   endtask
 
   always @(posedge clk) begin
     h = 1'b0;
-    if (rst_n !== 1'b1) n = -1;
-    else if (n < 0 || n == 15) begin
+    if (rst_n !== 1'b1) begin
+      n = -1;
+      m_ten = 1'b0;
+      m_trst = 1'b0;
+    end else if (n < 0 || n == 15) begin
       first = (n < 0);
       n = 0;
-      rng_conv = rng;
+      m_r0 = $realtime;
+      if (test !== 1'b1) begin
+        m_ten = 1'b0;
+        m_trst = 1'b0;
+        rng_conv = rng;
+      end else if (!m_ten) begin
+        m_ten = 1'b1;
+        m_trst = 1'b1;
+        m_tconv = 0;
+        m_tstart = $realtime;
+        rng_conv = rng;
+      end else begin
+        m_tconv++;
+        m_trst = (m_tconv < TRST_CONV);
+      end
     end else n = n + 1;
     if (n == 4) exp_code = ideal_code(vind, rng_conv);
     #1;
@@ -293,6 +322,8 @@ module tb_sar_logic;
   // reset: asynchronous, may come with the clock stopped
   always @(negedge rst_n) begin
     n = -1;
+    m_ten = 1'b0;
+    m_trst = 1'b0;
     last_code = 0;
     eoc_pending = 1'b0;
     #0.01;
@@ -305,10 +336,26 @@ module tb_sar_logic;
   // outputs change only at a clock edge or at a reset edge: with the state
   // checked after every edge, a cap cannot move while cclk is high, nor cclk
   // be high while clk is low
-  always @(tps or trk or trklo or cclk or up or dn or mid or d or eoc)
+  always @(tps or trk or trklo or cclk or up or dn or mid or d or eoc or ten or trst)
     if (checking)
       check($realtime == last_clk || $realtime == last_rst,
             "(b) outputs change only at a clock edge or at reset");
+
+  // the self-test's outputs change only at a rising edge (r(0) by the schedule's
+  // checks) or at reset, so a track (f(0) to f(4)) never sees a test switch move
+  realtime t_ten_up = -1.0, t_ten_dn = -1.0, t_trst_up = -1.0, t_trst_dn = -1.0;
+  int ten_rises = 0;
+  always @(ten or trst)
+    if (checking)
+      check(($realtime == last_clk && clk === 1'b1) || $realtime == last_rst,
+            "(t) ten and trst change only at a rising edge of clk or at reset");
+  always @(posedge ten) begin
+    t_ten_up = $realtime;
+    ten_rises++;
+  end
+  always @(negedge ten) t_ten_dn = $realtime;
+  always @(posedge trst) t_trst_up = $realtime;
+  always @(negedge trst) t_trst_dn = $realtime;
 
   // ---------------- stimulus ----------------
   // a delay drawn at run time (always > 0 here)
@@ -326,16 +373,19 @@ module tb_sar_logic;
     end while (!(n == cyc && h == hh));
   endtask
 
-  // one conversion: input and range set at f(15) + 30 ns of the previous one
-  // (or of the reset release); with toggle, the RNG pin then changes at
-  // random inside every half but the last; the code is judged at f(15)
+  // one conversion: input, RNG pin and test pin set at f(15) + 30 ns of the
+  // previous one (or of the reset release); with toggle, the RNG pin then
+  // changes at random inside every half but the last; the code is judged at
+  // f(15) in the range full_exp (the pin's, or the one a test latched)
   int codes_judged = 0, codes_wrong = 0;
-  task automatic convert(input real v, input bit full, input bit toggle, input string what);
+  task automatic convert_t(input real v, input bit pin, input bit full_exp, input bit tst,
+                           input bit toggle, input string what);
     int want;
     #28;
     vind = v;
-    rng  = full;
-    want = ideal_code(v, full);
+    rng  = pin;
+    test = tst;
+    want = ideal_code(v, full_exp);
     if (toggle) begin
       do begin
         @(clk);
@@ -349,8 +399,29 @@ module tb_sar_logic;
     codes_judged++;
     if (!(d === want[9:0] && eoc === 1'b1)) codes_wrong++;
     check(d === want[9:0] && eoc === 1'b1,
+          $sformatf("%s: code %0d, expected %0d (range %0d, vind %f)", what, d, want, full_exp, v));
+  endtask
+
+  task automatic convert(input real v, input bit full, input bit toggle, input string what);
+    convert_t(v, full, full, test, toggle, what);
+  endtask
+
+  // the code judged at f(15) of a conversion whose pins the caller drives
+  task automatic judge(input real v, input bit full, input string what);
+    int want;
+    wait_at(15, 1'b1);
+    want = ideal_code(v, full);
+    codes_judged++;
+    if (!(d === want[9:0] && eoc === 1'b1)) codes_wrong++;
+    check(d === want[9:0] && eoc === 1'b1,
           $sformatf("%s: code %0d, expected %0d (range %0d, vind %f)", what, d, want, full, v));
   endtask
+
+  // the self-test's ramp as the converter sees it: sample k of a slow ramp
+  // from code c0, three samples a code at 1/6, 1/2 and 5/6 of the code
+  function automatic real ramp(input int c0, input int k, input bit full);
+    return (c0 - 512 + k / 3 + (1.0 + 2.0 * (k % 3)) / 6.0) * (full ? 2.0 : 1.0) / 1024.0;
+  endfunction
 
   function automatic real centre(input int c, input bit full);
     return (c - 511.5) * (full ? 2.0 : 1.0) / 1024.0;
@@ -379,6 +450,8 @@ module tb_sar_logic;
   initial begin
     bit full;
     real v;
+    realtime t0;
+    int nr;
     // reset from the start: hold state with no clock or reset edge yet
     #2;
     checking = 1'b1;
@@ -471,6 +544,147 @@ module tb_sar_logic;
     convert(centre(50, 1), 1'b1, 1'b0, "first conversion after reset (clock stopped low)");
     convert(centre(1000, 1), 1'b1, 1'b0, "second conversion after reset");
 
+    // ---------------- (t) self-test ----------------
+    // test rises at f(15) + 30 ns with RNG low: the next r(0) starts the test,
+    // latches the low range and raises ten and trst; trst falls at r(0) of the
+    // test's fourth conversion; the converter converts the ramp throughout
+    sec = 6;
+    nr = ten_rises;
+    for (int k = 0; k < 6; k++) begin
+      convert_t(ramp(100, k, 1'b0), 1'b0, 1'b0, 1'b1, 1'b0, $sformatf("test conversion %0d", k));
+      if (k == 0) t0 = m_r0;
+      check(ten === 1'b1 && trst === (k < TRST_CONV),
+            $sformatf("(t) test conversion %0d: ten %b trst %b at f(15)", k, ten, trst));
+    end
+    check(ten_rises == nr + 1 && t_ten_up == t0 && t_trst_up == t0,
+          "(t) ten and trst rose once, at the test's first r(0)");
+    check(t_trst_dn == t0 + TRST_CONV * 32 * TH,
+          $sformatf("(t) trst fell %0.1f ns after the test's first r(0), expected %0.1f",
+                    t_trst_dn - t0, TRST_CONV * 32 * TH));
+
+    // the RNG pin high at every other r(0) and toggled at random inside each
+    // conversion: the test keeps the low range it latched
+    sec = 7;
+    for (int k = 6; k < 30; k++)
+      convert_t(ramp(100, k, 1'b0), k[0], 1'b0, 1'b1, 1'b1, $sformatf("test conversion %0d, RNG toggled", k));
+    check(ten_rises == nr + 1, "(t) one test start for the whole run");
+
+    // test falls at f(15) + 30 ns with RNG high: at the next r(0) ten falls
+    // and the conversion is normal, in the full range the pin now gives
+    sec = 9;
+    convert_t(centre(700, 1'b1), 1'b1, 1'b1, 1'b0, 1'b0, "first normal conversion after the test (full range)");
+    check(t_ten_dn == m_r0, "(t) ten fell at r(0) of the first normal conversion");
+    convert(centre(200, 1'b0), 1'b0, 1'b0, "second normal conversion after the test (low range)");
+
+    // a test latched in the full range and stopped while the ramps are still in reset
+    sec = 6;
+    convert_t(ramp(600, 0, 1'b1), 1'b1, 1'b1, 1'b1, 1'b0, "test latched full, conversion 0");
+    t0 = m_r0;
+    sec = 7;
+    convert_t(ramp(600, 1, 1'b1), 1'b0, 1'b1, 1'b1, 1'b1, "test latched full, conversion 1, RNG toggled");
+    sec = 9;
+    convert_t(centre(321, 1'b0), 1'b0, 1'b0, 1'b0, 1'b0, "first normal conversion after a test stopped in its reset");
+    check(t_ten_dn == m_r0 && t_trst_dn == m_r0, "(t) ten and trst fell together at r(0)");
+
+    // test rises in cycle 7 of a normal conversion with RNG high: the conversion
+    // ends normal; the test starts at the next r(0) with the range the pin has there
+    sec = 8;
+    nr = ten_rises;
+    #28 vind = centre(400, 1'b0); rng = 1'b0; test = 1'b0;
+    wait_at(7, 1'b0);
+    #30 test = 1'b1; rng = 1'b1;
+    judge(centre(400, 1'b0), 1'b0, "normal conversion with test rising in cycle 7");
+    check(ten === 1'b0 && ten_rises == nr, "(t) ten low to the end of the conversion in which test rose");
+    convert_t(ramp(300, 0, 1'b0), 1'b0, 1'b0, 1'b1, 1'b0, "test conversion 0, started after test rose mid-conversion");
+    check(ten_rises == nr + 1 && t_ten_up == m_r0, "(t) the test started at the next r(0)");
+    for (int k = 1; k < 5; k++)
+      convert_t(ramp(300, k, 1'b0), 1'b1, 1'b0, 1'b1, 1'b1, $sformatf("test conversion %0d, RNG toggled", k));
+    // test falls in cycle 9: the conversion finishes as a test conversion
+    #28 vind = ramp(300, 5, 1'b0); rng = 1'b1;
+    wait_at(9, 1'b1);
+    #30 test = 1'b0;
+    judge(ramp(300, 5, 1'b0), 1'b0, "test conversion with test falling in cycle 9");
+    check(ten === 1'b1, "(t) ten high to the end of the conversion in which test fell");
+    convert_t(centre(800, 1'b1), 1'b1, 1'b1, 1'b0, 1'b0, "first normal conversion after test fell mid-conversion");
+    check(t_ten_dn == m_r0, "(t) ten fell at the next r(0)");
+    // a pulse of test between two r(0), from the track (cycle 2) to cycle 13: no test
+    nr = ten_rises;
+    #28 vind = centre(10, 1'b1); rng = 1'b1;
+    wait_at(2, 1'b1);
+    #30 test = 1'b1;
+    wait_at(13, 1'b0);
+    #30 test = 1'b0;
+    judge(centre(10, 1'b1), 1'b1, "normal conversion with a pulse of test from cycle 2 to 13");
+    convert(centre(1015, 1'b1), 1'b1, 1'b0, "the next normal conversion");
+    check(ten_rises == nr, "(t) a pulse of test between two r(0) starts no test");
+    // a dip of test between two r(0) in a test conversion, while the ramps are in
+    // reset and while they run: the test neither stops nor starts again
+    convert_t(ramp(50, 0, 1'b0), 1'b0, 1'b0, 1'b1, 1'b0, "test conversion 0 (test dips later)");
+    t0 = m_r0;
+    for (int k = 1; k < 6; k++) begin
+      #28 vind = ramp(50, k, 1'b0); rng = 1'b1;
+      if (k == 1 || k == 4) begin
+        wait_at(4, 1'b0);
+        #30 test = 1'b0;
+        wait_at(11, 1'b1);
+        #30 test = 1'b1;
+      end
+      judge(ramp(50, k, 1'b0), 1'b0, $sformatf("test conversion %0d, test low from cycle 4 to 11: %0d", k, k == 1 || k == 4));
+    end
+    check(ten_rises == nr + 1, "(t) a dip of test between two r(0) neither stops nor restarts the test");
+    check(t_trst_dn == t0 + TRST_CONV * 32 * TH, "(t) trst released on time across a dip of test");
+
+    // reset in every cycle of a test conversion, at random in the half, with the
+    // ramps in reset (conversion 1 of the test: odd cycles) or running
+    // (conversion 4, or 6 for cycle 0: even cycles), test held high: hold state with ten and trst
+    // low at once; at release the test starts anew, latching the pin's range
+    sec = 10;
+    for (int cyc = 0; cyc < 16; cyc++) begin
+      bit hh;
+      hh = (rnd() % 2) == 1;
+      #28 vind = random_input(rng_conv); rng = (rnd() % 2) == 1;
+      wait_at(cyc, hh);
+      check(ten === 1'b1 && trst === (m_tconv < TRST_CONV),
+            $sformatf("(t) test conversion %0d running before reset in cycle %0d", m_tconv, cyc));
+      wait_ns(3.0 + 115.0 * urand());
+      set_rst(1'b0);     // the hold state, ten and trst low, checked 10 ps later
+      release_after(2 + int'(rnd() % 2));
+      full = (rnd() % 2) == 1;
+      nr = ten_rises;
+      convert_t(ramp(rnd() % 1000, 0, full), full, full, 1'b1, 1'b1,
+                $sformatf("test restarted after reset in cycle %0d half %0d", cyc, hh));
+      t0 = m_r0;
+      check(ten_rises == nr + 1 && t_ten_up == t0 && t_trst_up == t0,
+            "(t) the test restarts at the first r(0) after reset");
+      // the next reset falls in conversion 1 (odd cycles) or 4 (even cycles)
+      for (int k = 1; k < ((cyc % 2 == 0) ? 2 : 4); k++)
+        convert_t(ramp(500, k, full), !full, full, 1'b1, 1'b1,
+                  $sformatf("test conversion %0d after the restart, RNG toggled", k));
+      if (cyc % 2 == 1)
+        check(t_trst_dn == t0 + TRST_CONV * 32 * TH, "(t) trst released on time after the restart");
+    end
+    // reset with the clock stopped high in cycle 5 of a test conversion
+    #28 vind = centre(900, rng_conv); rng = !rng_conv;
+    wait_at(5, 1'b0);
+    #38 clk_run = 1'b0;
+    #17.3 set_rst(1'b0);
+    #1000 check_hold("test, clock stopped high, 1 us later");
+    #53.1 clk_run = 1'b1;
+    release_after(2);
+    nr = ten_rises;
+    convert_t(centre(900, 1'b0), 1'b0, 1'b0, 1'b1, 1'b0, "test restarted after reset with the clock stopped");
+    check(ten_rises == nr + 1 && t_ten_up == m_r0, "(t) the test restarts after a reset with the clock stopped");
+    // test falls while reset is low: after release, normal operation
+    #28 vind = centre(123, 1'b0); rng = 1'b0;
+    wait_at(8, 1'b1);
+    #20 set_rst(1'b0);
+    #100 test = 1'b0;
+    release_after(2);
+    nr = ten_rises;
+    convert(centre(456, 1'b1), 1'b1, 1'b0, "first conversion after a reset in which test fell");
+    convert(centre(789, 1'b0), 1'b0, 1'b0, "second conversion after a reset in which test fell");
+    check(ten_rises == nr && ten === 1'b0, "(t) no test after a reset in which test fell");
+
     #300;
     for (int i = 0; i < NSEC; i++)
       $display("section %-8s %0d passed, %0d failed", sec_name[i], sec_pass[i], sec_fail[i]);
@@ -485,7 +699,7 @@ module tb_sar_logic;
     $finish;
   end
 
-  // a stalled bench fails: 4.5 us a conversion, about 550 of them
+  // a stalled bench fails: 4.3 us a conversion, about 570 of them
   initial begin
     #5ms;
     $display("FAIL bench timed out");

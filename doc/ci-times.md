@@ -130,3 +130,13 @@ there only after swings to 1.8 V).
   a corner, thd 1090 s, offset 1885 s wall for 90 samples.
 - CI of 81f547e (the comparator before the repairs, the thd bench at 1.5 us a
   sample): 2215 s, about 336 core-minutes; convert 19 minutes at its slowest.
+
+## The self-test's benches
+
+Measured with `signoff sim signoff/nakvel.toml BENCH --corner tt` on this
+machine, beside other runs: the testbias bench 25-30 s a corner (about 1.5
+core-minutes for three corners, within its budget); the selftest bench 8
+runs of 10.3 us of the whole converter at the 500 ps step, four at a time,
+2120 CPU-s at tt (35 core-minutes at one corner, against 15 for the bench,
+the reason on its row: it runs at tt alone). The rampgen bench is not built
+yet. The CI's own times for both come with the next CI run's table above.

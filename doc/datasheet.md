@@ -41,6 +41,7 @@ the 511/512 transition at 0 V differential. The centre of code c is
 | clk | digital in | 4 MHz conversion clock, 50 % duty; may stop only while rst_n is low |
 | rst_n | digital in | asynchronous reset to the hold state, active low; release between a falling and a rising edge of clk |
 | rng | digital in | range: 0 low (+-0.5 V), 1 full (+-1.0 V); registered once a conversion at r(0) |
+| test | digital in | production self-test: 1 runs the converter on its own ramps (section 9); registered once a conversion at r(0); 0 in normal operation |
 | d9..d0 | digital out | the last conversion's code, D9 the MSB; holds from f(15) to the next f(15) |
 | eoc | digital out | high for one clock period from f(15): a new code is on d9..d0 |
 
@@ -86,7 +87,8 @@ is valid (converter bench, its convert decks, every corner). The top switch's ga
 capacitor that charges only while the top plates are open; after power-up it
 is empty, so the first conversion after reset opens the top plates from r(0)
 to f(0) to charge it (until then lv PMOS keepers hold the plates near VCM). A
-change of RNG takes effect on the next conversion.
+change of RNG takes effect on the next conversion, except during the
+self-test, which holds the range it latched when it started (section 9).
 
 ## 5. The two ranges
 
@@ -262,3 +264,55 @@ ip/refmid.spice and ip/topswitch.spice) set the macro's size.
   converter bench about 65 minutes beside the offset samples, against 60
   minutes, 400 core-minutes and 30 minutes a run: the 500 ps step doubles the
   whole-converter decks' cost (doc/ci-times.md).
+
+## 9. Production self-test (pin test)
+
+In self-test the converter converts, continuously and at its own clock, two
+slow differential ramps made on chip: a linear ramp's code density is flat,
+so each code's count of samples measures its width ("Full-Speed Testing of
+A/D Converters", section 2, with a ramp's uniform density in place of the
+sine's). The codes come out on d9..d0 with eoc as in normal operation. The
+statistics that turn them into a verdict on chip (the pins tsel[2:0], tdone
+and tpass, and their registers) are not built yet (signoff/pending,
+selftest_logic and selftest_model); until then a tester counts the codes
+itself. The test checks the array, the drivers, the comparator, the
+sampling switches and the logic, not the reference: offset and gain are not
+measured, since no on-chip level is accurate enough.
+
+Sequence (rtl/sar_logic.sv; checked by the logic bench,
+tests/logic/tb_sar_logic.sv, and the d_cosim smoke deck):
+
+| when | what happens |
+|---|---|
+| first r(0) with test = 1 | the test starts: RNG is registered and held for the whole test; the bias (ip/testbias.spice) and both ramps (ip/rampgen.spice) are enabled and held in reset, each output at its start level: P at VCM - 0.2625 V, N at VCM + 0.2625 V |
+| 3 conversions later (48 cycles, 12 us) | the ramps are released at r(0); each closes its test switch onto its pin 1.86 us after its release (selftest deck, tt), and P rises while N falls |
+| while test = 1 | the converter converts continuously; RNG changes are ignored; a change of test undone before the next r(0) is not seen |
+| first r(0) with test = 0 | the test switches open and the bias and ramps power down; that conversion is a normal one (its track starts at f(0), 125 ns after the switches open) in the range RNG gives there, and valid; the conversion in which test fell finishes as a test conversion |
+| rst_n low | the hold state, the self-test off at once; after release with test = 1 the test starts anew |
+
+In self-test the tester's source on vinp and vinn must be off (high
+impedance): the ramps drive the pins through their test switches. VREF, VCM
+and the clock are as in normal operation. The low range's ramps cover every
+code with 5 % over-range (each side VCM +- 0.2625 V); in the full range the
+same ramps cover the central codes, about 243 to 781.
+
+Figures (schematic blocks; the converter's array extracted):
+
+| figure | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|
+| ramp current, P / N side | 4.667 / 4.586 pA | 4.386 / 4.821 pA | 5.162 / 4.837 pA | testbias bench |
+| samples a code, low range, with C_R at its nominal 9.94 pF | 262 | 264 | 243 | from the currents above |
+| one low-range ramp (1075 codes) | 1.13 s | 1.14 s | 1.05 s | from the currents above |
+| the ramp currents' change with VDD, P / N | -5.7 / -1.5 ppm/mV | -4.2 / +1.9 ppm/mV | -8.7 / +4.2 ppm/mV | testbias bench |
+| vg; start levels' error, P / N | 0.2016 V; -3.4 / +0.1 mV | 0.2034 V; -3.2 / +0.04 mV | 0.1991 V; -3.6 / +0.4 mV | testbias bench |
+| bias start-up, to within 10 % (row: at most 10 us) | 4.29 us | 6.14 us | 3.10 us | testbias bench |
+| bias off (row: at most 20 nW) | 0.31 nW | 0.13 nW | 6.50 nW | testbias bench |
+| every code against the ramps' sampled differential (row: at most 1 LSB) | 0.058 LSB | | | selftest bench, 8 runs, both ranges |
+
+The ramp generator's own bench (its loop's phase margin with the array as
+load, the slope over each eighth of the span, the kick recovery, its off
+state) is not built yet: its rows stand in signoff/pending. The ramp's
+start level falls 0.40 % short of its preset (selftest bench, tt). A ramp
+draws about 44 uA (its opamp's stages, ip/rampgen.spice) and the bias about 6 uA
+(plain ngspice operating point, tt) from VDD while the test runs; off,
+both ramps and the bias are in the power row (section 6).

@@ -905,3 +905,72 @@ Every decision keeps the same comparator; the power allows it (below).
   0.1894 / 0.2081; sndr_low 60.17 / 59.85 and 60.05 / 60.12 / 59.92 dB;
   sndr_full 60.13 / 59.93 and 60.03 / 60.14 / 59.93 dB; agreement 0 LSB
   throughout.
+
+## The self-test's bias (ip/testbias.spice, benches/testbias.sp)
+
+- Current drawn with en = 0: about 7.4 uA from VDD (about 9 uW) at tt (plain
+  ngspice operating point, en = 0). Cause: with the VREF bias path opened at
+  the diode's source, its gate floated up to VREF, which kept the core
+  opamp's lv tail on against the pull-up on the PMOS gates. Fix: the bias
+  diode, the opamp's tail and the cascode-bias NMOS share one source node,
+  opened by one hv switch. Off power 0.31 nW at tt and 6.5 nW at ff_hot
+  (testbias bench, schematic).
+- The ramp current followed VDD: irp moved -28 ppm/mV at tt (plain ngspice
+  operating point). Cause: the uncascoded main PMOS's channel-length
+  modulation was corrected by the loop, but its stacked copies of lower
+  conductance did not share it. Fix: the main PMOS and every copy feeding
+  the ramp currents cascoded from a bias that follows VDD: -5.7 ppm/mV at tt
+  and at most 8.7 ppm/mV at any corner (testbias bench), against the 250
+  ppm/mV that would move the slope by 1/(4N) between two ramps (review U5).
+- vstp 8.9 mV off at ss_cold (plain ngspice operating point). Cause: the hv
+  NMOS diode's drain sat at 0.62 V against its copy's 0.29 V, and hv DIBL
+  made the copy 3.3 % weak. Fix: an lv cascode with its gate at VREF holds the
+  diode's drain at 0.21-0.33 V: -3.2 to -3.6 mV left (testbias bench).
+- The pA outputs took tens of microseconds to start: with 12-unit series
+  stacks irp read about 0 and was still 10 % off its final value 40 us after
+  en at tt (testbias bench, first version). Cause: the stacks' inner
+  junctions recharge through pA-biased units. Fix: one long device (no inner
+  node) against units of L = 1 um, the last diodes at 100 nA so that their
+  slew from 0 V is short: irp and irn within 10 % at 3.7 us at tt.
+- The bench's off power read the VDD ramp: its window ended 5 us after the
+  ramp, so the capacitors charging as VCM followed VDD read as 5.8 of 7.4 nW
+  at tt. Fix: en rises 25 us after the 1 ms ramp and the window ends at en.
+- The off state's operating point alone was false: at tt with en = 0 gmin
+  and source stepping failed and the solution showed 26 nA flowing into VDD.
+  Fix: the bench takes the off power from the transient.
+- At ngspice's default abstol (1 pA) the VDD sweep of +-1 mV read the ramp
+  current's sensitivity as -21,268 ppm/mV: the pA currents are below the
+  solver's tolerance. Fix: the deck sets abstol 1e-15, vntol 1e-9, reltol
+  1e-6 and gmin 1e-15.
+
+## The self-test's sequence (rtl/sar_logic.sv, tests/cases/cosim_smoke.sp)
+
+- The smoke deck's new edges (ten, trst) could pass while missing: a
+  measure that finds no edge only printed an error and ngspice still exited
+  0. Cause: a failed `meas` leaves its vector undefined and the control
+  script carries on. Fix: each time is preset to -1 s before its measure,
+  so a missing edge reads as off schedule and the deck exits 1 (shown by a
+  copy of the deck with test held low: exit 1, test_edges = 0).
+
+## The self-test's ramps off in normal operation (ip/rampgen.spice)
+
+- With the ramps and the bias in the macro and off, the whole converter's
+  operating point failed: the convert deck's transient op stopped with
+  dynamic gmin, true gmin and source stepping failed and then "Transient op
+  failed, timestep too small" (convert_low at tt, plain ngspice on the
+  schematic ramps, 10 ns). Cause: off, the ramp's switches leave X, plate b,
+  the T-switch's middle node, the output and the opamp's tail floating (X
+  sees only fA). Fix: each is tied when en = 0 (hv NMOS to vss; X's tie is
+  long, sees fixed terminals while the ramp runs, and so leaks a constant
+  fA); the operating point then converges as before (dynamic gmin).
+- The first ties drew 4.5 uA a side from VDD: the converter bench at tt read
+  power_uw 14.23 (vdd 12.71 uW, vref 1.52 uW) against 3.49. Cause: the
+  opamp's tail was tied to VDD while its pair's gates sat at vss (vg and X
+  off), so the pair conducted into the tied first-stage output. Fix: the
+  tail is tied to vss like the gates: 54 pA from VDD for both ramps off
+  (plain ngspice operating point, tt). The converter bench of the CI run
+  gives the power row with it.
+- The selftest deck's operating point with the ramps enabled failed the same
+  way, and a ramp alone in reset needed source stepping. Fix (deck): the
+  deck starts in normal operation (bias and ramps off), enables them at
+  10 ns and holds the ramps in reset until 3.5 us, as the self-test does.
