@@ -18,9 +18,11 @@ from model import blocks
 DECK = "benches/selftest.sp"
 PARAMS = ".param rng=0 vdlsb=0"
 # (name, rng, differential in LSB from VCM's): the centres of the codes either side of
-# each transition, code c at (c - 511.5) LSB. A ramp starts 0.402 % short of its preset
-# (sampled / preset 0.99598 in all four end runs, selftest bench at tt, first cut): the
-# presets are set that much wider, so that the sampled differential lands on the code.
+# each transition, code c at (c - 511.5) LSB, set 0.402 % wider: a first run at the centres
+# read sampled / preset 0.99598 at the four end runs (selftest bench, tt). The ends do not
+# follow a gain, though: at +-0.2507 V a side the ramps started at +-0.2478 V (CI run of
+# 5484c98, tt), so the end runs land on codes 4/5 and 1018/1019, not 0/1 and 1022/1023
+# (signoff/pending, rampgen_start_span).
 START_GAIN = 0.99598
 PRESETS = [
     (name, rng, code_lsb / START_GAIN) for name, rng, code_lsb in [

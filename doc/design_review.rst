@@ -164,7 +164,7 @@ signoff/pending.
      - serious
      - one virtual-ground level vg = 0.4 VREF (about 0.2 V) on both sides, an hv PMOS input pair (its range reaches below 0 V), and a reset that charges C_R to vst - vg: the T-switch makes the opamp a follower at vg while C_R's plate b sits at vst, then b is switched onto the output, so each output starts at its own level
      - the rampgen bench at every corner (the loop holds X at vg with the output across the span: rows rampgen_phase_margin, rampgen_slope_spread); the selftest bench (the whole converter converting its ramps, tt)
-     - selftest bench, extracted array, signoff sim at tt: every code within 0.058 LSB of the ramps' sampled differential (8 runs, both ranges); the rampgen bench is not built yet (signoff/pending, its rows)
+     - selftest bench, extracted array, CI run of 5484c98 at tt: every code within 0.093 LSB of the ramps' sampled differential (8 runs, both ranges); but the ramps preset to +-0.2507 V a side started at +-0.2478 V, so the end runs read codes 4/5 and 1018/1019 and the low range's 5 % over-range is not reached (open: signoff/pending, rampgen_start_span); the rampgen bench is not built yet (signoff/pending, its rows)
    * - U2
      - ip/testbias.spice, ip/rampgen.spice
      - every corner, 0.23 LSB rms of transition noise: 16 samples a code read DNL with sigma 0.126 LSB a code; a good part reads about 0.43 LSB and 3-8 % of good parts fail

@@ -44,7 +44,9 @@ manual is doc/datasheet.md; what is not met stands in signoff/pending.
 | ip/refmid.spice | VMID divider (two equal rppd halves of 89 kohm) and the VREF and VMID decaps |
 | ip/preamp.spice | dynamic integrating preamplifier, PMOS input pair |
 | ip/latch.spice | StrongARM latch with NMOS inputs and an SR output stage |
-| ip/nakvel.spice | the top: both sides, the comparator and the logic |
+| ip/nakvel.spice | the top: both sides, the comparator and the logic (nakvel_core), and the production self-test's bias and ramps (nakvel) |
+| ip/testbias.spice | the self-test's bias: the ramp currents (pA), the opamps' bias and the levels vg and vst, from VREF and VCM, on only in self-test |
+| ip/rampgen.spice | one side's self-test ramp: a Miller integrator on a 9.94 pF MIM C_R, reset by a T-switch, on its input pin through a test switch |
 | ip/sar_digital.spice | the logic in d_cosim behind its bridges (explicit edges) |
 | rtl/sar_logic.sv, rtl/sar_cosim.sv | the conversion logic and its d_cosim wrapper |
 | model/sar.py, model/extracted.py | the model's transfer (charge equations) and its reading of the extracted array |
@@ -57,7 +59,10 @@ Timing, 16 cycles of a 4 MHz CLK per conversion: track from f(0), the
 sampling instant at r(4) (top plates open first), all bottom plates to VMID
 at r(5), ten decisions D9..D0 at r(6)..r(15) with each cap moved on the
 falling edge that latches its decision, D[9:0] and EOC at f(15). RNG is
-registered at r(0) and a change takes effect on the next conversion.
+registered at r(0) and a change takes effect on the next conversion. The pin
+TEST runs the production self-test (doc/datasheet.md, section 9): the
+converter converts its own slow ramps; the statistics that judge the codes
+on chip are not built yet (signoff/pending).
 **CLK may stop only while RST_N is low.** RST_N acts without a clock and is
 the hold state (segments open, bottom plates at VMID, top plates at VCM,
 boosters precharging); hold it at least 2 clock cycles after the clock

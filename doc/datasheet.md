@@ -292,9 +292,13 @@ tests/logic/tb_sar_logic.sv, and the d_cosim smoke deck):
 
 In self-test the tester's source on vinp and vinn must be off (high
 impedance): the ramps drive the pins through their test switches. VREF, VCM
-and the clock are as in normal operation. The low range's ramps cover every
-code with 5 % over-range (each side VCM +- 0.2625 V); in the full range the
-same ramps cover the central codes, about 243 to 781.
+and the clock are as in normal operation. The low range's ramps are meant to
+cover every code with 5 % over-range (each side starting at VCM -+ 0.2625 V);
+in the full range the same ramps cover the central codes, about 243 to 781.
+As simulated, a ramp's start level stops short near the ends: the selftest
+deck's ramps, preset to +-0.2507 V a side, started at +-0.2478 V (tt, CI run
+of 5484c98), so codes 0-3 and 1020-1023 are not yet reached (open in
+signoff/pending, rampgen_start_span).
 
 Figures (schematic blocks; the converter's array extracted):
 
@@ -307,12 +311,11 @@ Figures (schematic blocks; the converter's array extracted):
 | vg; start levels' error, P / N | 0.2016 V; -3.4 / +0.1 mV | 0.2034 V; -3.2 / +0.04 mV | 0.1991 V; -3.6 / +0.4 mV | testbias bench |
 | bias start-up, to within 10 % (row: at most 10 us) | 4.29 us | 6.14 us | 3.10 us | testbias bench |
 | bias off (row: at most 20 nW) | 0.31 nW | 0.13 nW | 6.50 nW | testbias bench |
-| every code against the ramps' sampled differential (row: at most 1 LSB) | 0.058 LSB | | | selftest bench, 8 runs, both ranges |
+| every code against the ramps' sampled differential (row: at most 1 LSB) | 0.093 LSB | | | selftest bench, 8 runs, both ranges (codes 4/5, 511/512, 1018/1019 low; 511/512 full), CI run of 5484c98 |
 
 The ramp generator's own bench (its loop's phase margin with the array as
 load, the slope over each eighth of the span, the kick recovery, its off
-state) is not built yet: its rows stand in signoff/pending. The ramp's
-start level falls 0.40 % short of its preset (selftest bench, tt). A ramp
+state) is not built yet: its rows stand in signoff/pending. A ramp
 draws about 44 uA (its opamp's stages, ip/rampgen.spice) and the bias about 6 uA
 (plain ngspice operating point, tt) from VDD while the test runs; off,
 both ramps and the bias are in the power row (section 6).

@@ -974,3 +974,17 @@ Every decision keeps the same comparator; the power allows it (below).
   way, and a ramp alone in reset needed source stepping. Fix (deck): the
   deck starts in normal operation (bias and ramps off), enables them at
   10 ns and holds the ramps in reset until 3.5 us, as the self-test does.
+
+## The ramp's start level near the span's ends (ip/rampgen.spice, benches/selftest.sp)
+
+- Open. The selftest deck presets each ramp's start level through its reset
+  (C_R charged to vst - vg, vst from the deck's own sources). At the code
+  centres (+-0.2498 V a side for codes 0 and 1023) the ramps started at
+  +-0.2488 V (signoff sim at tt, a first cut: codes 2/3 and 1020/1021);
+  presets set 0.402 % wider to land on codes 0/1 and 1022/1023 (+-0.2507 V)
+  started at +-0.2478 V instead (CI run of 5484c98, tt: codes 4/5 and
+  1018/1019). The start level stops short near the ends rather than by a
+  fixed gain, so the low range's 5 % over-range (the ramps start at VCM -+
+  0.2625 V) is not shown, and codes 0-3 and 1020-1023 are not reached. The
+  cause (the reset follower, the release sequence or the output stage near
+  0.35 / 0.85 V) is not found yet; signoff/pending, rampgen_start_span.
