@@ -1,6 +1,11 @@
 * sar_digital -- the conversion logic (rtl/sar_logic.sv via rtl/sar_cosim.sv) in d_cosim, behind its bridges.
-* Needs build/logic/sar_cosim.so (`make logic`) and .param vdd. The node lists follow
-* the port order of the generated Verilator class (rtl/sar_cosim.sv), not the source's.
+* Needs build/logic/sar_cosim.so (`make logic`) and .param vdd. The d_cosim card names
+* that library as $ROOT/build/logic/sar_cosim.so, and ngspice does not expand $ROOT: in a
+* deck outside the project's benches, set it to the repository's absolute path first, in
+* the repository with
+*   sed -i "/^\.model sar_dig_core/s#\$ROOT#$PWD#" ip/sar_digital.spice
+* or d_cosim fails to load the library and the logic never runs. The node lists follow the
+* port order of the generated Verilator class (rtl/sar_cosim.sv), not the source's.
 * tps and mid leave the model inverted and are inverted back in the node list (~node):
 * d_cosim holds every output at 0 until the model first runs, and so the all-0 start
 * is the hold state (tps = 1, every mid = 1), at the operating point too.
