@@ -3,10 +3,11 @@ bias, at one corner, in one run folder. Plain decks (benches/rampgen_*.sp), two 
 ngspice thread each, on the netlist and corner that signoff gives ($SIGNOFF_HEADER,
 $SIGNOFF_NETLIST, $SIGNOFF_DIR); the bias is benches/rampgen_bias.sp's choice.
 
-First rampgen_dc, rampgen_ix and rampgen_off, two at a time:
+First rampgen_dc, rampgen_ix (once for each kick's levels) and rampgen_off, two at a time:
 - rampgen_dc: the current into C_R of each side with its output held at nine levels across the
   low range's span (the sides opposite), the reading's resolution, and X at each level;
-- rampgen_ix: the current into X against X's voltage, each side, around vg;
+- rampgen_ix: the current into X against X's voltage, each side, around vg, with the outputs
+  held at a kick's levels;
 - rampgen_off: both sides off, the pins swept over 0..VDD: power, and the pins' load.
 Then, with X at the levels rampgen_dc found:
 - rampgen_ac: the loop's phase margin, P at a level and N opposite, with the test switch and pin
@@ -91,26 +92,34 @@ def probe_netlist(netlist, out):
 # transient op, which stops before X, held through 1 Mohm, is in equilibrium); rampgen_dc reads
 # no level at its sweeps' first points, and its two sweeps, each from its own operating point,
 # must agree (RESOLUTION_MAX)
-SWEPT = ("ix", "off", "dc")
+SWEPT = ("ix", "off", "dc")     # names, or the stem before "_<level>"
 RESOLUTION_MAX = 0.02       # %: a fifth of the slope row's 0.1 %
+ERRLOG = "run.err"          # ngspice's stderr, apart from the figures on stdout (run.log)
+# operating points a deck may take from ngspice's transient op (gmin and source stepping failed):
+# at most one in any deck at tt, ss_cold and ff_hot; with the T-switch's middle node left floating
+# the slope deck at ss_cold fell back at point after point (15 points in 4 minutes, still going
+# after 14), so a design whose operating point is lost fails after the fourth
+MAX_FALLBACKS = 3
 
 
 def check_log(folder, name):
     """A measure that found no event keeps an old value, and ngspice's transient op (the last
     fallback of an operating point) stops before a slow node settles: either voids the run."""
-    with open(os.path.join(folder, name, "run.log"), encoding="utf-8", errors="replace") as log:
-        for line in log:
-            if "failed!" in line or "out of interval" in line:
-                raise BenchError(f"{name}: a measure found no event ({line.strip()}); see {folder}/{name}/run.log")
-            if "Transient op started" in line and name not in SWEPT:
-                raise BenchError(f"{name}: an operating point fell back to the transient op; see {folder}/{name}/run.log")
+    for file in ("run.log", ERRLOG):
+        with open(os.path.join(folder, name, file), encoding="utf-8", errors="replace") as log:
+            for line in log:
+                if "failed!" in line or "out of interval" in line:
+                    raise BenchError(f"{name}: a measure found no event ({line.strip()}); see {folder}/{name}/{file}")
+                if "Transient op started" in line and name.split("_")[0] not in SWEPT:
+                    raise BenchError(f"{name}: an operating point fell back to the transient op; see {folder}/{name}/{file}")
 
 
 def run_all(work, folder, header, netlists):
     """work = {name: (deck, edits, owes, netlist key)}; two at a time; every failure reported."""
     results, errors = {}, []
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {pool.submit(blocks.run, name, deck, folder, header, netlists[which], edits, owes): name
+        futures = {pool.submit(blocks.run, name, deck, folder, header, netlists[which], edits, owes, errlog=ERRLOG,
+                               max_fallbacks=MAX_FALLBACKS): name
                    for name, (deck, edits, owes, which) in work.items()}
         for future in concurrent.futures.as_completed(futures):
             name = futures[future]
@@ -154,10 +163,13 @@ def plates(vdd, level, rng):
     return out
 
 
-def dc_jobs():
+def dc_jobs(vdd):
     owes = [f"{q}_{s}_{j}" for q in ("i", "ia", "x", "vs") for s in "pn" for j in LEVELS]
+    lp, ln = levels(vdd)
+    ix = {f"ix_{j}": ("benches/rampgen_ix.sp", [(".param levp=0.6 levn=0.6", f".param levp={lp[j]:.9g} levn={ln[j]:.9g}")],
+                      ["n"], "cells") for j in KICK_LEVELS}
     return {"dc": ("benches/rampgen_dc.sp", [], owes, "cells"),
-            "ix": ("benches/rampgen_ix.sp", [], ["n"], "cells"),
+            **ix,
             "off": ("benches/rampgen_off.sp", [], ["pmax", "pmax2", "pvdd", "ppin", "ipin"] + [f"c{s}_{k}" for s in "pn" for k in range(5)],
                     "cells")}
 
@@ -229,9 +241,9 @@ def interp(xs, ys, x):
 
 def kick_charge(folder, name, table):
     """The charge one conversion leaves on C_R, a side: the conduction into X, integrated over
-    the record, against its value before the kick (the current into X depends on v(X) alone:
-    the T-switch's X-side device with m held at vg, its junction, the ramp current's source; the
-    pair's gate draws none). table = {side: (v list, i list)} from rampgen_dc."""
+    the record, against its value before the kick (the current into X depends on v(X) and, through
+    the T-switch's middle node, on the output: the table is taken with the outputs at the kick's
+    levels). table = {side: (v list, i list)} from rampgen_ix at those levels."""
     rec = read_table(os.path.join(folder, name, "rampgen_kick_x.txt"), ["time", "v(irpk)", "v(irnk)"])
     times = rec["time"]
     out = {}
@@ -247,17 +259,18 @@ def kick_charge(folder, name, table):
     return out
 
 
-def current_table(folder):
-    """rampgen_ix's current into X against v(X) for each side (rampgen_ix.txt). A point is kept
-    only if X sits where the source puts it (the 1 Mohm drops < 1 mV, i.e. < 1 nA): a point left
-    by ngspice's transient op had X 60 mV off and nA in the resistor."""
-    rec = read_table(os.path.join(folder, "ix", "rampgen_ix.txt"), ["v-sweep", "xfp", "ifp", "xfn", "ifn"])
+def current_table(folder, j):
+    """rampgen_ix's current into X against v(X) for each side (rampgen_ix.txt), the outputs at
+    the levels j. A point is kept only if X sits where the source puts it (the 1 Mohm drops
+    < 1 mV, i.e. < 1 nA): a point left by ngspice's transient op had X 60 mV off and nA in the
+    resistor."""
+    rec = read_table(os.path.join(folder, f"ix_{j}", "rampgen_ix.txt"), ["v-sweep", "xfp", "ifp", "xfn", "ifn"])
     out = {}
     for side in "pn":
         xs, cur = rec[f"xf{side}"], rec[f"if{side}"]
         keep = [(x, i) for src, x, i in zip(rec["v-sweep"], xs, cur) if abs(src - x) < 1e-3 and abs(i) < 1e-9]
         if len(keep) < 0.8 * len(xs):
-            raise BenchError(f"ix: only {len(keep)} of {len(xs)} points of side {side} hold X where the source puts it")
+            raise BenchError(f"ix_{j}: only {len(keep)} of {len(xs)} points of side {side} hold X where the source puts it")
         out[side] = ([x for x, _ in keep], [i for _, i in keep])
     return out
 
@@ -303,7 +316,7 @@ def figures(runs, folder, vdd):
           + ", ".join(f"{ip[j] * 1e12:.6f}/{-i_n[j] * 1e12:.6f}" for j in LEVELS))
 
     # ---- the kicks: error at the sampling instant and charge left on C_R
-    table = current_table(folder)
+    tables = {j: current_table(folder, j) for j in KICK_LEVELS}
     kick_lsb, kick_where, side_lsb, hold_lsb = 0.0, None, 0.0, 0.0
     charge = {}
     for rng in RANGES:
@@ -316,7 +329,7 @@ def figures(runs, folder, vdd):
                 if abs(figs[f"pa_{side}"] - figs[f"qa_{side}"]) > 1e-7:
                     raise BenchError(f"{name}: side {side}'s two records part before the plates move "
                                      f"({figs[f'pa_{side}']:.9g} V, {figs[f'qa_{side}']:.9g} V)")
-            q = kick_charge(folder, name, table)
+            q = kick_charge(folder, name, tables[j])
             charge[(rng, j)] = q
             err_p = figs["ps_p"] - figs["qs_p"]
             err_n = figs["ps_n"] - figs["qs_n"]
@@ -397,10 +410,11 @@ def main():
         probe_netlist(netlist, probe)
         netlists = {"cells": netlist, "probe": probe}
         start = time.monotonic()
-        runs = run_all(dc_jobs(), folder, header, netlists)
+        first = dc_jobs(vdd)
+        runs = run_all(first, folder, header, netlists)
         second = second_jobs(runs["dc"], vdd)
         runs.update(run_all(second, folder, header, netlists))
-        print(f"rampgen: {2 + len(second)} decks, {WORKERS} at a time, in {time.monotonic() - start:.0f} s")
+        print(f"rampgen: {len(first) + len(second)} decks, {WORKERS} at a time, in {time.monotonic() - start:.0f} s")
         figures(runs, folder, vdd)
     except (BenchError, blocks.BlockError, OSError) as err:
         print(f"rampgen bench: {err}", file=sys.stderr)

@@ -1,10 +1,15 @@
 Nakvel rampgen current into X against v(X): both sides, X held through 1 Mohm and swept
-* What conducts at X depends on v(X) alone (the T-switch's X-side device with m held at vg, its
-* junction, the ramp current's source; the pair's gate draws none), so this table, with v(X)
-* over a kick's record, gives the charge a kick leaves on C_R. X is swept from 120 to 240 mV in
-* 4 mV steps (a kick moves it by tens of mV); the outputs rail, which changes nothing at X.
-* The current into X from the source, read across the 1 Mohm, is written to rampgen_ix.txt.
-* (In the slope deck beside the other pair the first operating point did not converge.)
+* What conducts at X depends on v(X) and, through the T-switch's middle node m, on the output
+* (the T-switch's X-side device, its junction, the ramp current's source; the pair's gate draws
+* none). With m held at vg the output drops out, and this table, with v(X) over a kick's
+* record, gives the charge a kick leaves on C_R. So that the table holds wherever the output
+* matters, each output is held by a source at the level of the kick deck it serves (the bench
+* edits the .param line below); the opamp's stages then rail, which changes nothing at X. X is
+* swept from 120 to 240 mV in 4 mV steps (a kick moves it by tens of mV). The current into X
+* from the source, read across the 1 Mohm, is written to rampgen_ix.txt. (With the outputs left
+* to rail, the table stepped where they flipped, at X = vg; and in the slope deck beside the
+* other pair the first operating point did not converge.)
+.param levp=0.6 levn=0.6
 .include rampgen_bias.sp
 
 VVDD vdd 0 {vdd}
@@ -24,6 +29,9 @@ VRN irn xn 0
 RSN xs xn 1meg
 CPN pinn 0 1p
 VXS xs 0 0.12
+* the outputs at the kick's levels
+VOP xrp.out 0 {levp}
+VON xrn.out 0 {levn}
 .option abstol=1e-15 reltol=1e-6 vntol=1e-9 gmin=1e-15
 
 .control

@@ -69,11 +69,13 @@ RLO los lo 100
 * the sampling path, side P (vinp -> topp) and side N (vinn -> topn)
 XBP pvin trk trklo pb8 pb7 pb6 pb5 pb4 pb3 pb2 pb1 pb0 pbd vdd 0 bootswitch
 XBN nvin trk trklo nb8 nb7 nb6 nb5 nb4 nb3 nb2 nb1 nb0 nbd vdd 0 bootswitch
-* the production self-test's bias and ramps, off (en = 0) as in normal operation:
-* each test switch's junctions and leakage load its input pin
-XTB 0 vref vcm tvg tvstp tvstn tirp tirn tibp tibn vdd 0 testbias
-XRP pvin tvg tvstp tirp tibp 0 0 vdd 0 rampgen
-XRN nvin tvg tvstn tirn tibn 0 0 vdd 0 rampgen
+* the production self-test off (en = 0), as in normal operation: each input pin carries its
+* ramp's test switch, open, with its far side o at vss, where the ramp's off tie (R1, XOO)
+* holds it; its junctions and leakage load the pin. The ramps' and the bias's other devices
+* touch no pin and are left out (they were 40 % of this deck's device evaluations); the
+* convert decks carry the whole macro, self-test included.
+XTSP 0 0 pvin vdd 0 rampgen_tswitch
+XTSN 0 0 nvin vdd 0 rampgen_tswitch
 XCP topp pb8 pb7 pb6 pb5 pb4 pb3 pb2 pb1 pb0 pbd 0 cdac_array
 XCN topn nb8 nb7 nb6 nb5 nb4 nb3 nb2 nb1 nb0 nbd 0 cdac_array
 XWTP topp 0 cparasitic c=150f   $ top-plate trunks, as at the top level

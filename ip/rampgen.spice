@@ -95,10 +95,7 @@ XR1 out o vss rppd w=0.5u l=5.6u                      $ 2.9 kohm: R1 (C_O + 6 pF
 XCO1 o vss cap_cmim w=66.7u l=66.7u                    $ C_O = 3 x 6.67 pF
 XCO2 o vss cap_cmim w=66.7u l=66.7u
 XCO3 o vss cap_cmim w=66.7u l=66.7u
-XD2IN d2n d2 vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u      $ minimum
-XD2IP d2n d2 vdd vdd sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u          $ 2x the NMOS
-XTN o d2 pin vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u          $ test switch: <= 50 fF on the pin when off
-XTP o d2n pin vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u         $ 2x the NMOS
+XTS o d2 pin vdd vss rampgen_tswitch                   $ the test switch, below
 XWO out vss cparasitic c=20f                          $ estimated wire
 
 * ---------------- off (en = 0): every node that the switches above leave floating is tied, or the
@@ -112,3 +109,12 @@ XOB b enb vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u 
 XOM m enb vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u         $ minimum
 XOT tail enb vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u      $ minimum: the pair's sources, at vss like its gates
 .ends rampgen
+
+* rampgen_tswitch -- the ramp's test switch from C_O (o) to the input pin, closed while d is
+* high. A subcircuit of its own so that a bench of the sampling path loads each pin with it, open.
+.subckt rampgen_tswitch o d pin vdd vss
+XDIN dn d vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u        $ minimum
+XDIP dn d vdd vdd sg13_hv_pmos w=0.6u l=0.45u as=0.24p ad=0.24p ps=2u pd=2u            $ 2x the NMOS
+XTN o d pin vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u          $ 9 kohm at most with XTP (mid-range, ss_cold): the kick settles by the sample; 10 fF on the pin
+XTP o dn pin vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u        $ 2x the NMOS
+.ends rampgen_tswitch

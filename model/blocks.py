@@ -83,28 +83,59 @@ def figures(text):
     return out
 
 
-def run(name, deck, folder, header, netlist, edits=(), owes=(), temp=None):
-    """Run one deck in folder/name; return its figures, which must include `owes`."""
+FALLBACK = "Note: Transient op started"   # ngspice's last resort for an operating point
+
+
+def run(name, deck, folder, header, netlist, edits=(), owes=(), temp=None, errlog=None,
+        max_fallbacks=None):
+    """Run one deck in folder/name; return its figures, which must include `owes`. With errlog
+    (a file name), ngspice's stderr goes to that file of the run's folder and its stdout alone to
+    run.log: in one file a note on stderr can land inside a figure's line while stdout is
+    buffered (the rampgen bench's off deck read "ppin = 1Note: Starting dynamic gmin stepping").
+    With max_fallbacks (a count; needs errlog), ngspice is stopped once more operating points
+    than that have fallen back to its transient op (gmin and source stepping failed), and the
+    run fails: a sweep that loses its operating point at point after point ends there."""
+    if max_fallbacks is not None and not errlog:
+        raise BlockError(f"{name}: max_fallbacks counts notes on stderr and needs errlog")
     where = os.path.join(folder, name)
     os.makedirs(where, exist_ok=True)
     with open(os.path.join(where, "run.sp"), "w", encoding="utf-8") as handle:
         handle.write(compose(deck, header, netlist, edits, temp))
     start = time.monotonic()
-    with open(os.path.join(where, "run.log"), "w", encoding="utf-8") as log:
+    logs = ["run.log"] + ([errlog] if errlog else [])
+    fallbacks = 0
+    with open(os.path.join(where, "run.log"), "w", encoding="utf-8") as log, \
+            open(os.path.join(where, errlog) if errlog else os.devnull, "w", encoding="utf-8") as err:
         proc = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=where, stdout=log,
-                                stderr=subprocess.STDOUT)
+                                stderr=err if errlog else subprocess.STDOUT)
         # wait4 reaps this child alone and gives its own CPU time (threads run beside it)
-        _, status, usage = os.wait4(proc.pid, 0)
+        while True:
+            pid, status, usage = os.wait4(proc.pid, os.WNOHANG if max_fallbacks is not None else 0)
+            if pid:
+                break
+            with open(os.path.join(where, errlog), encoding="utf-8", errors="replace") as seen:
+                fallbacks = seen.read().count(FALLBACK)
+            if fallbacks > max_fallbacks:
+                proc.kill()
+                _, status, usage = os.wait4(proc.pid, 0)
+                break
+            time.sleep(0.5)
         proc.returncode = os.waitstatus_to_exitcode(status)
     with open(os.path.join(where, "deck.time"), "w", encoding="ascii") as out:
         out.write(f"wall_s {time.monotonic() - start:.1f} cpu_s {usage.ru_utime + usage.ru_stime:.1f}\n")
     done = proc
-    with open(os.path.join(where, "run.log"), encoding="utf-8", errors="replace") as log:
-        text = log.read()
+    texts = []
+    for file in logs:
+        with open(os.path.join(where, file), encoding="utf-8", errors="replace") as log:
+            texts.append(log.read())
+    text = texts[0]
+    if max_fallbacks is not None and fallbacks > max_fallbacks:
+        raise BlockError(f"{name}: ngspice stopped after {fallbacks} operating points fell back to its "
+                         f"transient op (at most {max_fallbacks}); see {where}/{' and '.join(logs)}")
     if done.returncode != 0:
-        raise BlockError(f"{name}: ngspice exited {done.returncode}; see {where}/run.log")
-    if re.search(r"^\s*(Error|ERROR)\b", text, re.MULTILINE):
-        raise BlockError(f"{name}: the log reports an error; see {where}/run.log")
+        raise BlockError(f"{name}: ngspice exited {done.returncode}; see {where}/{' and '.join(logs)}")
+    if any(re.search(r"^\s*(Error|ERROR)\b", t, re.MULTILINE) for t in texts):
+        raise BlockError(f"{name}: the log reports an error; see {where}/{' and '.join(logs)}")
     found = figures(text)
     missing = [f for f in owes if f not in found]
     if missing:

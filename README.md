@@ -46,7 +46,8 @@ manual is doc/datasheet.md; what is not met stands in signoff/pending.
 | ip/latch.spice | StrongARM latch with NMOS inputs and an SR output stage |
 | ip/nakvel.spice | the top: both sides, the comparator and the logic (nakvel_core), and the production self-test's bias and ramps (nakvel) |
 | ip/testbias.spice | the self-test's bias: the ramp currents (pA), the opamps' bias and the levels vg and vst, from VREF and VCM, on only in self-test |
-| ip/rampgen.spice | one side's self-test ramp: a Miller integrator on a 9.94 pF MIM C_R, reset by a T-switch, on its input pin through a test switch |
+| ip/rampgen.spice | one side's self-test ramp: a Miller integrator on a 9.94 pF MIM C_R, reset by a T-switch, on its input pin through a test switch (rampgen_tswitch, 4/8 um, open in normal operation) |
+| benches/rampgen.py | the ramp generator's bench, both sides at a corner: the loop's phase margin with the pin, bootswitch and array as load, the slope over each eighth of the span with the track-start kicks of both ranges, the kick's error at the sampling instant, samples a code, and the off state's pin load and power |
 | ip/sar_digital.spice | the logic in d_cosim behind its bridges (explicit edges). Its d_cosim card names the library as `$ROOT/build/logic/sar_cosim.so` (`make logic`), and ngspice does not expand `$ROOT`: in a deck outside the project's benches, set it to the repository's absolute path first (in the repository: `sed -i "/^\.model sar_dig_core/s#\$ROOT#$PWD#" ip/sar_digital.spice`), or d_cosim fails to load the library and the logic never runs |
 | rtl/sar_logic.sv, rtl/sar_cosim.sv | the conversion logic and its d_cosim wrapper |
 | model/sar.py, model/extracted.py | the model's transfer (charge equations) and its reading of the extracted array |

@@ -305,17 +305,28 @@ Figures (schematic blocks; the converter's array extracted):
 | figure | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|
 | ramp current, P / N side | 4.667 / 4.586 pA | 4.386 / 4.821 pA | 5.162 / 4.837 pA | testbias bench |
-| samples a code, low range, with C_R at its nominal 9.94 pF | 262 | 264 | 243 | from the currents above |
-| one low-range ramp (1075 codes) | 1.13 s | 1.14 s | 1.05 s | from the currents above |
+| C_R, from the integrator's transfer | 10.07 pF | 11.05 pF | 9.11 pF | rampgen bench |
+| samples a code, low range (row: at least 170) | 265.7 | 293.1 | 222.3 | rampgen bench |
+| one low-range ramp (1075 codes) | 1.14 s | 1.26 s | 0.96 s | rampgen bench |
+| the loop's phase margin, worst of its loads (row: at least 60 deg) | 67.3 deg | 69.4 deg | 63.7 deg | rampgen bench |
+| slope over each eighth of the span against the mean, with the kicks (row: at most 0.1 %) | 0.0023 % | 0.0032 % | 0.0068 % | rampgen bench |
+| track-start kick's differential error at the sampling instant (row: at most 0.05 LSB) | 0.0144 LSB | 0.0126 LSB | 0.0024 LSB | rampgen bench |
+| an open test switch's load on its pin (row: at most 50 fF) | 10.1 fF | 10.3 fF | 10.1 fF | rampgen bench |
+| both ramps off (row: at most 20 nW) | 0.11 nW | 0.013 nW | 6.0 nW | rampgen bench |
+| leakage from an input pin into its open test switch, pin over 0..VDD | 0.44 nA | 0.004 nA | 36.5 nA | rampgen bench |
 | the ramp currents' change with VDD, P / N | -5.7 / -1.5 ppm/mV | -4.2 / +1.9 ppm/mV | -8.7 / +4.2 ppm/mV | testbias bench |
 | vg; start levels' error, P / N | 0.2016 V; -3.4 / +0.1 mV | 0.2034 V; -3.2 / +0.04 mV | 0.1991 V; -3.6 / +0.4 mV | testbias bench |
 | bias start-up, to within 10 % (row: at most 10 us) | 4.29 us | 6.14 us | 3.10 us | testbias bench |
 | bias off (row: at most 20 nW) | 0.31 nW | 0.13 nW | 6.50 nW | testbias bench |
 | every code against the ramps' sampled differential (row: at most 1 LSB) | 0.093 LSB | | | selftest bench, 8 runs, both ranges (codes 4/5, 511/512, 1018/1019 low; 511/512 full), CI run of 5484c98 |
 
-The ramp generator's own bench (its loop's phase margin with the array as
-load, the slope over each eighth of the span, the kick recovery, its off
-state) is not built yet: its rows stand in signoff/pending. A ramp
+The rampgen bench's figures: `signoff sim signoff/nakvel.toml rampgen
+--corner C` at each corner on the tree of a1231e3 (schematic ramps and bias,
+the array extracted; about 2.5-4.2 core-minutes a corner). The selftest row
+above predates the test switch's widening to 4/8 um. In normal operation
+each open test switch leaks from its input pin into the ramp's tied output,
+up to 36.5 nA at ff_hot, a current that follows the input (not mended:
+signoff/pending, rampgen_off_pin_leak). A ramp
 draws about 44 uA (its opamp's stages, ip/rampgen.spice) and the bias about 6 uA
 (plain ngspice operating point, tt) from VDD while the test runs; off,
 both ramps and the bias are in the power row (section 6).

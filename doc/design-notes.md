@@ -988,3 +988,89 @@ Every decision keeps the same comparator; the power allows it (below).
   0.2625 V) is not shown, and codes 0-3 and 1020-1023 are not reached. The
   cause (the reset follower, the release sequence or the output stage near
   0.35 / 0.85 V) is not found yet; signoff/pending, rampgen_start_span.
+
+## The ramp generator's own bench (ip/rampgen.spice, benches/rampgen.py)
+
+- The track-start kick missed its row at ss_cold: kick_lsb 0.124 LSB
+  (row: at most 0.05), the low range at mid-span, 1.95 and 2.07 mV left on
+  the pins at the sampling instant (rampgen bench, ss_cold, schematic, test
+  switch 2/4 um). Cause: at VCM = 0.54 V on a 1.08 V supply, slow and cold,
+  both devices of the test switch sit near threshold: 22.6 kohm at mid-range
+  (a .dc of the switch alone at ss_cold) against the array's 5 pF. Fix: the
+  switch at 4/8 um, 9.0 kohm at most: 0.0126 LSB at ss_cold, the worst now at
+  the span's ends. Its cost: the pin's load 5.2 -> 10.3 fF and the open
+  switch's leakage from the pin doubled (signoff/pending,
+  rampgen_off_pin_leak).
+- The kick's charge on C_R read a figure of the fixture: with the planted
+  fault (the T-switch's shunt XS3 left out) the slope spread read 0.094 % at
+  ff_hot, from 5e-19 C left on C_R a conversion, against 1e-21 C without it.
+  Cause: the table of the current into X against v(X) (rampgen_ix) was taken
+  with the outputs left to rail; with m floating that current follows the
+  output, and the table stepped by 1.8 pA where the outputs flipped (X = vg),
+  a step the kick's overshoot of X (to 0.1991 V) reached. Fix: the table is
+  taken once for each kick's levels, each output held by a source at its
+  level: the fault then reads 0.0108 % there, and the design without it reads
+  the same as before (0.0068 %).
+- The off deck's figure ppin read "ppin = 1Note: Starting dynamic gmin
+  stepping" (rampgen bench, tt, with the fault), and the bench stopped. Cause:
+  ngspice's stderr went into run.log beside its buffered stdout, and a note
+  landed inside the figure's line. Fix: the bench's decks write stderr to
+  run.err (model/blocks.py, option errlog), and the bench reads both for
+  errors and failed measures.
+- With the fault, the slope deck at ss_cold lost its operating point at
+  point after point of its sweep (gmin and source stepping failed, then the
+  transient op, over 14 minutes before it was stopped). Fix (bench): a deck
+  is stopped, and fails, once more than three of its operating points have
+  fallen back to ngspice's transient op (model/blocks.py, max_fallbacks):
+  without the fault no deck takes more than one at tt, ss_cold and ff_hot, so
+  a fault's rerun at a corner ends after its fourth such point, as a failed
+  run; a count and not a time, so a slower machine stops at the same point.
+- Open: the planted fault fault_ramp_tswitch is not caught. With XS3 left
+  out the middle node m settles 15-48 mV above X (the slope deck at ff_hot:
+  m 0.21-0.24 V with the output at 0.34-1.0 V), since XS1's leak from the
+  output falls off as m rises above its gate at 0 V; XS2, thick-oxide and
+  2 um long with its gate 0.2 V below X, then leaks fA: the current into X
+  moves by 1.7 fA at the span's bottom to 3.0 fA at its top (0.024 % of the
+  ramp current a side), and the differential cancels its linear part (P at
+  level j and N at the mirrored level lose about 4.7 fA between them at every
+  level). slope_spread reads 0.0024 % at tt (0.0023 % without the fault) and
+  0.0108 % at ff_hot (0.0068 %); at ss_cold the slope deck stopped at its CPU
+  limit with no figure (rampgen bench on a copy with the patch, schematic).
+  XS3 is a second guard behind XS2's thick, long channel at these corners;
+  a listed miss in signoff/pending.
+
+## CI's run time past its 7200 s (signoff/nakvel.toml, benches/thd.sp, ip/rampgen.spice)
+
+- **Failed:** `.ci/run` on a clean clone of 4b8a4b8 took 8673 s on 8 cores
+  (the same checks at 5484c98: 7051 s), past the 7200 s that CI is given.
+- **Cause 1:** the planted faults rerun their rows after every bench, each
+  fault's corners one after the other: fault_circuit_model's three model_held
+  runs took 06:46-07:31 and fault_circuit_pair_width_gain's three comparator
+  runs 06:46-07:14 (CI of 4b8a4b8), 2733 s in which at most five ngspice ran
+  on the 8 cores.
+- **Fix 1:** each of the two faults fails a row of its own at the typical
+  corner alone (model_held_sndr_low_tt, comparator_gain_low_tt), where both
+  were caught before as well (48.55 dB against at least 56, 7.08 V/V against
+  at least 8; CI of 4b8a4b8); model_held_sndr_low and comparator_gain_low
+  keep every corner.
+- **Cause 2:** since the self-test went into the macro, the thd deck (the
+  converter bench's thd_low and thd_full, and model_held's held tone) carried
+  both ramps and the bias, off, on its pins: 210 devices that are evaluated at
+  every iteration like the rest. The held deck cut to 12.5 us at tt (plain
+  ngspice, one thread): 54.2 s of device loading with them, 33.7 s without,
+  at the same 3,756 / 3,742 timepoints and 12,502 / 12,022 iterations.
+- **Fix 2:** the test switch is a subcircuit of its own (rampgen_tswitch in
+  ip/rampgen.spice), and the thd deck loads each pin with it, open, its far
+  side at vss where the ramp's off tie holds it. The convert decks keep the
+  whole macro. model_held at tt (signoff sim): its held deck 523 s of CPU
+  time, held_thd_low_dbc -94.09 dBc and sndr_held_low_db 60.603 dB (CI of
+  4b8a4b8: -94.00 dBc, 60.603 dB).
+- **Tried, not taken:** trtol 3 on the cut held deck: 9,299 iterations
+  against 12,502 but 62.8 s against 70.8 s of CPU time (-11 %), while the
+  bootswitch's stress peaks the thd deck prints read lower at looser trtol.
+  A maximum step of 500 ps only from just before the offset deck's decision
+  on, by a source whose corners set a breakpoint every 1 ns: 4,188
+  iterations against 6,088 a transient, but the largest step in the window
+  was 0.516 ns, a pulse source left its later periods without breakpoints,
+  and a written-out corner list in each deck would be the price of about a
+  quarter of one bench's time.
