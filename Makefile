@@ -82,8 +82,12 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT  ?= klayout
 
 .PHONY: layout
+# The kit's PCell library writes its preprocessed modules into TMPDIR under fixed names
+# (ntap1_code_pre.py) and deletes them after loading, so two drawings at once (the two layout
+# faults' builds of signoff/cdac_array.toml) raced on those files: each gets a TMPDIR of its own.
 layout:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/cdac_array.py
+	@tmp=$$(mktemp -d) && TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+	  $(KLAYOUT) -zz -r layout/cdac_array.py; rc=$$?; rm -rf $$tmp; exit $$rc
 
 signoff-run: layout
 
