@@ -94,7 +94,7 @@ signoff/pending.
      - serious
      - the thd bench runs the held tone in both ranges; each range's SNDR takes its own range's harmonics
      - thd bench prints thd_low_dbc beside thd_full_dbc; the converter bench runs the thd deck once a range and each range's SNDR in the model takes that range's harmonics 2-9 from it (model/bench.py); the short bench model_held (row model_held_sndr_low, every corner) and the planted fault fault_circuit_model on its typical-corner row model_held_sndr_low_tt: C7's segment gate on the unboosted trklo, a slip seen only in the low range
-     - converter bench, CI of 66bbbfa, extracted array: held harmonics 2-9 of the low range -94.1 / -96.1 / -92.2 dBc at tt / ss_cold / ff_hot (thd_low_dbc -94.05 / -96.15 / -92.21), sndr_low 59.92 dB worst (ff_hot); model_held_sndr_low 60.58 dB worst; fault_circuit_model caught: 36.2 dB at ss_cold
+     - converter bench, CI of bf39c17, extracted array: thd_low_dbc -94.03 / -96.08 / -92.22 dBc at tt / ss_cold / ff_hot, sndr_low 59.92 dB worst (ff_hot); model_held_sndr_low 60.58 dB worst; fault_circuit_model caught on model_held_sndr_low_tt: 48.55 dB at tt (36.2 dB at ss_cold in the CI of 4b8a4b8, when it reran every corner)
    * - S3
      - rtl/sar_logic.sv
      - a clock stopped mid-conversion froze the converter outside the hold state
@@ -164,14 +164,14 @@ signoff/pending.
      - serious
      - one virtual-ground level vg = 0.4 VREF (about 0.2 V) on both sides, an hv PMOS input pair (its range reaches below 0 V), and a reset that charges C_R to vst - vg: the T-switch makes the opamp a follower at vg while C_R's plate b sits at vst, then b is switched onto the output, so each output starts at its own level
      - the rampgen bench at every corner (the loop holds X at vg with the output across the span: rows rampgen_phase_margin, rampgen_slope_spread); the selftest bench (the whole converter converting its ramps, tt)
-     - selftest bench, extracted array, CI run of 5484c98 at tt: every code within 0.093 LSB of the ramps' sampled differential (8 runs, both ranges); but the ramps preset to +-0.2507 V a side started at +-0.2478 V, so the end runs read codes 4/5 and 1018/1019 and the low range's 5 % over-range is not reached (open: signoff/pending, rampgen_start_span); rampgen bench, schematic (array extracted), signoff sim at tt / ss_cold / ff_hot on the tree of a1231e3: phase margin 67.3 / 69.4 / 63.7 deg, slope spread 0.0023 / 0.0032 / 0.0068 %
+     - selftest bench, extracted array, CI run of bf39c17 at tt: every code within 0.093 LSB of the ramps' sampled differential (8 runs, both ranges); but the ramps preset to +-0.2507 V a side started at +-0.2478 V, so the end runs read codes 4/5 and 1018/1019 and the low range's 5 % over-range is not reached (open: signoff/pending, rampgen_start_span); rampgen bench, schematic (array extracted), CI run of bf39c17 at tt / ss_cold / ff_hot: phase margin 67.3 / 69.4 / 63.7 deg, slope spread 0.0023 / 0.0032 / 0.0068 %
    * - U2
      - ip/testbias.spice, ip/rampgen.spice
      - every corner, 0.23 LSB rms of transition noise: 16 samples a code read DNL with sigma 0.126 LSB a code; a good part reads about 0.43 LSB and 3-8 % of good parts fail
      - serious
      - about 4.5 pA into C_R = 9.94 pF: n about 270 samples a code at tt, at least 170 at the fastest corner (sigma(DNL) <= 0.039 LSB); the test's length follows the corner
      - row rampgen_samples (at least 170), rampgen bench at every corner; the ramp currents from the testbias bench
-     - testbias bench, schematic, tt / ss_cold / ff_hot: ramp currents 4.67 + 4.59 / 4.39 + 4.82 / 5.16 + 4.84 pA (P + N), 262 / 264 / 243 samples a code with C_R at its nominal 9.94 pF; rampgen bench, schematic, signoff sim at tt / ss_cold / ff_hot on the tree of a1231e3: 265.7 / 293.1 / 222.3 samples a code (C_R 10.07 / 11.05 / 9.11 pF from the integrator's transfer)
+     - testbias bench, schematic, tt / ss_cold / ff_hot: ramp currents 4.67 + 4.59 / 4.39 + 4.82 / 5.16 + 4.84 pA (P + N), 262 / 264 / 243 samples a code with C_R at its nominal 9.94 pF; rampgen bench, schematic, CI run of bf39c17 at tt / ss_cold / ff_hot: 265.7 / 293.1 / 222.3 samples a code (C_R 10.07 / 11.05 / 9.11 pF from the integrator's transfer)
    * - U3
      - rtl/sar_selftest.sv (not built yet)
      - full range, a ramp that covers the central codes only: n_total/1022 is about half the true n, and the first and last codes seen are partial
@@ -192,4 +192,4 @@ signoff/pending.
      - serious
      - the ramp currents from VREF through rppd (I0 = VREF/500 kohm, its copies cascoded from a bias that follows VDD); the slope over each eighth of the span within +-0.1 % of its mean, with the kicks of both ranges, on a row of its own; the INL flagged invalid unless the two ramps' totals agree within 1/(4N) (with the statistics logic)
      - testbias bench (the ramp currents' sensitivity to VDD, printed); row rampgen_slope_spread (at most 0.1 %), rampgen bench at every corner; the planted fault_ramp_tswitch (the T-switch's middle node floating) on that row
-     - testbias bench, schematic, tt / ss_cold / ff_hot: the ramp currents move -5.7 / -4.2 / -8.7 ppm/mV (irp) and -1.5 / +1.9 / +4.2 ppm/mV (irn) of VDD, against 250 ppm/mV for 1/(4N); rampgen bench, schematic, signoff sim on the tree of a1231e3: slope spread 0.0023 / 0.0032 / 0.0068 % with the kicks of both ranges, the kick's error at the sampling instant 0.0144 / 0.0126 / 0.0024 LSB; fault_ramp_tswitch not caught (0.0024 % at tt, 0.0108 % at ff_hot, no figure at ss_cold: its slope deck stopped at the bench's CPU limit), a listed miss (signoff/pending; doc/design-notes.md)
+     - testbias bench, schematic, tt / ss_cold / ff_hot: the ramp currents move -5.7 / -4.2 / -8.7 ppm/mV (irp) and -1.5 / +1.9 / +4.2 ppm/mV (irn) of VDD, against 250 ppm/mV for 1/(4N); rampgen bench, schematic, CI run of bf39c17: slope spread 0.0023 / 0.0032 / 0.0068 % with the kicks of both ranges, the kick's error at the sampling instant 0.0144 / 0.0126 / 0.0024 LSB; fault_ramp_tswitch not caught (0.0024 % at tt, 0.0108 % at ff_hot, no figure at ss_cold: its slope deck stopped at the bench's CPU limit), a listed miss (signoff/pending; doc/design-notes.md)

@@ -71,7 +71,7 @@ boosters precharging); hold it at least 2 clock cycles after the clock
 
 ## Results
 
-The results table of doc/datasheet.md (section 6), from `.ci/run` on a clean clone of commit 66bbbfa (empty HOME, 8 cores; exit 0, 7097 s): every row of the
+The results table of doc/datasheet.md (section 6), from `.ci/run` on a clean clone of commit bf39c17 (empty HOME, 8 cores; 7557 s, exit 2 from signoff/cdac_array.toml alone, below): every row of the
 specification and the project's own rows at tt, ss_cold (1.08 V, 0 C, slow
 passives) and ff_hot (1.32 V, 85 C, fast passives), made by
 `tools/results_table.py` from the run's folder. "Extracted array": every
@@ -90,34 +90,45 @@ noise and offset decks, on that same netlist.
 | dnl_low | <= 0.5 LSB | 0.1743 | 0.1759 (ff_hot) | 0.3241 | model, extracted array |
 | dnl_full | <= 0.5 LSB | 0.1718 | 0.1753 (ff_hot) | 0.3247 | model, extracted array |
 | inl_low | <= 1 LSB | 0.2066 | 0.2189 (ff_hot) | 0.7811 | model, extracted array |
-| inl_full | <= 1 LSB | 0.1954 | 0.2081 (ff_hot) | 0.7919 | model, extracted array |
+| inl_full | <= 1 LSB | 0.1953 | 0.2082 (ff_hot) | 0.7918 | model, extracted array |
 | sndr_low | >= 56 dB | 60.05 | 59.92 (ff_hot) | 3.916 | model, extracted array |
 | sndr_full | >= 56 dB | 60.03 | 59.93 (ff_hot) | 3.926 | model, extracted array |
 | noise_low | <= 0.3 mV rms | 0.1116 | 0.1236 (ff_hot temp=85) | 0.1764 | transistors, extracted array |
 | offset_low | <= 3 mV | 1.038 | 1.137 (ff_hot, sigma of 30 samples) | 1.863 | transistors, extracted array |
 | offset_full | <= 6 mV | 2.057 | 2.283 (ff_hot, sigma of 30 samples) | 3.717 | transistors, extracted array |
-| thd_full | <= -70 dBc | -94.17 | -91.97 (ff_hot) | 21.97 | transistors, extracted array |
+| thd_full | <= -70 dBc | -94.17 | -91.99 (ff_hot) | 21.99 | transistors, extracted array |
 | power | <= 50 uW | 3.49 | 3.49 (tt) | 46.51 | transistors, extracted array |
 | model_agreement | <= 1 LSB | 0 | 0 (tt) | 1 | model, extracted array |
 | logic_bench | <= 0 failures | 0 | 0 (tt) | 0 | RTL (Verilator, Icarus) |
 | logic_reset | <= 0 outputs | 0 | 0 (tt) | 0 | RTL (Verilator, Icarus) |
 | flow_violations | <= 0 violations | 0 | 0 (tt) | 0 | routed logic (OpenROAD) |
-| flow_setup | >= 0 ns | 23.07 | 23.07 (tt) | 23.07 | routed logic (OpenROAD) |
-| flow_hold | >= 0 ns | 0.1556 | 0.1556 (tt) | 0.1556 | routed logic (OpenROAD) |
+| flow_setup | >= 0 ns | 23.1 | 23.1 (tt) | 23.1 | routed logic (OpenROAD) |
+| flow_hold | >= 0 ns | 0.184 | 0.184 (tt) | 0.184 | routed logic (OpenROAD) |
 | sndr_full_stretch (stretch) | >= 59 dB | 60.03 | 59.93 (ff_hot) | 0.9259 | model, extracted array |
 | dnl_low_stretch (stretch) | <= 0.3 LSB | 0.1743 | 0.1759 (ff_hot) | 0.1241 | model, extracted array |
 | dnl_full_stretch (stretch) | <= 0.3 LSB | 0.1718 | 0.1753 (ff_hot) | 0.1247 | model, extracted array |
 | vmid_dev | <= 25 mV | 17.52 | 17.76 (ff_hot) | 7.24 | transistors, extracted array |
 | offset_repeat | <= 0 misses | 0 | 0 (tt sample 1) | 0 | transistors, extracted array |
 | noise_ktc_check | >= 0.9 and <= 1.1 ratio | 1.036 | 1.049 (ff_hot temp=85) | 0.05137 | transistors, extracted array |
-| thd_halves | <= 3 dB | 0.11 | 0.11 (tt) | 2.89 | transistors, extracted array |
+| thd_halves | <= 3 dB | 0.03 | 0.04 (ff_hot) | 2.96 | transistors, extracted array |
 | model_held_sndr_low | >= 56 dB | 60.6 | 60.58 (ff_hot) | 4.583 | model, extracted array |
+| model_held_sndr_low_tt | >= 56 dB | 60.6 | 60.6 (tt) | 4.603 | model, extracted array |
 | comparator_gain_low | >= 8 V/V | 11.51 | 8.396 (ff_hot) | 0.3959 | transistors, schematic |
+| comparator_gain_low_tt | >= 8 V/V | 11.51 | 11.51 (tt) | 3.508 | transistors, schematic |
 | comparator_gain_full | >= 8 V/V | 12.69 | 8.965 (ff_hot) | 0.965 | transistors, schematic |
 | comparator_resolve | <= 50 ns | 23.88 | 38.83 (ss_cold) | 11.17 | transistors, schematic |
 | comparator_decisions | <= 0 decisions | 0 | 0 (tt) | 0 | transistors, schematic |
 | comparator_kickback | <= 0.1 LSB | 0.06574 | 0.06743 (ss_cold) | 0.03257 | transistors, schematic |
 | latch_stress | <= 1.45 V | 1.347 | 1.422 (ff_hot) | 0.02811 | transistors, schematic |
+| rampgen_phase_margin | >= 60 deg | 67.26 | 63.66 (ff_hot) | 3.66 | transistors, extracted array |
+| rampgen_slope_spread | <= 0.1 % | 0.002331 | 0.006824 (ff_hot) | 0.09318 | transistors, extracted array |
+| rampgen_kick | <= 0.05 LSB | 0.01444 | 0.01444 (tt) | 0.03556 | transistors, extracted array |
+| rampgen_samples | >= 170 samples | 265.7 | 222.3 (ff_hot) | 52.3 | transistors, extracted array |
+| rampgen_pin_cap | <= 50 fF | 10.07 | 10.27 (ss_cold) | 39.73 | transistors, extracted array |
+| rampgen_off_power | <= 20 nW | 0.1147 | 5.996 (ff_hot) | 14 | transistors, extracted array |
+| testbias_startup | <= 10 us | 4.291 | 6.142 (ss_cold) | 3.858 | transistors, schematic |
+| testbias_off_power | <= 20 nW | 0.3077 | 6.503 (ff_hot) | 13.5 | transistors, schematic |
+| selftest_codes | <= 1 LSB | 0.09267 | 0.09267 (tt) | 0.9073 | transistors, extracted array |
 
 | row | limit | tt | worst (corner) | margin | from |
 |---|---|---|---|---|---|
@@ -126,8 +137,7 @@ noise and offset decks, on that same netlist.
 | array_units | <= 0 groups | 0 | 0 (tt) | 0 | transistors, extracted array |
 | array_dnl_corners | <= 0.5 LSB | 0.1858 | 0.1864 (ss_cold sample 26) | 0.3136 | transistors, extracted array |
 
-Verdicts of that run: signoff/nakvel.toml ended SIGNOFF OPEN (every one of its 30 rows met at every corner it names; the one item open is the listed fault miss fault_circuit_pair_width, in signoff/pending);
-signoff/cdac_array.toml ended SIGNOFF PASS. Every run of the converter bench ran through at the 500 ps step (doc/design-notes.md, "The stop at a decision: a Newton solve to NaN"). signoff/pending lists every
+Verdicts of that run: signoff/nakvel.toml ended SIGNOFF OPEN (every one of its 41 rows met at every corner it names; of the five planted faults three were caught, and the two open are the listed misses fault_circuit_pair_width and fault_ramp_tswitch, in signoff/pending). signoff/cdac_array.toml ended SIGNOFF FAIL: one layout fault's build failed in the kit's PCell library, whose preprocessed modules in TMPDIR the two layout faults' builds raced on; with `make layout` giving each drawing its own TMPDIR (38f3b18) it ended SIGNOFF PASS four times out of four on a clean clone. The whole CI was not rerun after that fix (doc/ci-times.md). Every run of the converter bench ran through at the 500 ps step (doc/design-notes.md, "The stop at a decision: a Newton solve to NaN"). signoff/pending lists every
 unmet row, cell and fault with its reason; CI prints it.
 
 `make release` (signoff run --release on both configurations, outside CI),

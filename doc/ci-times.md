@@ -1,9 +1,79 @@
 # CI times
 
-Each bench's wall time and core time in the last CI run (`.ci/run` on a clean
-clone, empty HOME, CI=true, 8 cores; `tools/bench_times.py build/signoff/nakvel
---runs`, which .ci/run prints), against the targets for the whole CI: at most
-60 minutes on 8 cores, at most 400 core-minutes, no run over 30 minutes.
+Each bench's wall time and core time in a CI run (`.ci/run` on a clean
+clone, empty HOME, 8 cores; `tools/bench_times.py build/signoff/nakvel
+--runs`, which .ci/run prints), against the 7200 s that CI is given.
+
+## CI of bf39c17 (the faults' rows at tt, the thd deck's pin load, the rampgen bench)
+
+Run: `.ci/run` on a clean clone of commit bf39c17, 2026-12-27 10:57-13:03:
+7557 s, exit 2. signoff/nakvel.toml ended SIGNOFF OPEN (spec 41 of 41 rows
+met in 6156 s; faults 3 of 5 caught in 1310 s, the two open ones the listed
+misses in signoff/pending). signoff/cdac_array.toml ended SIGNOFF FAIL: one
+layout fault's build failed in 26 s with "No such file or directory:
+/tmp/ntap1_code_pre.py" from the kit's PCell library, which preprocesses its
+modules into TMPDIR under fixed names and deletes them after loading, so the
+two layout faults' builds, run side by side, raced on those files (in earlier
+runs they did not meet). Fixed in 38f3b18: `make layout` gives each drawing a
+TMPDIR of its own; signoff/cdac_array.toml on a clean clone of 38f3b18 then
+ended SIGNOFF PASS four times out of four (faults 2 of 2, 10-12 s). The whole
+CI was not rerun on 38f3b18: a run takes about two hours.
+
+For its last 27 minutes (12:36-13:03) a second CI run, of a reordered
+configuration since dropped, shared the cores with it and was stopped at
+12:59: the faults' reruns (12:41-13:03) ran beside its first 18 minutes, so
+their 1310 s is not a figure of this tree. Alone, the longest rerun chain is
+about one model_held run at tt (its held deck 624 s of CPU here, 523 s with
+signoff sim alone), so the whole run would take about 6156 + 700 + 90, about
+6950 s: under the 7200 s, with little to spare.
+
+| bench | runs | wall s | core s |
+|---|---|---|---|
+| comparator | 3 | 628 | 1736 |
+| converter | 3 | 5231 | 22918 |
+| flow | 1 | 135 | 135 |
+| logic | 1 | 40 | 40 |
+| model_held | 3 | 602 | 1637 |
+| noise | 3 | 219 | 639 |
+| offset | 90 | 4712 | 23247 |
+| rampgen | 3 | 344 | 574 |
+| selftest | 1 | 940 | 3106 |
+| testbias | 3 | 120 | 119 |
+
+(A deck bench's core time is its runs' wall time; offset's samples ran two
+to a core beside the converter, about 120 s of CPU a sample alone at tt.)
+
+What changed against the CI of 4b8a4b8 (8673 s, exit 0):
+- The faults' reruns: each fault reruns its row at every corner of the row,
+  the corners one after the other, after every bench. fault_circuit_model
+  (three model_held runs) and fault_circuit_pair_width_gain (three comparator
+  runs) took 06:46-07:31 there, 2733 s with at most five ngspice on the 8
+  cores. Both now fail a row at the typical corner alone
+  (model_held_sndr_low_tt, comparator_gain_low_tt): one run each.
+- The thd decks: 1160-1215 s of CPU each under the CI's load, against
+  1530-1645 s (the ramps and the bias off on the pins were 40 % of their
+  device evaluations; the pins now carry the open test switch alone).
+  model_held 534-552 s of CPU a corner, against 822-980 s.
+- New: the rampgen bench, 574 core-s for three corners; its fault's rerun.
+- The converter run at ss_cold took 5231 s of its 90-minute limit: its
+  convert_low deck took 3250 s of CPU against 2138 s in the CI of 4b8a4b8,
+  at the same 311,143 iterations, so the machine, not the deck, was slower
+  then. Every other converter deck took 2180-2400 s of CPU.
+- The selftest bench, last in the configuration, started at 12:25 and ran
+  alone, four ngspice on the 8 cores, to 12:40: about a quarter of an hour
+  in which half the cores had nothing to run.
+
+Where more time could come from, not done here: the selftest bench earlier
+in the configuration than the 90 offset samples, so that they fill the
+cores at the end (a second run with that order was started and stopped
+before its benches ended, so it gave no figure; the converter's runs would
+start beside more ngspice, and at ss_cold one already took 87 of its 90
+minutes); fewer device evaluations in the convert decks, which carry the
+whole macro with the self-test's 210 devices off (about a quarter of their
+evaluations); a maximum step of 500 ps only while the latch can regenerate
+(doc/design-notes.md, the CI's run time).
+
+## CI of 66bbbfa (before the self-test's blocks)
 
 Run: `.ci/run` on a clean clone of commit 66bbbfa, 2026-12-25/26, 23:27-01:26:
 7097 s (118 minutes), exit 0. Beside it ran, for its first 30 minutes, two plain
@@ -69,7 +139,7 @@ fault_circuit_model (model_held, three corners) 1300 s wall, 1940 s CPU;
 fault_circuit_pair_width_gain (comparator) 1184 s wall; fault_circuit_pair_width
 (noise) 171 s; fault_logic 31 s.
 
-## Against the targets
+### Against the targets of that time
 
 | target | this run | met |
 |---|---|---|
@@ -79,7 +149,7 @@ fault_circuit_pair_width_gain (comparator) 1184 s wall; fault_circuit_pair_width
 | every corner, sample and check kept | tt, ss_cold and ff_hot for every bench; 30 offset samples a corner; every row and fault | yes |
 | about 40 core-minutes free for the self-test | none | no |
 
-## Where the time goes, and why the targets are missed
+### Where the time went, and why those targets were missed
 
 The cause is the maximum step of 500 ps that every deck where the latch
 regenerates now holds (doc/design-notes.md, "The stop at a decision: a
@@ -138,5 +208,6 @@ machine, beside other runs: the testbias bench 25-30 s a corner (about 1.5
 core-minutes for three corners, within its budget); the selftest bench 8
 runs of 10.3 us of the whole converter at the 500 ps step, four at a time,
 2120 CPU-s at tt (35 core-minutes at one corner, against 15 for the bench,
-the reason on its row: it runs at tt alone). The rampgen bench is not built
-yet. The CI's own times for both come with the next CI run's table above.
+the reason on its row: it runs at tt alone). The rampgen bench: 2.5-4.2
+core-minutes a corner (signoff sim). The CI's own times for all three are in
+the table of the CI of bf39c17 above.

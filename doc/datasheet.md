@@ -101,7 +101,7 @@ in the full range; both are inside the preamplifier's range.
 
 ## 6. Results
 
-Run: `.ci/run` on a clean clone of commit 66bbbfa (empty HOME, 8 cores; exit 0, 7097 s), which runs `signoff run signoff/nakvel.toml` and
+Run: `.ci/run` on a clean clone of commit bf39c17 (empty HOME, 8 cores; 7557 s; signoff/nakvel.toml SIGNOFF OPEN, every row met, the two open items listed fault misses; signoff/cdac_array.toml failed on a layout fault's build that raced in the kit's PCell library, fixed in 38f3b18 and then SIGNOFF PASS on its own run, README), which runs `signoff run signoff/nakvel.toml` and
 `signoff run signoff/cdac_array.toml` side by side; corners tt (1.2 V, 27 C),
 ss_cold (1.08 V, 0 C, slow passives) and ff_hot (1.32 V, 85 C, fast
 passives), every row at every corner it names. The table is made by
@@ -122,34 +122,45 @@ distance to the limit (negative: missed).
 | dnl_low | <= 0.5 LSB | 0.1743 | 0.1759 (ff_hot) | 0.3241 | model, extracted array |
 | dnl_full | <= 0.5 LSB | 0.1718 | 0.1753 (ff_hot) | 0.3247 | model, extracted array |
 | inl_low | <= 1 LSB | 0.2066 | 0.2189 (ff_hot) | 0.7811 | model, extracted array |
-| inl_full | <= 1 LSB | 0.1954 | 0.2081 (ff_hot) | 0.7919 | model, extracted array |
+| inl_full | <= 1 LSB | 0.1953 | 0.2082 (ff_hot) | 0.7918 | model, extracted array |
 | sndr_low | >= 56 dB | 60.05 | 59.92 (ff_hot) | 3.916 | model, extracted array |
 | sndr_full | >= 56 dB | 60.03 | 59.93 (ff_hot) | 3.926 | model, extracted array |
 | noise_low | <= 0.3 mV rms | 0.1116 | 0.1236 (ff_hot temp=85) | 0.1764 | transistors, extracted array |
 | offset_low | <= 3 mV | 1.038 | 1.137 (ff_hot, sigma of 30 samples) | 1.863 | transistors, extracted array |
 | offset_full | <= 6 mV | 2.057 | 2.283 (ff_hot, sigma of 30 samples) | 3.717 | transistors, extracted array |
-| thd_full | <= -70 dBc | -94.17 | -91.97 (ff_hot) | 21.97 | transistors, extracted array |
+| thd_full | <= -70 dBc | -94.17 | -91.99 (ff_hot) | 21.99 | transistors, extracted array |
 | power | <= 50 uW | 3.49 | 3.49 (tt) | 46.51 | transistors, extracted array |
 | model_agreement | <= 1 LSB | 0 | 0 (tt) | 1 | model, extracted array |
 | logic_bench | <= 0 failures | 0 | 0 (tt) | 0 | RTL (Verilator, Icarus) |
 | logic_reset | <= 0 outputs | 0 | 0 (tt) | 0 | RTL (Verilator, Icarus) |
 | flow_violations | <= 0 violations | 0 | 0 (tt) | 0 | routed logic (OpenROAD) |
-| flow_setup | >= 0 ns | 23.07 | 23.07 (tt) | 23.07 | routed logic (OpenROAD) |
-| flow_hold | >= 0 ns | 0.1556 | 0.1556 (tt) | 0.1556 | routed logic (OpenROAD) |
+| flow_setup | >= 0 ns | 23.1 | 23.1 (tt) | 23.1 | routed logic (OpenROAD) |
+| flow_hold | >= 0 ns | 0.184 | 0.184 (tt) | 0.184 | routed logic (OpenROAD) |
 | sndr_full_stretch (stretch) | >= 59 dB | 60.03 | 59.93 (ff_hot) | 0.9259 | model, extracted array |
 | dnl_low_stretch (stretch) | <= 0.3 LSB | 0.1743 | 0.1759 (ff_hot) | 0.1241 | model, extracted array |
 | dnl_full_stretch (stretch) | <= 0.3 LSB | 0.1718 | 0.1753 (ff_hot) | 0.1247 | model, extracted array |
 | vmid_dev | <= 25 mV | 17.52 | 17.76 (ff_hot) | 7.24 | transistors, extracted array |
 | offset_repeat | <= 0 misses | 0 | 0 (tt sample 1) | 0 | transistors, extracted array |
 | noise_ktc_check | >= 0.9 and <= 1.1 ratio | 1.036 | 1.049 (ff_hot temp=85) | 0.05137 | transistors, extracted array |
-| thd_halves | <= 3 dB | 0.11 | 0.11 (tt) | 2.89 | transistors, extracted array |
+| thd_halves | <= 3 dB | 0.03 | 0.04 (ff_hot) | 2.96 | transistors, extracted array |
 | model_held_sndr_low | >= 56 dB | 60.6 | 60.58 (ff_hot) | 4.583 | model, extracted array |
+| model_held_sndr_low_tt | >= 56 dB | 60.6 | 60.6 (tt) | 4.603 | model, extracted array |
 | comparator_gain_low | >= 8 V/V | 11.51 | 8.396 (ff_hot) | 0.3959 | transistors, schematic |
+| comparator_gain_low_tt | >= 8 V/V | 11.51 | 11.51 (tt) | 3.508 | transistors, schematic |
 | comparator_gain_full | >= 8 V/V | 12.69 | 8.965 (ff_hot) | 0.965 | transistors, schematic |
 | comparator_resolve | <= 50 ns | 23.88 | 38.83 (ss_cold) | 11.17 | transistors, schematic |
 | comparator_decisions | <= 0 decisions | 0 | 0 (tt) | 0 | transistors, schematic |
 | comparator_kickback | <= 0.1 LSB | 0.06574 | 0.06743 (ss_cold) | 0.03257 | transistors, schematic |
 | latch_stress | <= 1.45 V | 1.347 | 1.422 (ff_hot) | 0.02811 | transistors, schematic |
+| rampgen_phase_margin | >= 60 deg | 67.26 | 63.66 (ff_hot) | 3.66 | transistors, extracted array |
+| rampgen_slope_spread | <= 0.1 % | 0.002331 | 0.006824 (ff_hot) | 0.09318 | transistors, extracted array |
+| rampgen_kick | <= 0.05 LSB | 0.01444 | 0.01444 (tt) | 0.03556 | transistors, extracted array |
+| rampgen_samples | >= 170 samples | 265.7 | 222.3 (ff_hot) | 52.3 | transistors, extracted array |
+| rampgen_pin_cap | <= 50 fF | 10.07 | 10.27 (ss_cold) | 39.73 | transistors, extracted array |
+| rampgen_off_power | <= 20 nW | 0.1147 | 5.996 (ff_hot) | 14 | transistors, extracted array |
+| testbias_startup | <= 10 us | 4.291 | 6.142 (ss_cold) | 3.858 | transistors, schematic |
+| testbias_off_power | <= 20 nW | 0.3077 | 6.503 (ff_hot) | 13.5 | transistors, schematic |
+| selftest_codes | <= 1 LSB | 0.09267 | 0.09267 (tt) | 0.9073 | transistors, extracted array |
 
 The drawn array's own configuration (signoff/cdac_array.toml, kind analog:
 KLayout DRC 0 errors, netgen LVS match, extracted):
@@ -163,7 +174,7 @@ KLayout DRC 0 errors, netgen LVS match, extracted):
 
 What else the run printed:
 - Figures of merit (power at tt, 3.490 uW, with the worst SNDR, 59.92 dB in the low range at ff_hot, ENOB 9.66): Walden P/(2^ENOB fs) = 17.3 fJ a conversion step; Schreier SNDR + 10 log10((fs/2)/P) = 165.5 dB.
-- power at ss_cold and ff_hot (the row holds tt): 3.19189 uW at ss_cold, 4.32028 uW at ff_hot (converter bench, low range, conversions 1-8).
+- power at ss_cold and ff_hot (the row holds tt): 3.1919 uW at ss_cold, 4.33018 uW at ff_hot (converter bench, low range, conversions 1-8).
 - VMID's mean deviation from VREF/2 while converting (low / full range):
   15.71 / 17.52 mV at tt, 15.20 / 16.76 mV at ss_cold, 16.62 / 17.76 mV at ff_hot (row vmid_dev).
 - model: the effects on codes it models are the VREF pin's drop (+0.29 to +0.34 LSB at the
@@ -174,15 +185,16 @@ What else the run printed:
   samples a code-density record (beta = 0.1 LSB at 99 % for 10 % over-range;
   "Full-Speed Testing of A/D Converters", section 2.3), 30 draws of unit
   mismatch a corner and range.
-- converter bench, thd decks: thd_low_dbc -94.05 / -96.15 / -92.21 dBc at tt / ss_cold / ff_hot (the row judges thd_full); the bootswitch's largest |Vgs|, |Vgd|, |Vds| at ff_hot 1.4248 / 1.3854 / 1.4248 V (budget 1.45 V).
-- The planted faults, each caught on its figure or listed: the preamp's pair typed w=4.8u (fault_circuit_pair_width) no longer fails noise_low (a listed miss in signoff/pending); the same typo against the comparator's gain (fault_circuit_pair_width_gain): 4.93026 V/V (at least 8) at ff_hot; 3 values from 4.9303 to 9.6036, 2 outside; C7's segment gate on the unboosted trklo (fault_circuit_model): 36.156 dB (at least 56) at ss_cold; 3 values from 36.156 to 60.482, 2 outside; trklo registered from the raw RNG pin (fault_logic): 21252 failures (at most 0) at tt; one C8 unit wired into C7 (layout fault): 2.13569 LSB (at most 0.5) at tt sample 28; 30 values from 1.8133 to 2.1357, 30 outside, and LVS refuses it.
+- converter bench, thd decks: thd_low_dbc -94.03 / -96.08 / -92.22 dBc at tt / ss_cold / ff_hot (the row judges thd_full); the bootswitch's largest |Vgs|, |Vgd|, |Vds| at ff_hot 1.4248 / 1.3854 / 1.4248 V (budget 1.45 V).
+- The planted faults, each caught on its figure or listed: the preamp's pair typed w=4.8u (fault_circuit_pair_width) no longer fails noise_low, 0.188 / 0.142 / 0.163 mV at ff_hot / ss_cold / tt (a listed miss in signoff/pending); the same typo against the comparator's gain at tt (fault_circuit_pair_width_gain, row comparator_gain_low_tt): 7.081 V/V (at least 8); C7's segment gate on the unboosted trklo (fault_circuit_model, row model_held_sndr_low_tt): 48.551 dB (at least 56) at tt; trklo registered from the raw RNG pin (fault_logic): 26464 failures (at most 0) at tt; the ramp's T-switch shunt left out (fault_ramp_tswitch): slope spread 0.0024 % at tt and 0.0108 % at ff_hot (at most 0.1 %), and at ss_cold a failed run with no figure, so not caught (a listed miss); one C8 unit wired into C7 (layout fault, signoff/cdac_array.toml): 2.13569 LSB (at most 0.5) at tt sample 28, and LVS refuses it (signoff/cdac_array.toml on a clean clone of 38f3b18).
 
 ![DNL and INL against code, both ranges](model_dnl_inl.png)
 
 ![output spectrum, both ranges](model_spectrum.png)
 
 The two plots are made by `python3 tools/datasheet_plots.py` from the converter
-bench's run folder at ff_hot of the same run (the model's worst draws there).
+bench's run folder at ff_hot of the CI of 66bbbfa (the model's worst draws
+there; its DNL, INL and SNDR at ff_hot are the same in the CI of bf39c17).
 
 ## 7. Area
 
@@ -259,11 +271,11 @@ ip/refmid.spice and ip/topswitch.spice) set the macro's size.
   comparator and noise decks use 20-50 ps), and every run of the converter
   bench runs through (doc/design-notes.md, "The stop at a decision: a Newton
   solve to NaN"). It doubles the whole-converter decks' cost.
-- **CI time.** A whole CI run of this tree takes 118 minutes on 8 cores (CI
-  of 66bbbfa: 7097 s, exit 0), about 800 core-minutes, and each run of the
-  converter bench about 65 minutes beside the offset samples, against 60
-  minutes, 400 core-minutes and 30 minutes a run: the 500 ps step doubles the
-  whole-converter decks' cost (doc/ci-times.md).
+- **CI time.** The last whole CI run (bf39c17) took 7557 s on 8 cores, its
+  last 27 minutes beside a second run; alone about 6950 s, under the 7200 s
+  CI is given with little to spare. The 500 ps step doubles the
+  whole-converter decks' cost, and the converter bench's three runs and the
+  offset bench's 90 samples take most of the cores' time (doc/ci-times.md).
 
 ## 9. Production self-test (pin test)
 
@@ -318,12 +330,12 @@ Figures (schematic blocks; the converter's array extracted):
 | vg; start levels' error, P / N | 0.2016 V; -3.4 / +0.1 mV | 0.2034 V; -3.2 / +0.04 mV | 0.1991 V; -3.6 / +0.4 mV | testbias bench |
 | bias start-up, to within 10 % (row: at most 10 us) | 4.29 us | 6.14 us | 3.10 us | testbias bench |
 | bias off (row: at most 20 nW) | 0.31 nW | 0.13 nW | 6.50 nW | testbias bench |
-| every code against the ramps' sampled differential (row: at most 1 LSB) | 0.093 LSB | | | selftest bench, 8 runs, both ranges (codes 4/5, 511/512, 1018/1019 low; 511/512 full), CI run of 5484c98 |
+| every code against the ramps' sampled differential (row: at most 1 LSB) | 0.093 LSB | | | selftest bench, 8 runs, both ranges (codes 4/5, 511/512, 1018/1019 low; 511/512 full), CI run of bf39c17 |
 
-The rampgen bench's figures: `signoff sim signoff/nakvel.toml rampgen
---corner C` at each corner on the tree of a1231e3 (schematic ramps and bias,
-the array extracted; about 2.5-4.2 core-minutes a corner). The selftest row
-above predates the test switch's widening to 4/8 um. In normal operation
+The rampgen bench's figures: the CI run of bf39c17 (schematic ramps and
+bias, the array extracted; about 2.5-4.2 core-minutes a corner), the same as
+`signoff sim signoff/nakvel.toml rampgen --corner C` at each corner gave
+before it. In normal operation
 each open test switch leaks from its input pin into the ramp's tied output,
 up to 36.5 nA at ff_hot, a current that follows the input (not mended:
 signoff/pending, rampgen_off_pin_leak). A ramp

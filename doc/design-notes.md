@@ -1074,3 +1074,15 @@ Every decision keeps the same comparator; the power allows it (below).
   was 0.516 ns, a pulse source left its later periods without breakpoints,
   and a written-out corner list in each deck would be the price of about a
   quarter of one bench's time.
+- **Failed** (CI of bf39c17, signoff/cdac_array.toml): one of the two layout
+  faults' builds stopped in 26 s with "No such file or directory:
+  /tmp/ntap1_code_pre.py" from the kit's PCell library, and the fault counts
+  as not caught. **Cause:** the library preprocesses its modules into TMPDIR
+  under fixed names and deletes each after loading it, and signoff builds the
+  two layout faults side by side, so one drawing deleted the file the other
+  was loading (earlier runs happened to miss each other). **Fix:** `make
+  layout` gives each drawing a TMPDIR of its own; signoff/cdac_array.toml on a
+  clean clone then passed four runs out of four (faults 2 of 2).
+- **Result:** the CI of bf39c17 took 7557 s (exit 2, from the race above),
+  its last 27 minutes beside a second CI run; its spec check 6156 s, all 41
+  rows met; alone, about 6950 s (doc/ci-times.md).
