@@ -22,10 +22,14 @@ CI was not rerun on 38f3b18: a run takes about two hours.
 For its last 27 minutes (12:36-13:03) a second CI run, of a reordered
 configuration since dropped, shared the cores with it and was stopped at
 12:59: the faults' reruns (12:41-13:03) ran beside its first 18 minutes, so
-their 1310 s is not a figure of this tree. Alone, the longest rerun chain is
-about one model_held run at tt (its held deck 624 s of CPU here, 523 s with
-signoff sim alone), so the whole run would take about 6156 + 700 + 90, about
-6950 s: under the 7200 s, with little to spare.
+their 1310 s is not a figure of this tree. `signoff run signoff/nakvel.toml
+--only faults` on a clean clone of f93df91 (the same benches, faults and
+netlists), alone on the machine, ran the five reruns in 536 s (13:09:58 to
+13:18:54; the last, fault_circuit_model, one model_held run at tt), with the
+same verdicts and figures; it was then stopped, since with --only signoff
+also reruns a clean copy's rows, which a whole run does not. So the whole run
+would take about 90 + 6156 + 536, about 6780 s: under the 7200 s, with
+little to spare.
 
 | bench | runs | wall s | core s |
 |---|---|---|---|

@@ -272,7 +272,7 @@ ip/refmid.spice and ip/topswitch.spice) set the macro's size.
   bench runs through (doc/design-notes.md, "The stop at a decision: a Newton
   solve to NaN"). It doubles the whole-converter decks' cost.
 - **CI time.** The last whole CI run (bf39c17) took 7557 s on 8 cores, its
-  last 27 minutes beside a second run; alone about 6950 s, under the 7200 s
+  last 27 minutes beside a second run; alone about 6780 s, under the 7200 s
   CI is given with little to spare. The 500 ps step doubles the
   whole-converter decks' cost, and the converter bench's three runs and the
   offset bench's 90 samples take most of the cores' time (doc/ci-times.md).

@@ -1085,4 +1085,4 @@ Every decision keeps the same comparator; the power allows it (below).
   clean clone then passed four runs out of four (faults 2 of 2).
 - **Result:** the CI of bf39c17 took 7557 s (exit 2, from the race above),
   its last 27 minutes beside a second CI run; its spec check 6156 s, all 41
-  rows met; alone, about 6950 s (doc/ci-times.md).
+  rows met; alone, about 6780 s (doc/ci-times.md).
