@@ -192,4 +192,4 @@ signoff/pending.
      - serious
      - the ramp currents from VREF through rppd (I0 = VREF/500 kohm, its copies cascoded from a bias that follows VDD); the slope over each eighth of the span within +-0.1 % of its mean, with the kicks of both ranges, on a row of its own; the INL flagged invalid unless the two ramps' totals agree within 1/(4N) (with the statistics logic)
      - testbias bench (the ramp currents' sensitivity to VDD, printed); row rampgen_slope_spread (at most 0.1 %), rampgen bench at every corner; the planted fault_ramp_tswitch (the T-switch's middle node floating) on that row
-     - testbias bench, schematic, tt / ss_cold / ff_hot: the ramp currents move -5.7 / -4.2 / -8.7 ppm/mV (irp) and -1.5 / +1.9 / +4.2 ppm/mV (irn) of VDD, against 250 ppm/mV for 1/(4N); rampgen bench, schematic, CI run of bf39c17: slope spread 0.0023 / 0.0032 / 0.0068 % with the kicks of both ranges, the kick's error at the sampling instant 0.0144 / 0.0126 / 0.0024 LSB; fault_ramp_tswitch not caught (0.0024 % at tt, 0.0108 % at ff_hot, no figure at ss_cold: its slope deck stopped at the bench's CPU limit), a listed miss (signoff/pending; doc/design-notes.md)
+     - testbias bench, schematic, tt / ss_cold / ff_hot: the ramp currents move -5.7 / -4.2 / -8.7 ppm/mV (irp) and -1.5 / +1.9 / +4.2 ppm/mV (irn) of VDD, against 250 ppm/mV for 1/(4N); rampgen bench, schematic, CI run of bf39c17: slope spread 0.0023 / 0.0032 / 0.0068 % with the kicks of both ranges, the kick's error at the sampling instant 0.0144 / 0.0126 / 0.0024 LSB; fault_ramp_tswitch not caught (0.0024 % at tt, 0.0108 % at ff_hot, no figure at ss_cold: its slope deck stopped after its fourth operating point from ngspice's transient op; CI run of bf39c17 and a faults-only run of f93df91), a listed miss (signoff/pending; doc/design-notes.md)
